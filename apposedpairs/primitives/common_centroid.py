@@ -1,0 +1,234 @@
+# ------------------------------------------------------------------
+# primitives/common_centroid.py  Common-centroid differential pair
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from apposedpairs import tech
+from apposedpairs.primitives.drawing import Box, Drawing, cuts, nm, rule_nm
+from apposedpairs.primitives.guard_ring import ring_around
+from apposedpairs.primitives import mos
+
+# x of the column centres, outward from the row's diffusion edge (nm)
+DRAIN_COLUMN = 255
+GATE_COLUMN = 670
+SOURCE_COLUMN = 1070
+ROW_GAP = 300          # met2 bus to met2 bus between the rows
+
+SIDES = {
+    "A": {"gate": "INP", "drain": "DA"},
+    "B": {"gate": "INN", "drain": "DB"},
+}
+
+
+@dataclass(frozen=True)
+class PairSizes:
+    device: str
+    w: float
+    l: float
+    pattern: tuple = ("ABBA", "BAAB")
+
+    def validate(self):
+        info = tech.device(self.device)
+        tech.check_min("w", self.w, "gate.w_min")
+        tech.check_min("l", self.l, "gate.l_min")
+        if info["polarity"] != "p":
+            raise tech.RuleError(f"the pair is drawn in an n-well ring; {self.device} is not a pfet")
+        rows = self.pattern
+        if len(rows) != 2 or any(not isinstance(row, str) for row in rows):
+            raise tech.RuleError(f"pattern {rows!r} must be two strings of A and B")
+        if len(rows[0]) != len(rows[1]) or not rows[0]:
+            raise tech.RuleError(f"pattern {rows!r} needs two rows of equal, non-zero length")
+        letters = "".join(rows)
+        if set(letters) - set("AB"):
+            raise tech.RuleError(f"pattern {rows!r} may hold only A and B")
+        if any(set(row) != set("AB") for row in rows):
+            raise tech.RuleError(f"pattern {rows!r} needs both A and B in each row")
+        if letters.count("A") != letters.count("B"):
+            raise tech.RuleError(f"pattern {rows!r} gives A and B unequal unit counts")
+
+    @property
+    def fingers_a_side(self):
+        return 2 * "".join(self.pattern).count("A")
+
+
+def _row(layout, name, units, w_nm, l_nm, polarity):
+    """One row: a dummy, two-finger units (gate and drain on their side), a dummy.
+
+    Top-side straps and buses run out to the left, bottom-side ones to
+    the right, so that a copy turned by 180 degrees meets the same columns.
+    """
+    drawing = Drawing(layout, name)
+    count = 2 * len(units) + 2
+    strips, polys = mos.finger_plan(count, l_nm)
+    centres = [mos.strip_centre(strip, index, count) for index, strip in enumerate(strips)]
+    width = strips[-1][1]
+
+    diff_box = Box(0, 0, width, w_nm)
+    drawing.box("diff", diff_box)
+    mos.wells_and_implants(drawing, polarity, diff_box)
+
+    lis, mcon_columns = [], []
+    for centre in centres:
+        li_box, mcons = mos.sd_contacts(drawing, centre, w_nm)
+        lis.append(li_box)
+        mcon_columns.append(mcons)
+
+    # sources: the odd strips and both outer strips, on a met2 track across the middle
+    track_via = (w_nm // 2 - 75) - (w_nm // 2 - 75) % 5
+    source_vias = []
+    for index in [0] + list(range(1, count + 1, 2)) + [count]:
+        centre = centres[index]
+        via = drawing.box("via", Box(centre - 75, track_via, centre + 75, track_via + 150))
+        source_vias.append(via)
+        mcons = mcon_columns[index]
+        drawing.box("met1", Box(centre - mos.STRIP_HALF, min(mcons[0].y1 - 60, via.y1 - 85),
+                                centre + mos.STRIP_HALF, max(mcons[-1].y2 + 60, via.y2 + 85)))
+    track = Box(-SOURCE_COLUMN - 160, track_via - 55, width + SOURCE_COLUMN + 160, track_via + 205)
+    drawing.box("met2", track)
+
+    # units
+    licons = {"top": [], "bottom": []}
+    drain_vias = {"top": [], "bottom": []}
+    for number, (gate_net, drain_net, side) in enumerate(units):
+        first = 1 + 2 * number
+        fingers = [polys[first], polys[first + 1]]
+        licons[side] += mos.gate_contacts(drawing, fingers, w_nm, side)
+        for x1, x2 in fingers:
+            if side == "top":
+                drawing.box("poly", Box(x1, -rule_nm("poly.endcap"), x2, w_nm + mos.BAR_HIGH))
+            else:
+                drawing.box("poly", Box(x1, -mos.BAR_HIGH, x2, w_nm + rule_nm("poly.endcap")))
+        drain = first + 1
+        drain_vias[side].append(mos.strip_to_bus(drawing, centres[drain], w_nm,
+                                                 mcon_columns[drain], side))
+
+    straps = {}
+    buses = {}
+    for side in ("top", "bottom"):
+        if not licons[side]:
+            continue
+        c1, c2 = mos.side_y(w_nm, mos.CONTACT_LOW, mos.CONTACT_HIGH, side)
+        b1, b2 = mos.side_y(w_nm, mos.BUS_LOW, mos.BUS_HIGH, side)
+        if side == "top":
+            strap = Box(-GATE_COLUMN - 115, c1, max(b.x2 for b in licons[side]) + 80, c2)
+            bus = Box(-DRAIN_COLUMN - 160, b1, max(v.x2 for v in drain_vias[side]) + 85, b2)
+        else:
+            strap = Box(min(b.x1 for b in licons[side]) - 80, c1, width + GATE_COLUMN + 115, c2)
+            bus = Box(min(v.x1 for v in drain_vias[side]) - 85, b1, width + DRAIN_COLUMN + 160, b2)
+        straps[side] = drawing.box("li1", strap)
+        buses[side] = drawing.box("met2", bus)
+        mos.npc_over(drawing, licons[side])
+
+    # dummies: left one contacted below, right one above
+    for index, side in ((0, "bottom"), (count - 1, "top")):
+        x1, x2 = polys[index]
+        drawing.box("poly", Box(x1, -mos.BAR_HIGH if side == "bottom" else -rule_nm("poly.endcap"),
+                                x2, w_nm + (mos.BAR_HIGH if side == "top" else rule_nm("poly.endcap"))))
+        licon = mos.gate_contacts(drawing, [polys[index]], w_nm, side)[0]
+        mos.npc_over(drawing, [licon])
+        outer = 0 if index == 0 else count
+        li_box = lis[outer]
+        if side == "top":
+            drawing.box("li1", Box(li_box.x1, li_box.y2 - 170, li_box.x2, licon.y2))
+        else:
+            drawing.box("li1", Box(li_box.x1, licon.y1, li_box.x2, li_box.y1 + 170))
+        drawing.box("li1", Box(min(li_box.x1, licon.x1), licon.y1 - 80,
+                               max(li_box.x2, licon.x2), licon.y2 + 80))
+
+    drawing.track = track
+    drawing.straps = straps
+    drawing.buses = buses
+    drawing.width = width
+    return drawing
+
+
+def _column(drawing, x_centre, y1, y2, net):
+    box = drawing.box("met1", Box(x_centre - 130, y1, x_centre + 130, y2))
+    drawing.port(net, "met1", box)
+    return box
+
+
+def _via_at(drawing, x_centre, feature):
+    y = feature.cy - 75
+    y -= y % 5
+    drawing.box("via", Box(x_centre - 75, y, x_centre + 75, y + 150))
+
+
+def _mcon_at(drawing, x_centre, strap):
+    drawing.box("mcon", Box(x_centre - 85, strap.y1, x_centre + 85, strap.y2))
+
+
+def common_centroid_pair(layout, device, w, l, pattern=("ABBA", "BAAB"), name=None, ring=True):
+    """PMOS input pair in two rows inside an n-well ring.
+
+    Each letter of the pattern is a unit of two fingers around one drain;
+    A is the INP device with drain DA, B the INN device with drain DB.
+    The lower row is the upper one turned by 180 degrees, so both sides
+    see the same wiring when the pattern is point-symmetric.
+    """
+    sizes = PairSizes(device, w, l, tuple(pattern))
+    sizes.validate()
+    polarity = tech.device(device)["polarity"]
+    w_nm, l_nm = nm(w), nm(l)
+    name = name or default_name(sizes)
+    top = Drawing(layout, name)
+    core = Drawing(layout, f"{name}_core")
+
+    upper_units = [(SIDES[u]["gate"], SIDES[u]["drain"], "top" if u == "A" else "bottom")
+                   for u in sizes.pattern[0]]
+    lower_units = [(SIDES[u]["gate"], SIDES[u]["drain"], "bottom" if u == "A" else "top")
+                   for u in reversed(sizes.pattern[1])]
+    upper = _row(layout, f"{name}_row0", upper_units, w_nm, l_nm, polarity)
+    lower = _row(layout, f"{name}_row1", lower_units, w_nm, l_nm, polarity)
+    width = upper.width
+
+    reach = mos.BUS_HIGH
+    lower_dy = 0
+    upper_dy = reach + ROW_GAP + reach + w_nm
+    core.place(upper, 0, upper_dy)
+    core.place(lower, width, lower_dy + w_nm, rotate=True)
+
+    def shifted(box, row):
+        if row == "upper":
+            return box.moved(0, upper_dy)
+        return box.rotated180().moved(width, lower_dy + w_nm)
+
+    # features of each net, in core coordinates
+    inp = [shifted(upper.straps["top"], "upper"), shifted(lower.straps["bottom"], "lower")]
+    inn = [shifted(upper.straps["bottom"], "upper"), shifted(lower.straps["top"], "lower")]
+    da = [shifted(upper.buses["top"], "upper"), shifted(lower.buses["bottom"], "lower")]
+    db = [shifted(upper.buses["bottom"], "upper"), shifted(lower.buses["top"], "lower")]
+    tracks = [shifted(upper.track, "upper"), shifted(lower.track, "lower")]
+
+    def span(features):
+        return min(f.y1 for f in features) - 85, max(f.y2 for f in features) + 85
+
+    for x, features, net, kind in ((-DRAIN_COLUMN, da, "DA", "via"),
+                                   (width + DRAIN_COLUMN, db, "DB", "via"),
+                                   (-GATE_COLUMN, inp, "INP", "mcon"),
+                                   (width + GATE_COLUMN, inn, "INN", "mcon"),
+                                   (-SOURCE_COLUMN, tracks, "S", "via"),
+                                   (width + SOURCE_COLUMN, tracks, "S", "via")):
+        y1, y2 = span(features)
+        if kind == "mcon":
+            y1, y2 = y1 + 25, y2 - 25
+        _column(core, x, y1, y2, net)
+        for feature in features:
+            if kind == "via":
+                _via_at(core, x, feature)
+            else:
+                _mcon_at(core, x, feature)
+
+    ports = top.place(core)
+    if ring:
+        guard = ring_around(layout, "nwell", core, f"{name}_ring")
+        ports += top.place(guard)
+    top.ports = ports
+    top.sizes = sizes
+    return top
+
+
+def default_name(sizes):
+    def text(value):
+        return f"{value:g}".replace(".", "p")
+    return f"pair_w{text(sizes.w)}_l{text(sizes.l)}_u{len(sizes.pattern[0])}"

@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------
+# primitives/mos.py  Thick-oxide MOS finger device
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from apposedpairs import tech
+from apposedpairs.primitives.drawing import Box, Drawing, cuts, nm, rule_nm
+
+# ------------------------------------------------------------------
+# Vertical plan, in nm from the diffusion's lower edge (0) and upper
+# edge (W); the lower side is the mirror image of the upper one
+# ------------------------------------------------------------------
+
+BAR_LOW = 130          # poly bar starts one end cap above the diffusion
+CONTACT_LOW = 235      # gate licon to diffusion (licon.9 with psd.5a)
+CONTACT_HIGH = CONTACT_LOW + 170
+BAR_HIGH = CONTACT_HIGH + 50
+PAD_LOW = CONTACT_LOW - 60
+PAD_HIGH = CONTACT_HIGH + 60
+BUS_VIA_LOW = 560
+BUS_VIA_HIGH = BUS_VIA_LOW + 150
+BUS_LOW = BUS_VIA_LOW - 55
+BUS_HIGH = BUS_VIA_HIGH + 55
+STRIP_REACH = BUS_VIA_HIGH + 85
+SD_MCON_MARGIN = 25    # keeps a strip's end 140 nm clear of a gate pad
+
+SD_INNER = 280         # licon plus licon.11 on both sides
+SD_END = 285           # licon.5c, licon and licon.11
+STRIP_HALF = 130       # met1 strip wide enough for a via (via.4a)
+
+
+@dataclass(frozen=True)
+class Sizes:
+    device: str
+    w: float
+    l: float
+    nf: int
+    dummies: int = 1
+    gate: str = "top"
+
+    def validate(self):
+        tech.device(self.device)
+        tech.check_min("w", self.w, "gate.w_min")
+        tech.check_min("l", self.l, "gate.l_min")
+        if not isinstance(self.nf, int) or self.nf < 1:
+            raise tech.RuleError(f"nf = {self.nf!r} must be a whole number of fingers, at least 1")
+        if not isinstance(self.dummies, int) or self.dummies not in (0, 1, 2):
+            raise tech.RuleError(f"dummies = {self.dummies!r} must be 0, 1 or 2 a side")
+        if self.gate not in ("top", "both"):
+            raise tech.RuleError(f"gate = {self.gate!r} must be 'top' or 'both'")
+
+
+# ------------------------------------------------------------------
+# Shared pieces
+# ------------------------------------------------------------------
+
+def finger_plan(count, l_nm):
+    """x ranges of the diffusion strips and the poly fingers of one row."""
+    pitch = l_nm + SD_INNER
+    polys = [(SD_END + index * pitch, SD_END + index * pitch + l_nm) for index in range(count)]
+    strips = [(0, SD_END)]
+    for index in range(1, count):
+        left = polys[index - 1][1]
+        strips.append((left, left + SD_INNER))
+    strips.append((polys[-1][1], polys[-1][1] + SD_END))
+    return strips, polys
+
+
+def strip_centre(strip, index, count):
+    """Centre of the licon column of a strip."""
+    if index == 0:
+        return strip[1] - 55 - 85
+    if index == count:
+        return strip[0] + 55 + 85
+    return (strip[0] + strip[1]) // 2
+
+
+def sd_contacts(drawing, x_centre, w_nm):
+    """licon, li1 and mcon column on one diffusion strip; returns the li1 box."""
+    licon = rule_nm("licon.w")
+    column = Box(x_centre - 85, rule_nm("licon.diff_enc"), x_centre + 85,
+                 w_nm - rule_nm("licon.diff_enc"))
+    licons = cuts(drawing, "licon", column, licon, rule_nm("licon.space"))
+    li_box = Box(x_centre - 85, licons[0].y1 - 80, x_centre + 85, licons[-1].y2 + 80)
+    drawing.box("li1", li_box)
+    mcon_area = Box(x_centre - 85, max(li_box.y1, SD_MCON_MARGIN),
+                    x_centre + 85, min(li_box.y2, w_nm - SD_MCON_MARGIN))
+    mcons = cuts(drawing, "mcon", mcon_area, rule_nm("mcon.w"), rule_nm("mcon.space"))
+    return li_box, mcons
+
+
+def side_y(w_nm, low, high, side):
+    """A band of the vertical plan on the upper or the lower side."""
+    if side == "top":
+        return w_nm + low, w_nm + high
+    return -high, -low
+
+
+def gate_contacts(drawing, fingers, w_nm, side):
+    """Poly bar, licons and npc over a group of adjacent fingers."""
+    y1, y2 = side_y(w_nm, BAR_LOW, BAR_HIGH, side)
+    drawing.box("poly", Box(fingers[0][0], y1, fingers[-1][1], y2))
+    c1, c2 = side_y(w_nm, CONTACT_LOW, CONTACT_HIGH, side)
+    boxes = []
+    for x1, x2 in fingers:
+        centre = (x1 + x2) // 2
+        centre -= centre % 5
+        boxes.append(drawing.box("licon", Box(centre - 85, c1, centre + 85, c2)))
+    return boxes
+
+
+def npc_over(drawing, licons):
+    grow = rule_nm("npc.enc_licon")
+    drawing.box("npc", Box(min(b.x1 for b in licons) - grow, min(b.y1 for b in licons) - grow,
+                           max(b.x2 for b in licons) + grow, max(b.y2 for b in licons) + grow))
+
+
+def wells_and_implants(drawing, polarity, diff_box):
+    enclosure = rule_nm("implant.enc_diff")
+    drawing.box("nsdm" if polarity == "n" else "psdm", diff_box.grown(enclosure))
+    if polarity == "n":
+        grow = rule_nm("hvntm.enc_ndiff")
+        drawing.box("hvntm", diff_box.grown(grow))
+        drawing.box("hvi", diff_box.grown(rule_nm("hvi.enc_diff")))
+    else:
+        well = diff_box.grown(rule_nm("nwell.enc_pdiff_mv"))
+        drawing.box("nwell", well)
+        drawing.box("hvi", well)
+
+
+def strip_to_bus(drawing, x_centre, w_nm, mcons, side):
+    """met1 strip from a strip's mcons out to its bus via; returns the via box."""
+    v1, v2 = side_y(w_nm, BUS_VIA_LOW, BUS_VIA_HIGH, side)
+    via = drawing.box("via", Box(x_centre - 75, v1, x_centre + 75, v2))
+    enc = rule_nm("met1.enc_via_dir")
+    if side == "top":
+        strip = Box(x_centre - STRIP_HALF, mcons[0].y1 - 60, x_centre + STRIP_HALF, v2 + enc)
+    else:
+        strip = Box(x_centre - STRIP_HALF, v1 - enc, x_centre + STRIP_HALF, mcons[-1].y2 + 60)
+    drawing.box("met1", strip)
+    return via
+
+
+def bus(drawing, vias, w_nm, side):
+    y1, y2 = side_y(w_nm, BUS_LOW, BUS_HIGH, side)
+    enc = rule_nm("met2.enc_via_dir")
+    box = Box(min(v.x1 for v in vias) - enc, y1, max(v.x2 for v in vias) + enc, y2)
+    return drawing.box("met2", box)
+
+
+# ------------------------------------------------------------------
+# MOS finger device
+# ------------------------------------------------------------------
+
+def mos_finger(layout, device, w, l, nf, dummies=1, gate="top", name=None):
+    """n or p thick-oxide transistor of nf fingers; ports G, D and S.
+
+    Sources and drains alternate from a source on the left.  Drains are
+    gathered on a met2 bus above the device and sources on one below.
+    Dummy fingers carry the net of the strip they stand beside on every
+    terminal, so they conduct nothing.
+    """
+    sizes = Sizes(device, w, l, nf, dummies, gate)
+    sizes.validate()
+    polarity = tech.device(device)["polarity"]
+    w_nm, l_nm = nm(w), nm(l)
+    name = name or default_name(sizes)
+    drawing = Drawing(layout, name)
+
+    count = nf + 2 * dummies
+    strips, polys = finger_plan(count, l_nm)
+    active = list(range(dummies, dummies + nf))
+    nets = []
+    for index in range(count + 1):
+        position = min(max(index, dummies), dummies + nf) - dummies
+        nets.append("S" if position % 2 == 0 else "D")
+
+    diff_box = Box(0, 0, strips[-1][1], w_nm)
+    drawing.box("diff", diff_box)
+    wells_and_implants(drawing, polarity, diff_box)
+
+    # sources and drains
+    centres = [strip_centre(strip, index, count) for index, strip in enumerate(strips)]
+    lis, mcon_columns = [], []
+    for centre in centres:
+        li_box, mcons = sd_contacts(drawing, centre, w_nm)
+        lis.append(li_box)
+        mcon_columns.append(mcons)
+    vias = {"S": [], "D": []}
+    for index, centre in enumerate(centres):
+        side = "top" if nets[index] == "D" else "bottom"
+        vias[nets[index]].append(strip_to_bus(drawing, centre, w_nm, mcon_columns[index], side))
+    drawing.port("D", "met2", bus(drawing, vias["D"], w_nm, "top"))
+    drawing.port("S", "met2", bus(drawing, vias["S"], w_nm, "bottom"))
+
+    # gates
+    sides = ["top", "bottom"] if gate == "both" else ["top"]
+    active_polys = [polys[index] for index in active]
+    gate_licons = []
+    for side in sides:
+        licons = gate_contacts(drawing, active_polys, w_nm, side)
+        gate_licons += licons
+        # pads stand where no strip crosses the strap: sources above, drains below
+        pad_net = "S" if side == "top" else "D"
+        pad_strips = [i for i in range(dummies, dummies + nf + 1) if nets[i] == pad_net]
+        c1, c2 = side_y(w_nm, CONTACT_LOW, CONTACT_HIGH, side)
+        pads = [Box(centres[i] - 85, c1, centres[i] + 85, c2) for i in pad_strips]
+        x1 = min([b.x1 - 80 for b in licons] + [p.x1 for p in pads])
+        x2 = max([b.x2 + 80 for b in licons] + [p.x2 for p in pads])
+        drawing.box("li1", Box(x1, c1, x2, c2))
+        p1, p2 = side_y(w_nm, PAD_LOW, PAD_HIGH, side)
+        for pad in pads:
+            drawing.box("mcon", pad)
+            metal = drawing.box("met1", Box(pad.x1 - 60, p1, pad.x2 + 60, p2))
+            drawing.port("G", "met1", metal)
+    for index in active:
+        y1 = -BAR_HIGH if gate == "both" else -rule_nm("poly.endcap")
+        drawing.box("poly", Box(polys[index][0], y1, polys[index][1], w_nm + BAR_HIGH))
+
+    # dummies, tied to their outer strip above the diffusion
+    dummy_licons = []
+    for index in [i for i in range(count) if i not in active]:
+        x1, x2 = polys[index]
+        drawing.box("poly", Box(x1, -rule_nm("poly.endcap"), x2, w_nm + BAR_HIGH))
+        licon = gate_contacts(drawing, [polys[index]], w_nm, "top")[0]
+        dummy_licons.append(licon)
+        outer = index if index < dummies else index + 1
+        li_box = lis[outer]
+        drawing.box("li1", Box(li_box.x1, li_box.y2 - 170, li_box.x2, licon.y2))
+        c1, c2 = licon.y1 - 80, licon.y2 + 80
+        drawing.box("li1", Box(min(li_box.x1, licon.x1), c1, max(li_box.x2, licon.x2), c2))
+    npc_over(drawing, [b for b in gate_licons + dummy_licons if b.y1 > w_nm])
+    bottom = [b for b in gate_licons if b.y2 < 0]
+    if bottom:
+        npc_over(drawing, bottom)
+    return drawing
+
+
+def default_name(sizes):
+    def text(value):
+        return f"{value:g}".replace(".", "p")
+    kind = "nfet" if tech.device(sizes.device)["polarity"] == "n" else "pfet"
+    return f"{kind}_w{text(sizes.w)}_l{text(sizes.l)}_nf{sizes.nf}"

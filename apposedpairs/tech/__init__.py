@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------
+# tech/__init__.py  SKY130 layers, rules and grid
+# ------------------------------------------------------------------
+"""SKY130 layer numbers and the rule values that the primitives use.
+
+Every value is in um and carries the kit's rule name.  The thick-oxide
+values are the ones that Magic's sky130A technology file enforces for
+its mv (medium-voltage) layers, which are stricter than the thin-oxide
+ones.
+"""
+
+GRID = 0.005
+DBU = 0.001
+
+# ------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ------------------------------------------------------------------
+
+LAYERS = {
+    "nwell":     (64, 20),
+    "diff":      (65, 20),
+    "tap":       (65, 44),
+    "poly":      (66, 20),
+    "licon":     (66, 44),
+    "npc":       (95, 20),
+    "li1":       (67, 20),
+    "mcon":      (67, 44),
+    "met1":      (68, 20),
+    "via":       (68, 44),
+    "met2":      (69, 20),
+    "via2":      (69, 44),
+    "met3":      (70, 20),
+    "hvi":       (75, 20),
+    "hvntm":     (125, 20),
+    "nsdm":      (93, 44),
+    "psdm":      (94, 20),
+    "li1.label": (67, 5),
+    "li1.pin":   (67, 16),
+    "met1.label": (68, 5),
+    "met1.pin":  (68, 16),
+    "met2.label": (69, 5),
+    "met2.pin":  (69, 16),
+    "met3.label": (70, 5),
+    "met3.pin":  (70, 16),
+}
+
+METALS = ("li1", "met1", "met2", "met3")
+
+# ------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------
+
+DEVICES = {
+    "nfet_g5v0d10v5": {"model": "sky130_fd_pr__nfet_g5v0d10v5", "polarity": "n"},
+    "pfet_g5v0d10v5": {"model": "sky130_fd_pr__pfet_g5v0d10v5", "polarity": "p"},
+}
+
+# ------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------
+# name: (value, kit rule)
+
+RULES = {
+    # device size
+    "gate.l_min":            (0.50,  "poly.1b"),
+    "gate.w_min":            (0.42,  "model bin minimum W of the g5v0d10v5 devices"),
+    # diffusion and tap
+    "diff.w_mv":             (0.29,  "difftap.14"),
+    "tap.w":                 (0.15,  "difftap.1"),
+    "diff.space_mv":         (0.30,  "difftap.15a"),
+    "diff.tap_space_mv":     (0.27,  "difftap.3"),
+    "ndiff.ptap_space_mv":   (0.37,  "difftap.15b"),
+    "ndiff.nwell_space":     (0.34,  "difftap.9"),
+    "ptap.nwell_space":      (0.13,  "difftap.11"),
+    "nwell.enc_pdiff_mv":    (0.33,  "difftap.17"),
+    "nwell.enc_ntap_mv":     (0.33,  "difftap.19"),
+    "pdiff.ptap_space_mv":   (0.76,  "difftap.20"),
+    # poly
+    "poly.w":                (0.15,  "poly.1a"),
+    "poly.space":            (0.21,  "poly.2"),
+    "poly.diff_space":       (0.075, "poly.4"),
+    "poly.diff_ext":         (0.25,  "poly.7"),
+    "poly.endcap":           (0.13,  "poly.8"),
+    # licon
+    "licon.w":               (0.17,  "licon.1"),
+    "licon.space":           (0.17,  "licon.2"),
+    "licon.npc_space":       (0.09,  "licon.4"),
+    "licon.diff_enc":        (0.04,  "licon.5a"),
+    "licon.diff_enc_dir":    (0.06,  "licon.5c"),
+    "licon.tap_enc_dir":     (0.12,  "licon.7"),
+    "licon.poly_enc":        (0.05,  "licon.8"),
+    "licon.poly_enc_dir":    (0.08,  "licon.8a"),
+    "licon.pdiff_space":     (0.235, "licon.9 with psd.5a"),
+    "licon.gate_space":      (0.055, "licon.11"),
+    "licon.diff_space":      (0.19,  "licon.14"),
+    "npc.enc_licon":         (0.10,  "licon.15"),
+    "npc.w":                 (0.27,  "npc.1"),
+    "npc.space":             (0.27,  "npc.2"),
+    # li1
+    "li1.w":                 (0.17,  "li.1"),
+    "li1.space":             (0.17,  "li.3"),
+    "li1.enc_licon_dir":     (0.08,  "li.5"),
+    "li1.area":              (0.0561, "li.6"),
+    # mcon and met1
+    "mcon.w":                (0.17,  "ct.1"),
+    "mcon.space":            (0.19,  "ct.2"),
+    "met1.w":                (0.14,  "m1.1"),
+    "met1.space":            (0.14,  "m1.2"),
+    "met1.enc_mcon":         (0.03,  "m1.4"),
+    "met1.enc_mcon_dir":     (0.06,  "m1.5"),
+    "met1.area":             (0.083, "m1.6"),
+    # via and met2
+    "via.w":                 (0.15,  "via.1a"),
+    "via.space":             (0.17,  "via.2"),
+    "met1.enc_via":          (0.055, "via.4a"),
+    "met1.enc_via_dir":      (0.085, "via.5a"),
+    "met2.w":                (0.14,  "m2.1"),
+    "met2.space":            (0.14,  "m2.2"),
+    "met2.enc_via":          (0.055, "m2.4"),
+    "met2.enc_via_dir":      (0.085, "m2.5"),
+    "met2.area":             (0.0676, "m2.6"),
+    # via2 and met3
+    "via2.w":                (0.20,  "via2.1a"),
+    "via2.space":            (0.20,  "via2.2"),
+    "met2.enc_via2":         (0.04,  "via2.4"),
+    "met2.enc_via2_dir":     (0.085, "via2.4a"),
+    "met3.w":                (0.30,  "m3.1"),
+    "met3.space":            (0.30,  "m3.2"),
+    "met3.enc_via2":         (0.065, "m3.4"),
+    # wells, implants, thick-oxide markers
+    "nwell.w":               (0.84,  "nwell.1"),
+    "nwell.space":           (1.27,  "nwell.2a"),
+    "implant.enc_diff":      (0.125, "nsd.5a and psd.5a"),
+    "implant.w":             (0.38,  "nsd.1 and psd.1"),
+    "implant.space":         (0.38,  "nsd.2 and psd.2"),
+    "hvi.w":                 (0.60,  "hvi.1"),
+    "hvi.space":             (0.70,  "hvi.2a"),
+    "hvi.enc_diff":          (0.185, "HVI as grown around mv diffusion by the kit's Magic GDS output"),
+    "hvntm.w":               (0.70,  "hvntm.1"),
+    "hvntm.space":           (0.70,  "hvntm.2"),
+    "hvntm.enc_ndiff":       (0.185, "hvntm.3"),
+    "hvntm.ptap_space":      (0.185, "hvntm.4"),
+}
+
+
+def rule(name):
+    """Value of a rule in um."""
+    return RULES[name][0]
+
+
+class RuleError(ValueError):
+    """A size that breaks a rule or a model limit; nothing is written."""
+
+
+def snap(value):
+    """Round to the 5 nm grid."""
+    return round(round(value / GRID) * GRID, 6)
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def up(value):
+    """Round up to the 5 nm grid."""
+    import math
+    return round(math.ceil(value / GRID - 1e-9) * GRID, 6)
+
+
+def check_grid(name, value):
+    if not on_grid(value):
+        raise RuleError(f"{name} = {value} um is off the 5 nm grid (x.1b)")
+
+
+def check_min(name, value, rule_name):
+    limit, source = RULES[rule_name]
+    if value < limit - 1e-9:
+        raise RuleError(f"{name} = {value} um is below {limit} um ({source})")
+    check_grid(name, value)
+
+
+def device(name):
+    if name not in DEVICES:
+        known = ", ".join(sorted(DEVICES))
+        raise RuleError(f"unknown device {name!r}; known devices: {known}")
+    return DEVICES[name]
