@@ -17,6 +17,8 @@ from apposedpairs.primitives.mos import mos_finger
 RING_OF = {"n": "psub", "p": "nwell"}
 MOS_KEYS = {"name", "device", "w", "l", "nf", "dummies", "gate"}
 PAIR_KEYS = {"name", "device", "w", "l", "pattern"}
+REQUIRED = {"name", "device", "w", "l"}
+NUMBERS = ("w", "l")
 
 
 def _layout():
@@ -71,6 +73,14 @@ def read_table(path):
             if extra:
                 raise tech.RuleError(f"{kind} entry {entry.get('name')!r} has unknown keys: "
                                      f"{', '.join(sorted(extra))}")
+            missing = (REQUIRED | ({"nf"} if kind == "mos" else {"pattern"})) - set(entry)
+            if missing:
+                raise tech.RuleError(f"{kind} entry {entry.get('name')!r} lacks keys: "
+                                     f"{', '.join(sorted(missing))}")
+            for key in NUMBERS:
+                if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                    raise tech.RuleError(f"{kind} entry {entry['name']!r}: {key} = {entry[key]!r} "
+                                         "is not a number of um")
     names = [entry["name"] for kind in ("mos", "pair") for entry in table.get(kind, [])]
     if len(names) != len(set(names)):
         raise tech.RuleError(f"cell table {path} repeats a cell name")
@@ -101,7 +111,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         names = build(args.table, args.out)
-    except (tech.RuleError, KeyError, TypeError) as error:
+    except tech.RuleError as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
     print(f"build: {len(names)} cells in {args.out}: {' '.join(names)}")

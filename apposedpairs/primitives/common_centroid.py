@@ -8,16 +8,15 @@ from apposedpairs.primitives.drawing import Box, Drawing, cuts, nm, rule_nm
 from apposedpairs.primitives.guard_ring import ring_around
 from apposedpairs.primitives import mos
 
-# x of the column centres, outward from the row's diffusion edge (nm)
-DRAIN_COLUMN = 255
-GATE_COLUMN = 670
-SOURCE_COLUMN = 1070
+# column centres, outward from the row's diffusion edge (nm); the
+# drain column clears the met1 of the outer strip by met1.space
+FIRST_STRIP_METAL = mos.SD_END - rule_nm("licon.gate_space") - mos.HALF_LICON - mos.STRIP_HALF
+COLUMN_PITCH = 2 * mos.STRIP_HALF + rule_nm("met1.space")
+DRAIN_COLUMN = mos.STRIP_HALF + rule_nm("met1.space") - FIRST_STRIP_METAL
+GATE_COLUMN = DRAIN_COLUMN + COLUMN_PITCH
+SOURCE_COLUMN = GATE_COLUMN + COLUMN_PITCH
+COLUMN_REACH = mos.HALF_VIA + mos.M2_VIA_DIR
 ROW_GAP = 300          # met2 bus to met2 bus between the rows
-
-SIDES = {
-    "A": {"gate": "INP", "drain": "DA"},
-    "B": {"gate": "INN", "drain": "DB"},
-}
 
 
 @dataclass(frozen=True)
@@ -51,14 +50,14 @@ class PairSizes:
         return 2 * "".join(self.pattern).count("A")
 
 
-def _row(layout, name, units, w_nm, l_nm, polarity):
-    """One row: a dummy, two-finger units (gate and drain on their side), a dummy.
+def _row(layout, name, sides, w_nm, l_nm, polarity):
+    """One row: a dummy, two-finger units contacted on their side, a dummy.
 
     Top-side straps and buses run out to the left, bottom-side ones to
     the right, so that a copy turned by 180 degrees meets the same columns.
     """
     drawing = Drawing(layout, name)
-    count = 2 * len(units) + 2
+    count = 2 * len(sides) + 2
     strips, polys = mos.finger_plan(count, l_nm)
     centres = [mos.strip_centre(strip, index, count) for index, strip in enumerate(strips)]
     width = strips[-1][1]
@@ -74,22 +73,25 @@ def _row(layout, name, units, w_nm, l_nm, polarity):
         mcon_columns.append(mcons)
 
     # sources: the odd strips and both outer strips, on a met2 track across the middle
-    track_via = (w_nm // 2 - 75) - (w_nm // 2 - 75) % 5
-    source_vias = []
+    track_via = (w_nm // 2 - mos.HALF_VIA) - (w_nm // 2 - mos.HALF_VIA) % 5
+    via_w, m2_enc = rule_nm("via.w"), rule_nm("met2.enc_via")
     for index in [0] + list(range(1, count + 1, 2)) + [count]:
         centre = centres[index]
-        via = drawing.box("via", Box(centre - 75, track_via, centre + 75, track_via + 150))
-        source_vias.append(via)
+        via = drawing.box("via", Box(centre - mos.HALF_VIA, track_via,
+                                     centre + mos.HALF_VIA, track_via + via_w))
         mcons = mcon_columns[index]
-        drawing.box("met1", Box(centre - mos.STRIP_HALF, min(mcons[0].y1 - 60, via.y1 - 85),
-                                centre + mos.STRIP_HALF, max(mcons[-1].y2 + 60, via.y2 + 85)))
-    track = Box(-SOURCE_COLUMN - 160, track_via - 55, width + SOURCE_COLUMN + 160, track_via + 205)
+        drawing.box("met1", Box(centre - mos.STRIP_HALF,
+                                min(mcons[0].y1 - mos.M1_MCON_DIR, via.y1 - mos.M1_VIA_DIR),
+                                centre + mos.STRIP_HALF,
+                                max(mcons[-1].y2 + mos.M1_MCON_DIR, via.y2 + mos.M1_VIA_DIR)))
+    track = Box(-SOURCE_COLUMN - COLUMN_REACH, track_via - m2_enc,
+                width + SOURCE_COLUMN + COLUMN_REACH, track_via + via_w + m2_enc)
     drawing.box("met2", track)
 
     # units
     licons = {"top": [], "bottom": []}
     drain_vias = {"top": [], "bottom": []}
-    for number, (gate_net, drain_net, side) in enumerate(units):
+    for number, side in enumerate(sides):
         first = 1 + 2 * number
         fingers = [polys[first], polys[first + 1]]
         licons[side] += mos.gate_contacts(drawing, fingers, w_nm, side)
@@ -109,12 +111,16 @@ def _row(layout, name, units, w_nm, l_nm, polarity):
             continue
         c1, c2 = mos.side_y(w_nm, mos.CONTACT_LOW, mos.CONTACT_HIGH, side)
         b1, b2 = mos.side_y(w_nm, mos.BUS_LOW, mos.BUS_HIGH, side)
+        last_licon = max(b.x2 for b in licons[side]) + mos.LI_ENC
+        first_licon = min(b.x1 for b in licons[side]) - mos.LI_ENC
+        last_via = max(v.x2 for v in drain_vias[side]) + mos.M2_VIA_DIR
+        first_via = min(v.x1 for v in drain_vias[side]) - mos.M2_VIA_DIR
         if side == "top":
-            strap = Box(-GATE_COLUMN - 115, c1, max(b.x2 for b in licons[side]) + 80, c2)
-            bus = Box(-DRAIN_COLUMN - 160, b1, max(v.x2 for v in drain_vias[side]) + 85, b2)
+            strap = Box(-GATE_COLUMN - mos.HALF_LICON, c1, last_licon, c2)
+            bus = Box(-DRAIN_COLUMN - COLUMN_REACH, b1, last_via, b2)
         else:
-            strap = Box(min(b.x1 for b in licons[side]) - 80, c1, width + GATE_COLUMN + 115, c2)
-            bus = Box(min(v.x1 for v in drain_vias[side]) - 85, b1, width + DRAIN_COLUMN + 160, b2)
+            strap = Box(first_licon, c1, width + GATE_COLUMN + mos.HALF_LICON, c2)
+            bus = Box(first_via, b1, width + DRAIN_COLUMN + COLUMN_REACH, b2)
         straps[side] = drawing.box("li1", strap)
         buses[side] = drawing.box("met2", bus)
         mos.npc_over(drawing, licons[side])
@@ -126,14 +132,7 @@ def _row(layout, name, units, w_nm, l_nm, polarity):
                                 x2, w_nm + (mos.BAR_HIGH if side == "top" else rule_nm("poly.endcap"))))
         licon = mos.gate_contacts(drawing, [polys[index]], w_nm, side)[0]
         mos.npc_over(drawing, [licon])
-        outer = 0 if index == 0 else count
-        li_box = lis[outer]
-        if side == "top":
-            drawing.box("li1", Box(li_box.x1, li_box.y2 - 170, li_box.x2, licon.y2))
-        else:
-            drawing.box("li1", Box(li_box.x1, licon.y1, li_box.x2, li_box.y1 + 170))
-        drawing.box("li1", Box(min(li_box.x1, licon.x1), licon.y1 - 80,
-                               max(li_box.x2, licon.x2), licon.y2 + 80))
+        mos.tie_dummy(drawing, lis[0 if index == 0 else count], licon, side)
 
     drawing.track = track
     drawing.straps = straps
@@ -143,19 +142,19 @@ def _row(layout, name, units, w_nm, l_nm, polarity):
 
 
 def _column(drawing, x_centre, y1, y2, net):
-    box = drawing.box("met1", Box(x_centre - 130, y1, x_centre + 130, y2))
+    box = drawing.box("met1", Box(x_centre - mos.STRIP_HALF, y1, x_centre + mos.STRIP_HALF, y2))
     drawing.port(net, "met1", box)
     return box
 
 
 def _via_at(drawing, x_centre, feature):
-    y = feature.cy - 75
+    y = feature.cy - mos.HALF_VIA
     y -= y % 5
-    drawing.box("via", Box(x_centre - 75, y, x_centre + 75, y + 150))
+    drawing.box("via", Box(x_centre - mos.HALF_VIA, y, x_centre + mos.HALF_VIA, y + rule_nm("via.w")))
 
 
 def _mcon_at(drawing, x_centre, strap):
-    drawing.box("mcon", Box(x_centre - 85, strap.y1, x_centre + 85, strap.y2))
+    drawing.box("mcon", Box(x_centre - mos.HALF_LICON, strap.y1, x_centre + mos.HALF_LICON, strap.y2))
 
 
 def common_centroid_pair(layout, device, w, l, pattern=("ABBA", "BAAB"), name=None, ring=True):
@@ -174,12 +173,12 @@ def common_centroid_pair(layout, device, w, l, pattern=("ABBA", "BAAB"), name=No
     top = Drawing(layout, name)
     core = Drawing(layout, f"{name}_core")
 
-    upper_units = [(SIDES[u]["gate"], SIDES[u]["drain"], "top" if u == "A" else "bottom")
-                   for u in sizes.pattern[0]]
-    lower_units = [(SIDES[u]["gate"], SIDES[u]["drain"], "bottom" if u == "A" else "top")
-                   for u in reversed(sizes.pattern[1])]
-    upper = _row(layout, f"{name}_row0", upper_units, w_nm, l_nm, polarity)
-    lower = _row(layout, f"{name}_row1", lower_units, w_nm, l_nm, polarity)
+    # A units are contacted on the upper side of the upper row and, once
+    # the lower row is turned, on the upper side of that row too
+    upper_sides = ["top" if unit == "A" else "bottom" for unit in sizes.pattern[0]]
+    lower_sides = ["bottom" if unit == "A" else "top" for unit in reversed(sizes.pattern[1])]
+    upper = _row(layout, f"{name}_row0", upper_sides, w_nm, l_nm, polarity)
+    lower = _row(layout, f"{name}_row1", lower_sides, w_nm, l_nm, polarity)
     width = upper.width
 
     reach = mos.BUS_HIGH
@@ -201,7 +200,8 @@ def common_centroid_pair(layout, device, w, l, pattern=("ABBA", "BAAB"), name=No
     tracks = [shifted(upper.track, "upper"), shifted(lower.track, "lower")]
 
     def span(features):
-        return min(f.y1 for f in features) - 85, max(f.y2 for f in features) + 85
+        return (min(f.y1 for f in features) - mos.M1_VIA_DIR,
+                max(f.y2 for f in features) + mos.M1_VIA_DIR)
 
     for x, features, net, kind in ((-DRAIN_COLUMN, da, "DA", "via"),
                                    (width + DRAIN_COLUMN, db, "DB", "via"),
@@ -211,7 +211,8 @@ def common_centroid_pair(layout, device, w, l, pattern=("ABBA", "BAAB"), name=No
                                    (width + SOURCE_COLUMN, tracks, "S", "via")):
         y1, y2 = span(features)
         if kind == "mcon":
-            y1, y2 = y1 + 25, y2 - 25
+            y1 += mos.M1_VIA_DIR - mos.M1_MCON_DIR
+            y2 -= mos.M1_VIA_DIR - mos.M1_MCON_DIR
         _column(core, x, y1, y2, net)
         for feature in features:
             if kind == "via":

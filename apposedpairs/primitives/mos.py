@@ -11,22 +11,35 @@ from apposedpairs.primitives.drawing import Box, Drawing, cuts, nm, rule_nm
 # edge (W); the lower side is the mirror image of the upper one
 # ------------------------------------------------------------------
 
-BAR_LOW = 130          # poly bar starts one end cap above the diffusion
-CONTACT_LOW = 235      # gate licon to diffusion (licon.9 with psd.5a)
-CONTACT_HIGH = CONTACT_LOW + 170
-BAR_HIGH = CONTACT_HIGH + 50
-PAD_LOW = CONTACT_LOW - 60
-PAD_HIGH = CONTACT_HIGH + 60
-BUS_VIA_LOW = 560
-BUS_VIA_HIGH = BUS_VIA_LOW + 150
-BUS_LOW = BUS_VIA_LOW - 55
-BUS_HIGH = BUS_VIA_HIGH + 55
-STRIP_REACH = BUS_VIA_HIGH + 85
-SD_MCON_MARGIN = 25    # keeps a strip's end 140 nm clear of a gate pad
+LICON = rule_nm("licon.w")
+BAR_LOW = rule_nm("poly.endcap")
+CONTACT_LOW = rule_nm("licon.pdiff_space")
+CONTACT_HIGH = CONTACT_LOW + LICON
+BAR_HIGH = CONTACT_HIGH + rule_nm("licon.poly_enc")
+PAD_LOW = CONTACT_LOW - rule_nm("met1.enc_mcon_dir")
+PAD_HIGH = CONTACT_HIGH + rule_nm("met1.enc_mcon_dir")
+BUS_LOW = PAD_HIGH + 40
+BUS_VIA_LOW = BUS_LOW + rule_nm("met2.enc_via")
+BUS_VIA_HIGH = BUS_VIA_LOW + rule_nm("via.w")
+BUS_HIGH = BUS_VIA_HIGH + rule_nm("met2.enc_via")
+SD_MCON_MARGIN = rule_nm("met1.space") + rule_nm("met1.enc_mcon_dir") - PAD_LOW
 
-SD_INNER = 280         # licon plus licon.11 on both sides
-SD_END = 285           # licon.5c, licon and licon.11
-STRIP_HALF = 130       # met1 strip wide enough for a via (via.4a)
+# ------------------------------------------------------------------
+# Horizontal plan
+# ------------------------------------------------------------------
+
+HALF_LICON = LICON // 2
+HALF_VIA = rule_nm("via.w") // 2
+LI_ENC = rule_nm("li1.enc_licon_dir")
+M1_MCON_DIR = rule_nm("met1.enc_mcon_dir")
+M1_VIA_DIR = rule_nm("met1.enc_via_dir")
+M2_VIA_DIR = rule_nm("met2.enc_via_dir")
+
+SD_INNER = LICON + 2 * rule_nm("licon.gate_space")
+SD_END = rule_nm("licon.diff_enc_dir") + LICON + rule_nm("licon.gate_space")
+STRIP_HALF = (rule_nm("via.w") + 2 * rule_nm("met1.enc_via")) // 2
+
+assert SD_END >= rule_nm("poly.diff_ext")
 
 
 @dataclass(frozen=True)
@@ -68,23 +81,24 @@ def finger_plan(count, l_nm):
 
 def strip_centre(strip, index, count):
     """Centre of the licon column of a strip."""
+    offset = rule_nm("licon.gate_space") + LICON // 2
     if index == 0:
-        return strip[1] - 55 - 85
+        return strip[1] - offset
     if index == count:
-        return strip[0] + 55 + 85
+        return strip[0] + offset
     return (strip[0] + strip[1]) // 2
 
 
 def sd_contacts(drawing, x_centre, w_nm):
     """licon, li1 and mcon column on one diffusion strip; returns the li1 box."""
-    licon = rule_nm("licon.w")
-    column = Box(x_centre - 85, rule_nm("licon.diff_enc"), x_centre + 85,
+    column = Box(x_centre - HALF_LICON, rule_nm("licon.diff_enc"), x_centre + HALF_LICON,
                  w_nm - rule_nm("licon.diff_enc"))
-    licons = cuts(drawing, "licon", column, licon, rule_nm("licon.space"))
-    li_box = Box(x_centre - 85, licons[0].y1 - 80, x_centre + 85, licons[-1].y2 + 80)
+    licons = cuts(drawing, "licon", column, LICON, rule_nm("licon.space"))
+    li_box = Box(x_centre - HALF_LICON, licons[0].y1 - LI_ENC,
+                 x_centre + HALF_LICON, licons[-1].y2 + LI_ENC)
     drawing.box("li1", li_box)
-    mcon_area = Box(x_centre - 85, max(li_box.y1, SD_MCON_MARGIN),
-                    x_centre + 85, min(li_box.y2, w_nm - SD_MCON_MARGIN))
+    mcon_area = Box(x_centre - HALF_LICON, max(li_box.y1, SD_MCON_MARGIN),
+                    x_centre + HALF_LICON, min(li_box.y2, w_nm - SD_MCON_MARGIN))
     mcons = cuts(drawing, "mcon", mcon_area, rule_nm("mcon.w"), rule_nm("mcon.space"))
     return li_box, mcons
 
@@ -105,7 +119,7 @@ def gate_contacts(drawing, fingers, w_nm, side):
     for x1, x2 in fingers:
         centre = (x1 + x2) // 2
         centre -= centre % 5
-        boxes.append(drawing.box("licon", Box(centre - 85, c1, centre + 85, c2)))
+        boxes.append(drawing.box("licon", Box(centre - HALF_LICON, c1, centre + HALF_LICON, c2)))
     return boxes
 
 
@@ -128,23 +142,33 @@ def wells_and_implants(drawing, polarity, diff_box):
         drawing.box("hvi", well)
 
 
+def tie_dummy(drawing, li_box, licon, side):
+    """li1 from a dummy's gate licon to the li1 of its outer strip."""
+    if side == "top":
+        drawing.box("li1", Box(li_box.x1, li_box.y2 - LICON, li_box.x2, licon.y2))
+    else:
+        drawing.box("li1", Box(li_box.x1, licon.y1, li_box.x2, li_box.y1 + LICON))
+    drawing.box("li1", Box(min(li_box.x1, licon.x1), licon.y1 - LI_ENC,
+                           max(li_box.x2, licon.x2), licon.y2 + LI_ENC))
+
+
 def strip_to_bus(drawing, x_centre, w_nm, mcons, side):
     """met1 strip from a strip's mcons out to its bus via; returns the via box."""
     v1, v2 = side_y(w_nm, BUS_VIA_LOW, BUS_VIA_HIGH, side)
-    via = drawing.box("via", Box(x_centre - 75, v1, x_centre + 75, v2))
-    enc = rule_nm("met1.enc_via_dir")
+    via = drawing.box("via", Box(x_centre - HALF_VIA, v1, x_centre + HALF_VIA, v2))
     if side == "top":
-        strip = Box(x_centre - STRIP_HALF, mcons[0].y1 - 60, x_centre + STRIP_HALF, v2 + enc)
+        strip = Box(x_centre - STRIP_HALF, mcons[0].y1 - M1_MCON_DIR,
+                    x_centre + STRIP_HALF, v2 + M1_VIA_DIR)
     else:
-        strip = Box(x_centre - STRIP_HALF, v1 - enc, x_centre + STRIP_HALF, mcons[-1].y2 + 60)
+        strip = Box(x_centre - STRIP_HALF, v1 - M1_VIA_DIR,
+                    x_centre + STRIP_HALF, mcons[-1].y2 + M1_MCON_DIR)
     drawing.box("met1", strip)
     return via
 
 
 def bus(drawing, vias, w_nm, side):
     y1, y2 = side_y(w_nm, BUS_LOW, BUS_HIGH, side)
-    enc = rule_nm("met2.enc_via_dir")
-    box = Box(min(v.x1 for v in vias) - enc, y1, max(v.x2 for v in vias) + enc, y2)
+    box = Box(min(v.x1 for v in vias) - M2_VIA_DIR, y1, max(v.x2 for v in vias) + M2_VIA_DIR, y2)
     return drawing.box("met2", box)
 
 
@@ -204,14 +228,14 @@ def mos_finger(layout, device, w, l, nf, dummies=1, gate="top", name=None):
         pad_net = "S" if side == "top" else "D"
         pad_strips = [i for i in range(dummies, dummies + nf + 1) if nets[i] == pad_net]
         c1, c2 = side_y(w_nm, CONTACT_LOW, CONTACT_HIGH, side)
-        pads = [Box(centres[i] - 85, c1, centres[i] + 85, c2) for i in pad_strips]
-        x1 = min([b.x1 - 80 for b in licons] + [p.x1 for p in pads])
-        x2 = max([b.x2 + 80 for b in licons] + [p.x2 for p in pads])
+        pads = [Box(centres[i] - HALF_LICON, c1, centres[i] + HALF_LICON, c2) for i in pad_strips]
+        x1 = min([b.x1 - LI_ENC for b in licons] + [p.x1 for p in pads])
+        x2 = max([b.x2 + LI_ENC for b in licons] + [p.x2 for p in pads])
         drawing.box("li1", Box(x1, c1, x2, c2))
         p1, p2 = side_y(w_nm, PAD_LOW, PAD_HIGH, side)
         for pad in pads:
             drawing.box("mcon", pad)
-            metal = drawing.box("met1", Box(pad.x1 - 60, p1, pad.x2 + 60, p2))
+            metal = drawing.box("met1", Box(pad.x1 - M1_MCON_DIR, p1, pad.x2 + M1_MCON_DIR, p2))
             drawing.port("G", "met1", metal)
     for index in active:
         y1 = -BAR_HIGH if gate == "both" else -rule_nm("poly.endcap")
@@ -225,10 +249,7 @@ def mos_finger(layout, device, w, l, nf, dummies=1, gate="top", name=None):
         licon = gate_contacts(drawing, [polys[index]], w_nm, "top")[0]
         dummy_licons.append(licon)
         outer = index if index < dummies else index + 1
-        li_box = lis[outer]
-        drawing.box("li1", Box(li_box.x1, li_box.y2 - 170, li_box.x2, licon.y2))
-        c1, c2 = licon.y1 - 80, licon.y2 + 80
-        drawing.box("li1", Box(min(li_box.x1, licon.x1), c1, max(li_box.x2, licon.x2), c2))
+        tie_dummy(drawing, lis[outer], licon, "top")
     npc_over(drawing, [b for b in gate_licons + dummy_licons if b.y1 > w_nm])
     bottom = [b for b in gate_licons if b.y2 < 0]
     if bottom:

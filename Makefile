@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# Makefile  Build, sign off and test apposedpairs
+# ------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := signoff/primitives.toml
+TABLES  := cells/primitives.toml
+
+.PHONY: all layouts signoff test tools clean
+
+all: signoff
+
+# ------------------------------------------------------------------
+# Layouts and schematics
+# ------------------------------------------------------------------
+
+layouts: tools
+	$(PYTHON) -m apposedpairs.build $(TABLES) --out build
+
+# ------------------------------------------------------------------
+# Sign-off, every configuration whole
+# ------------------------------------------------------------------
+
+signoff: layouts
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------
+# Tests of the project's own code
+# ------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+tools:
+	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool (see README)"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import klayout.db, jinja2" || { echo "missing Python packages: pip install -r requirements.txt"; exit 1; }
+
+clean:
+	rm -rf build

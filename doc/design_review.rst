@@ -1,0 +1,142 @@
+==========================
+apposedpairs design review
+==========================
+
+1. Scope
+========
+
+This table follows every finding of the design review of the plan (architecture and
+specification) and every case of the second review of the plan. For each it gives the failing
+case in short, its severity, the fix, and the test or run that covers it. A finding whose part
+is not built yet names the row of ``signoff/pending`` that holds it open. Runs named here are
+``signoff run signoff/primitives.toml`` and ``signoff sim signoff/primitives.toml pair_offset
+--samples 40`` on the commit that adds this table.
+
+2. First review
+===============
+
+The findings of the first review are listed below in its order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A phase margin of 40 to 46 degrees at tt and about 44 degrees at ff_125_3v6, from a p2
+       that leaves out C1 and a mirror pole enlarged for offset.
+     - high
+     - Rc placed for a left-half-plane zero on p2, the full p2 expression, the fold and mirror
+       poles in the macro model, and non-dominant losses held to 30 degrees at tt_27_3v3 and
+       ff_125_3v6.
+     - Not built yet: ``apposedpairs:sizing:macro_model``, ``apposedpairs:check:hand_model``,
+       ``opamp:spec:pm``.
+   * - 2
+     - The constant-gm core grows 2.0 to 2.4 times at ff and 125 C, taking a 245 uA plan to
+       500 to 580 uA.
+     - high
+     - About 190 uA nominal, a branch table, a cascoded core.
+     - Not built yet: ``apposedpairs:sizing:opamp``, ``opamp:spec:iq``.
+   * - 3
+     - ngspice applies no temperature coefficient to res_xhigh_po, so the simulated Rbias
+       is 1.28 times the real one at 125 C.
+     - high
+     - Sizing applies R(T) from the kit's tc1 and tc2; a resistor study reruns the hot and
+       cold corners with the coefficients applied.
+     - Not built yet: ``apposedpairs:study:resistor_tc``.
+   * - 4
+     - A bias core without start-up stays at 0.4 nA from a 10 us ramp and still meets the iq
+       row.
+     - high
+     - The dc bench powers up from zero; the startup_removed fault must fail offset_sys.
+     - Not built yet: ``apposedpairs:fault:startup_removed``.
+   * - 5
+     - The folding sinks and the mirror load add as much offset as the pair, giving 3.4 mV
+       sigma with small M7 and M4.
+     - high
+     - A 2.2 mV budget split by area over the pair, M7 and M4.
+     - The pair's share is built: row ``pair_large_offset_sigma`` measured 1.18 mV over 40
+       samples for the 192 um2 pair against 1.23 mV from the kit's 17 mV um, and row
+       ``pair_small_offset_sigma`` 4.23 mV against 4.25 mV for the 16 um2 pair. The sinks and
+       the mirror are not built yet: ``apposedpairs:bench:offset_monte_carlo``,
+       ``opamp:spec:offset_sigma``.
+   * - 6
+     - A wrapped phase reads a loop with a margin of -13 degrees as 347 degrees.
+     - medium
+     - pm_deg from the continuous phase from 1 Hz; the run fails on a wrong 1 Hz phase or a
+       second 0 dB crossing.
+     - Not built yet: ``apposedpairs:bench:loop_gain_probe``.
+   * - 7
+     - Shorting the PMOS source bias to VDD turns M1 and M8 off, so PSRR reads high and the
+       fault survives.
+     - medium
+     - The bias_short fault shorts the M7 sink bias to VDD.
+     - Not built yet: ``apposedpairs:fault:bias_short_vdd``.
+   * - 8
+     - In a full ABBA array a one-pitch move lands on a neighbour's gate and shorts INP to INN.
+     - medium
+     - The fault moves an A unit to another legal slot; the check's tolerance is below that
+       shift.
+     - The pattern is a parameter of the pair (``cells/primitives.toml``), and a swapped
+       pattern is drawn DRC and LVS clean by the same code (tests of the pattern). The fault
+       and the check are not built yet: ``apposedpairs:fault:finger_shift``,
+       ``apposedpairs:check:centroid``.
+   * - 9
+     - A wildcard pending row such as ``primitives:spec:*`` hides a met row that regresses.
+     - medium
+     - Each open item is named.
+     - ``signoff/pending`` holds no ``*`` in an item; the locked ``opamp:*`` and
+       ``monitor:*`` are narrowed to named checks, and ``primitives:spec:*`` is removed
+       because every primitive row is met.
+   * - 10
+     - A class-A output cannot meet a 100 uA load step.
+     - medium
+     - The stretch row uses a 20 uA step.
+     - Not built yet: ``apposedpairs:bench:load_step``.
+   * - 11
+     - The CI time was guessed.
+     - medium
+     - A counted budget, timed on two cores.
+     - ``doc/ci_budget.rst``, from the timed ``.ci/run`` of the commit that adds it.
+   * - 12
+     - The reference report's gm1 of 955.04 uS does not follow from 2 pi 90 MHz 1.6 pF.
+     - note
+     - The recomputed figures are compared, never gated.
+     - Not built yet: ``apposedpairs:study:reference_values``.
+
+3. Second review
+================
+
+The second review found two cases by reading the plan. Neither part is built yet, so each rule
+is written into the reason of the pending row of the part that must meet it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Status
+   * - 1
+     - At ff, 125 C and low res the simulated Rbias is 1.28 times the real one. The core
+       current follows 1/R squared, so a budget of 460 uA becomes about 750 uA in silicon
+       while the iq row passes.
+     - high
+     - The sizing must hold iq within 500 uA with R(T) from the kit's coefficients applied at
+       every corner, before layout (about 125 uA nominal, or a second-stage bias that does
+       not follow 1/R squared).
+     - Not built yet: ``apposedpairs:sizing:opamp``.
+   * - 2
+     - A 10 us ramp couples 0.33 uA per pF and can start the bias by itself; a 10 ms ramp
+       couples 0.33 nA per pF, which leakage absorbs, so a capacitively coupled start-up can
+       leave the op-amp dead.
+     - high
+     - The start-up must conduct at a static VDD until the core runs. The dc bench powers up
+       from a 10 us and from a 10 ms ramp and reports the offset of larger magnitude.
+     - Not built yet: ``apposedpairs:fault:startup_removed``, ``opamp:spec:offset_sys``.

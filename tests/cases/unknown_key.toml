@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------
+# unknown_key.toml  Device entry with a misspelt key
+# ------------------------------------------------------------------
+
+[[mos]]
+name    = "nfet_w1_l0p5_nf2"
+device  = "nfet_g5v0d10v5"
+w       = 1.0
+l       = 0.5
+fingers = 2

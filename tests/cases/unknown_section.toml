@@ -1,0 +1,13 @@
+# ------------------------------------------------------------------
+# unknown_section.toml  Table with a section the builder lacks
+# ------------------------------------------------------------------
+
+[[mos]]
+name    = "nfet_w1_l0p5_nf2"
+device  = "nfet_g5v0d10v5"
+w       = 1.0
+l       = 0.5
+nf      = 2
+
+[[mirror]]
+name    = "mirror_w1_l1"

@@ -1,0 +1,64 @@
+# apposedpairs
+
+apposedpairs is a Python library of layout primitives for SKY130 thick-oxide analog circuits
+(nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V, cap_mim_m3_1, res_xhigh_po). It draws its own
+devices with klayout.db, writes the schematic netlists from the same size tables with Jinja2
+templates, and proves every cell with the project's sign-off, `signoff`: DRC on the kit's
+KLayout deck and Magic's full rules, LVS against the separately written netlist, extraction,
+and ngspice benches over the locked corners and mismatch. The library is to carry a two-stage
+op-amp and then a brown-out monitor, both placed beside noisy 3.3 V logic.
+
+## 1. Set-up on a fresh machine
+
+Two commands do all of it, from the repository's root:
+
+| Command | What it does |
+|---|---|
+| `make` | draws every layout and netlist into `build/` and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the tests of the project's own code (pytest) |
+
+Python packages come from `requirements.txt` (`python3 -m pip install -r requirements.txt`);
+`.ci/run` installs them, then runs `make test`, the build and every sign-off, and prints the
+open items.
+
+## 2. Sign-off
+
+`signoff` is a needed tool. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the single list
+of open items, which CI prints; no release is cut while it holds a row. The specification
+(corners and limits) is the locked copy in `signoff/*.limits.toml`, taken by
+`rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+
+| Configuration | Cells |
+|---|---|
+| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring) and of the common-centroid pair (two sizes) |
+
+## 3. Tools
+
+The following tools are used where the machine has them; a missing one stops `make` and CI
+with its name.
+
+| Tool | Use |
+|---|---|
+| signoff | sign-off of every configuration |
+| ngspice 45 | benches and, later, the gm/ID sweeps |
+| Magic 8.3 | extraction and DRC (called by signoff) |
+| netgen | LVS (called by signoff) |
+| KLayout 0.30 and its Python module `klayout` | drawing, GDS output, the kit's DRC deck |
+| Python 3.11 with Jinja2 and pytest | build and tests |
+
+The models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+
+## 4. Layout
+
+| Path | Content |
+|---|---|
+| `apposedpairs/tech` | layers, rule values with the kit's rule names, 5 nm grid |
+| `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair |
+| `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
+| `apposedpairs/build.py` | draws and netlists a cell table |
+| `cells/primitives.toml` | sizes of the test instances |
+| `benches` | ngspice decks |
+| `signoff` | configurations, locked limits, open items |
+| `tests` | pytest, with own inputs in `tests/cases` |
+| `doc` | design review table, CI budget |
