@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 TABLES  := cells/primitives.toml
 
-.PHONY: all layouts signoff test tools clean
+.PHONY: all deps layouts signoff test tools clean
 
 all: signoff
 
@@ -14,7 +14,7 @@ all: signoff
 # Layouts and schematics
 # ------------------------------------------------------------------
 
-layouts: tools
+layouts: deps tools
 	$(PYTHON) -m apposedpairs.build $(TABLES) --out build
 
 # ------------------------------------------------------------------
@@ -33,8 +33,11 @@ signoff: layouts
 # Tests of the project's own code
 # ------------------------------------------------------------------
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 tools:
 	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \

@@ -17,9 +17,9 @@ Two commands do all of it, from the repository's root:
 | `make` | draws every layout and netlist into `build/` and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the tests of the project's own code (pytest) |
 
-Python packages come from `requirements.txt` (`python3 -m pip install -r requirements.txt`);
-`.ci/run` installs them, then runs `make test`, the build and every sign-off, and prints the
-open items.
+Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, the
+build and every sign-off, fails when a configuration ends in anything but `SIGNOFF PASS` or
+`SIGNOFF OPEN`, and prints the open items.
 
 ## 2. Sign-off
 
