@@ -37,7 +37,7 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 deps:
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 tools:
 	@for tool in ngspice magic netgen klayout $(SIGNOFF); do \
