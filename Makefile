@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 TABLES  := cells/primitives.toml
 
-.PHONY: all deps layouts signoff test tools clean
+.PHONY: all deps layouts signoff tables test tools clean
 
 all: signoff
 
@@ -28,6 +28,13 @@ signoff: layouts
 	    tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------
+# gm/ID tables of the thick-oxide devices
+# ------------------------------------------------------------------
+
+tables:
+	$(PYTHON) -m apposedpairs.sizing.gmid --out build/gmid
 
 # ------------------------------------------------------------------
 # Tests of the project's own code

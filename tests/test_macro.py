@@ -1,0 +1,214 @@
+# ------------------------------------------------------------------
+# tests/test_macro.py  Macro model, phase budget and reference study
+# ------------------------------------------------------------------
+import math
+
+import pytest
+
+from apposedpairs.sizing import macro
+from apposedpairs.sizing.macro import Losses
+
+INPUTS = macro.REFERENCE_INPUTS
+REPORT_GM1 = 955.04e-6
+
+# ECE 164 Project, page 4.  p2 (2.116 Grad/s) is left out, because no
+# stated input gives it: Gm2/C2 is 2.39 Grad/s at C2 = 2 pF.
+REPORT_PAGE_4 = [
+    # field, report
+    ("gm2", 4.775e-3),
+    ("rc",  209.41),
+    ("r1",  417e3),
+    ("r2",  2.96e3),
+    ("p1",  106e3),
+    ("p3",  50.7e9),
+    ("pm",  75.29),
+]
+
+
+# ------------------------------------------------------------------
+# Reference route
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("field, report", REPORT_PAGE_4)
+def test_reference_route_from_report_gm1(field, report):
+    route = macro.reference_route(**INPUTS, gm1=REPORT_GM1)
+    assert getattr(route, field) == pytest.approx(report, rel=0.01)
+
+
+def test_report_p1_is_the_miller_pole():
+    route = macro.reference_route(**INPUTS, gm1=REPORT_GM1)
+    assert route.p1 == pytest.approx(106e3, rel=0.01)
+    # 1/(R2 C2), as printed, is some 169 Mrad/s
+    assert route.p1_printed == pytest.approx(1 / (2958.1 * 2e-12), rel=0.001)
+    assert route.p1_printed > 1000 * route.p1
+
+
+def test_gm1_recomputed_from_ugb():
+    route = macro.reference_route(**INPUTS)
+    assert route.gm1 == pytest.approx(904.8e-6, rel=1e-4)
+    assert route.gm1 == pytest.approx(2 * math.pi * 90e6 * 1.6e-12, rel=1e-12)
+    assert route.wc == pytest.approx(2 * math.pi * 90e6, rel=1e-12)
+
+
+def test_report_gm1_is_95_mhz():
+    assert macro.ugb_from(REPORT_GM1, 1.6e-12) == pytest.approx(95e6, rel=1e-4)
+    assert macro.ugb_from(904.8e-6, 1.6e-12) == pytest.approx(90e6, rel=1e-4)
+
+
+def test_pm_independent_of_gm1():
+    # wc/p2 = C2/(ratio Cc) = 0.25 and wc/p3 = 1/(ratio (1 + Cc/C1)) = 1/85
+    expected = 90 - math.degrees(math.atan(0.25)) - math.degrees(math.atan(1 / 85))
+    for gm1 in (None, REPORT_GM1):
+        assert macro.reference_route(**INPUTS, gm1=gm1).pm == pytest.approx(expected, abs=1e-9)
+    assert expected == pytest.approx(75.29, abs=0.005)
+
+
+def test_dc_gain_is_av1_times_av2():
+    route = macro.reference_route(**INPUTS)
+    gain = macro.dc_gain(route.gm1, route.r1, route.gm2, route.r2)
+    assert macro.to_db(gain) == pytest.approx(52 + 23, abs=1e-9)
+
+
+def test_constant_gm_bias():
+    # m = 4 gives 2 (1 - 1/2) = 1, so Rbias = 1/Gm
+    assert macro.constant_gm_resistor(1e-3, 4) == pytest.approx(1e3, rel=1e-12)
+    assert macro.constant_gm_resistor(REPORT_GM1) == pytest.approx(1.05e3, rel=0.01)
+    assert macro.constant_gm_resistor(904.8e-6) == pytest.approx(1.105e3, rel=0.001)
+    assert macro.bias_current(904.8e-6, 10) == pytest.approx(91e-6, rel=0.01)
+    assert macro.bias_current(REPORT_GM1, 10) == pytest.approx(95.5e-6, rel=0.001)
+
+
+def test_reference_table_printed(capsys):
+    assert macro.main(["--reference"]) == 0
+    table = capsys.readouterr().out
+    for text in ("955.04", "904.78", "75.29", "2.116", "106.15"):
+        assert text in table
+
+
+# ------------------------------------------------------------------
+# Design model
+# ------------------------------------------------------------------
+
+def test_full_p2_falls_to_gm2_over_c2():
+    gm2, cc, c2 = 0.9e-3, 1e-12, 2e-12
+    assert macro.second_pole(gm2, cc, 1e-21, c2) == pytest.approx(gm2 / c2, rel=1e-6)
+    assert macro.second_pole(gm2, cc, 0.15e-12, c2) < 0.95 * gm2 / c2
+
+
+def test_nulling_resistor_puts_zero_on_p2():
+    gm2, cc, c1, c2 = 0.9e-3, 1e-12, 0.15e-12, 2e-12
+    rc = macro.nulling_resistor(gm2, cc, c1, c2)
+    assert 3.5e3 < rc < 4e3
+    assert macro.nulling_zero(gm2, cc, rc) == pytest.approx(macro.second_pole(gm2, cc, c1, c2), rel=1e-9)
+
+
+def test_zero_sign_follows_rc():
+    gm2, cc = 1e-3, 1e-12
+    assert macro.nulling_zero(gm2, cc, 1 / gm2) == math.inf
+    assert macro.nulling_zero(gm2, cc, 2e3) == pytest.approx(1e9)
+    assert macro.nulling_zero(gm2, cc, 500) == pytest.approx(-2e9)
+
+
+def test_right_half_plane_zero_adds_lag():
+    common = dict(wu=1e8, p2=2e8, p3=1e10, p_fold=1e10, p_mirror=1e10, z_mirror=2e10)
+    left = macro.phase_losses(zero=1e9, **common)
+    right = macro.phase_losses(zero=-1e9, **common)
+    cancelled = macro.phase_losses(zero=math.inf, **common)
+    assert left.zero == pytest.approx(-math.degrees(math.atan(0.1)))
+    assert right.zero == pytest.approx(-left.zero)
+    assert cancelled.zero == 0
+    assert left.total < cancelled.total < right.total
+
+
+def test_mirror_zero_an_octave_up():
+    assert macro.mirror_pair(300e-6, 1e-12) == pytest.approx((3e8, 6e8))
+
+
+def test_hand_point():
+    # wu      = gm1/Cc = 100 uS / 1 pF                           = 1e8 rad/s
+    # p2      = 0.7 mS 1 pF / (0.5 pF 2 pF + 1 pF 2.5 pF)        = 2e8,     atan(0.5)    = 26.5651
+    # zero    = 1 / (1 pF (2000 - 1428.571))                     = 1.75e9, -atan(0.05714) = -3.2705
+    # p3      = 1 / (2000 0.5 pF)                                = 1e9,     atan(0.1)    = 5.7106
+    # p_fold  = 200 uS / 0.4 pF                                  = 5e8,     atan(0.2)    = 11.3099
+    # mirror  = 300 uS / 1 pF                                    = 3e8,     atan(1/3)    = 18.4349
+    # z_mirror                                                   = 6e8,    -atan(1/6)    = -9.4623
+    # total 49.2877, PM 40.7123
+    model = macro.design_model(gm1=100e-6, gm2=0.7e-3, cc=1e-12, c1=0.5e-12, c2=2e-12,
+                               gm_fold=200e-6, c_fold=0.4e-12, gm4=300e-6, c_mirror=1e-12, rc=2000)
+    assert model.wu == pytest.approx(1e8)
+    assert model.p2 == pytest.approx(2e8)
+    assert model.zero == pytest.approx(1.75e9)
+    assert model.p3 == pytest.approx(1e9)
+    losses = model.losses
+    assert [losses.p2, losses.zero, losses.p3, losses.fold, losses.mirror_pole, losses.mirror_zero] == \
+        pytest.approx([26.5651, -3.2705, 5.7106, 11.3099, 18.4349, -9.4623], abs=1e-4)
+    assert losses.total == pytest.approx(49.2877, abs=1e-4)
+    assert losses.margin == pytest.approx(40.7123, abs=1e-4)
+    assert not macro.within_budget(losses)
+
+
+def test_default_rc_cancels_p2():
+    model = macro.design_model(gm1=157e-6, gm2=0.9e-3, cc=1e-12, c1=0.15e-12, c2=2e-12,
+                               gm_fold=1e-3, c_fold=0.2e-12, gm4=150e-6, c_mirror=0.3e-12)
+    assert model.losses.p2 + model.losses.zero == pytest.approx(0, abs=1e-9)
+
+
+# ------------------------------------------------------------------
+# Loss budget
+# ------------------------------------------------------------------
+
+def losses(p2=0.0, zero=0.0, p3=0.0, fold=0.0, mirror_pole=0.0, mirror_zero=0.0):
+    return Losses(p2, zero, p3, fold, mirror_pole, mirror_zero)
+
+
+@pytest.mark.parametrize("budget, inside", [
+    (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-3.1), True),   # 29.9
+    (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-3.0), True),   # 30.0
+    (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-2.9), False),  # 30.1
+])
+def test_budget_edge(budget, inside):
+    assert macro.within_budget(budget) is inside
+
+
+def test_budget_limit_argument():
+    budget = losses(p2=20, p3=5)
+    assert macro.within_budget(budget, limit=25)
+    assert not macro.within_budget(budget, limit=24.9)
+
+
+@pytest.mark.parametrize("budget, worst", [
+    (losses(p2=3, p3=12, fold=5), ("p3", 12)),
+    (losses(p2=3, p3=5, fold=12), ("fold", 12)),
+    (losses(mirror_pole=9, fold=7, zero=-10), ("mirror_pole", 9)),
+    (losses(mirror_pole=7, fold=9, zero=-10), ("fold", 9)),
+])
+def test_worst_in_either_order(budget, worst):
+    assert budget.worst() == worst
+
+
+# ------------------------------------------------------------------
+# Refusals
+# ------------------------------------------------------------------
+
+GOOD_LOSSES = dict(wu=1e8, p2=2e8, zero=1e9, p3=1e9, p_fold=5e8, p_mirror=3e8, z_mirror=6e8)
+
+
+@pytest.mark.parametrize("call, name", [
+    (lambda: macro.ugb_from(0, 1e-12),                              "gm1"),
+    (lambda: macro.ugb_from(1e-4, -1e-12),                          "cc"),
+    (lambda: macro.second_pole(1e-3, 1e-12, 0, 2e-12),              "c1"),
+    (lambda: macro.nulling_resistor(-1e-3, 1e-12, 1e-13, 2e-12),    "gm2"),
+    (lambda: macro.nulling_zero(1e-3, 1e-12, 0),                    "rc"),
+    (lambda: macro.fold_pole(1e-3, 0.0),                            "c_fold"),
+    (lambda: macro.mirror_pair(math.nan, 1e-12),                    "gm4"),
+    (lambda: macro.dc_gain(1e-4, 1e5, 1e-3, math.inf),              "r2"),
+    (lambda: macro.constant_gm_resistor(1e-3, 1),                   "m"),
+    (lambda: macro.reference_route(**{**INPUTS, "ugb": -90e6}),     "ugb"),
+    (lambda: macro.reference_route(**{**INPUTS, "c2": "2p"}),       "c2"),
+    (lambda: macro.phase_losses(**{**GOOD_LOSSES, "wu": 0}),        "wu"),
+    (lambda: macro.phase_losses(**{**GOOD_LOSSES, "p_mirror": -1}), "p_mirror"),
+    (lambda: macro.phase_losses(**{**GOOD_LOSSES, "zero": 0}),      "zero"),
+])
+def test_bad_input_named(call, name):
+    with pytest.raises(ValueError, match=rf"^{name} = "):
+        call()
