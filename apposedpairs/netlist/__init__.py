@@ -16,6 +16,10 @@ _ENVIRONMENT = jinja2.Environment(
 BULK = {"n": "VSS", "p": "VDD"}
 
 
+def render(template, **values):
+    return _ENVIRONMENT.get_template(template).render(**values)
+
+
 def _number(value):
     return f"{value:g}"
 

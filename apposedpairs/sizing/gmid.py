@@ -21,7 +21,7 @@ from apposedpairs import tech
 
 # one finger, sizes in um and voltages in V (magnitudes for the pfet)
 W        = 5.0
-LENGTHS  = (0.5, 1.0, 2.0, 3.0, 4.0)
+LENGTHS  = (0.5, 1.0, 2.0, 3.0, 4.0, 8.0)
 VDS      = (0.3, 0.6, 1.0, 1.65)
 VGS_MAX  = 3.6
 VGS_STEP = 0.01
@@ -385,6 +385,11 @@ class Tables:
         """Highest gm/ID that at() accepts, the lower peak of the two bracketing sweeps."""
         lower, upper, _ = self._bracket(device, corner, l, vds)
         return min(lower.high, upper.high)
+
+    def gm_id_min(self, device, corner, l, vds):
+        """Lowest gm/ID that at() accepts, the higher end of the two bracketing sweeps."""
+        lower, upper, _ = self._bracket(device, corner, l, vds)
+        return max(lower.low, upper.low)
 
     def curve(self, device, corner, l, vds):
         """Every row of one swept VDS, by rising VGS."""
