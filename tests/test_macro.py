@@ -135,16 +135,30 @@ def test_hand_point():
     # total 49.2877, PM 40.7123
     model = macro.design_model(gm1=100e-6, gm2=0.7e-3, cc=1e-12, c1=0.5e-12, c2=2e-12,
                                gm_fold=200e-6, c_fold=0.4e-12, gm4=300e-6, c_mirror=1e-12, rc=2000)
-    assert model.wu == pytest.approx(1e8)
     assert model.p2 == pytest.approx(2e8)
     assert model.zero == pytest.approx(1.75e9)
     assert model.p3 == pytest.approx(1e9)
-    losses = model.losses
+    losses = macro.phase_losses(1e8, model.p2, model.zero, model.p3, model.p_fold,
+                                model.p_mirror, model.z_mirror)
     assert [losses.p2, losses.zero, losses.p3, losses.fold, losses.mirror_pole, losses.mirror_zero] == \
         pytest.approx([26.5651, -3.2705, 5.7106, 11.3099, 18.4349, -9.4623], abs=1e-4)
     assert losses.total == pytest.approx(49.2877, abs=1e-4)
     assert losses.margin == pytest.approx(40.7123, abs=1e-4)
     assert not macro.within_budget(losses)
+    # the poles pull the crossover below gm1/Cc
+    assert model.wu < 1e8
+
+
+def test_crossover_single_pole():
+    far = 1e15
+    assert macro.crossover(100e-6, 1e-12, far, math.inf, far, far, far, 2 * far) == \
+        pytest.approx(1e8, rel=1e-6)
+    # one pole at gm1/Cc: x^2 (1 + x^2) = 1 gives x = sqrt((sqrt(5) - 1) / 2) = 0.78615
+    assert macro.crossover(100e-6, 1e-12, 1e8, math.inf, far, far, far, 2 * far) == \
+        pytest.approx(0.78615e8, rel=1e-4)
+    # a zero at twice gm1/Cc lifts it: sqrt(1 + x^2/4) = x gives x = sqrt(4/3) = 1.15470
+    assert macro.crossover(100e-6, 1e-12, far, 2e8, far, far, far, 2 * far) == \
+        pytest.approx(1.15470e8, rel=1e-4)
 
 
 def test_default_rc_cancels_p2():

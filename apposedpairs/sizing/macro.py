@@ -243,15 +243,42 @@ class DesignMacro:
     losses:   Losses
 
 
+def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
+    """Unity-gain frequency in rad/s with every non-dominant term's magnitude.
+
+    A zero below p2 lifts the loop gain near the crossover, so the
+    crossover lies above gm1/Cc; the mirror pair acts on half the signal.
+    """
+    def gain(w):
+        magnitude = gm1 / (w * cc)
+        magnitude *= math.hypot(1, w / zero) if math.isfinite(zero) else 1
+        for pole in (p2, p3, p_fold):
+            magnitude /= math.hypot(1, w / pole)
+        mirror = complex(1, w / z_mirror) / complex(1, w / p_mirror)
+        return magnitude * abs((1 + mirror) / 2)
+
+    low, high = gm1 / cc / 100, gm1 / cc * 100
+    if gain(low) < 1 or gain(high) > 1:
+        raise ValueError("the loop gain does not cross unity within two decades of gm1/Cc")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if gain(middle) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
 def design_model(gm1, gm2, cc, c1, c2, gm_fold, c_fold, gm4, c_mirror, rc=None):
     """Poles, zeros and losses of the design; Rc defaults to the zero on p2."""
-    wu = 2 * math.pi * ugb_from(gm1, cc)
     p2 = second_pole(gm2, cc, c1, c2)
     rc = nulling_resistor(gm2, cc, c1, c2) if rc is None else _positive("rc", rc)
     zero = nulling_zero(gm2, cc, rc)
     p3 = third_pole(rc, c1)
     p_fold = fold_pole(gm_fold, c_fold)
     p_mirror, z_mirror = mirror_pair(gm4, c_mirror)
+    wu = crossover(_positive("gm1", gm1), _positive("cc", cc), p2, zero, p3, p_fold,
+                   p_mirror, z_mirror)
     losses = phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror)
     return DesignMacro(wu, p2, rc, zero, p3, p_fold, p_mirror, z_mirror, losses)
 

@@ -1,0 +1,229 @@
+# ------------------------------------------------------------------
+# checks/hand_model.py  Hand-model figures against ngspice
+# ------------------------------------------------------------------
+import argparse
+import re
+import statistics
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from apposedpairs.sizing import gmid, opamp, resistor, spice
+
+CORNERS = (opamp.TT, opamp.FAST)
+SAMPLES = 20
+PFET_PARAMETER = "msky130_fd_pr__pfet_g5v0d10v5"
+
+# figure, tolerance, kind: "rel" as a fraction of the simulated value, "abs" in its unit
+TOLERANCES = {
+    "ib_ua":     (0.10, "rel"),
+    "gm1_us":    (0.10, "rel"),
+    "p2_mhz":    (0.30, "rel"),
+    "ugb_mhz":   (0.20, "rel"),
+    "pm_deg":    (10.0, "abs"),
+    "offset_mv": (0.40, "rel"),
+}
+
+LOOP = """* hand_model  loop gain of the follower, broken for AC by L1 and C1
+{header}
+{netlist}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Vin INP 0 dc {{vcm}} ac 1
+X1 VDD VSS INP INN OUT opamp
+L1 OUT INN 1G
+C1 INN 0 1
+CL OUT 0 {{cl}}
+.control
+op
+let ib_ua = @m.x1.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
+let gm1_us = @m.x1.xm3a_1.{pfet}[gm] * {pair_fingers} * 1e6
+print ib_ua gm1_us
+ac dec 40 0.1 1g
+let mag = db(v(out))
+let phase = 180 / pi * cph(v(out))
+meas ac phase_low find phase at=0.1
+meas ac ugb when mag=0
+meas ac phase_u find phase when mag=0
+let ugb_mhz = ugb / 1e6
+let pm_deg = 180 + phase_u
+print phase_low ugb_mhz pm_deg
+.endc
+.end
+"""
+
+# Rc is replaced by 1/Gm2, which sends the Miller zero to infinity, so the
+# transimpedance from o1 shows p1 and p2 alone.
+SECOND_POLE = """* hand_model  second pole from the transimpedance of the second stage
+{header}
+{netlist}
+Vdd VDD 0 {{vdd}}
+Vss VSS 0 0
+Vin INP 0 dc {{vcm}}
+X1 VDD VSS INP INN OUT O1 opamp
+L1 OUT INN 1G
+C1 INN 0 1
+CL OUT 0 {{cl}}
+Iin 0 O1 dc 0 ac 1
+.control
+ac dec 100 0.01 10g
+let phase = 180 / pi * cph(v(out))
+meas ac phase_low find phase at=0.01
+let lag = phase_low - phase
+meas ac p2 when lag=135
+let p2_mhz = p2 / 1e6
+print phase_low p2_mhz
+.endc
+.end
+"""
+
+OFFSET = """* hand_model  follower offset after a 10 us VDD ramp, one mismatch sample
+{header}
+{netlist}
+Vdd VDD 0 pwl(0 0 10u {{vdd}})
+Vss VSS 0 0
+Vin INP 0 dc {{vcm}}
+X1 VDD VSS INP OUT OUT opamp
+CL OUT 0 {{cl}}
+.control
+tran 20n 40u
+meas tran vout find v(out) at=39u
+let offset_mv = (vout - {vcm}) * 1e3
+print offset_mv
+.endc
+.end
+"""
+
+
+class ComparisonError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Row:
+    figure: str
+    hand: float
+    simulated: float
+    tolerance: float
+    kind: str
+
+    @property
+    def error(self):
+        if self.kind == "abs":
+            return self.hand - self.simulated
+        return (self.hand - self.simulated) / self.simulated
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.tolerance
+
+
+def compare(figure, hand, simulated):
+    """One figure against its tolerance; a missing or non-positive simulation fails."""
+    base = figure.split(".")[-1]
+    if base not in TOLERANCES:
+        raise ComparisonError(f"no tolerance for figure {figure}")
+    tolerance, kind = TOLERANCES[base]
+    if simulated is None:
+        raise ComparisonError(f"{figure} was not simulated")
+    if kind == "rel" and simulated <= 0:
+        raise ComparisonError(f"{figure} simulated as {simulated:g}, not a positive value")
+    return Row(figure, hand, simulated, tolerance, kind)
+
+
+def _second_pole_netlist(text, rc):
+    text = text.replace(".subckt opamp VDD VSS INP INN OUT", ".subckt opamp VDD VSS INP INN OUT o1", 1)
+    text, count = re.subn(r"^XRc o1 cm .*$", f"RRc o1 cm {rc:.6g}", text, flags=re.M)
+    if count != 1:
+        raise ComparisonError("the netlist has no single Rc to replace")
+    return text
+
+
+def simulate(sizing, netlist_text, out, samples=SAMPLES):
+    corners = spice.corners()
+    devices = sizing.devices
+    fill = {"pfet": PFET_PARAMETER, "core_fingers": devices["MB1"].fingers,
+            "pair_fingers": devices["M3"].fingers}
+    jobs, labels = [], []
+    for name in CORNERS:
+        corner = corners[name]
+        head = spice.header(corner)
+        gm2 = sizing.figures[f"model_{name}"]["gm"]["M9"]
+        jobs.append((LOOP.format(header=head, netlist=netlist_text, **fill), out / f"loop_{name}"))
+        labels.append(("loop", name))
+        jobs.append((SECOND_POLE.format(header=head, netlist=_second_pole_netlist(netlist_text, 1 / gm2)),
+                     out / f"p2_{name}"))
+        labels.append(("p2", name))
+    typical = corners[opamp.TT]
+    vcm = typical.get("params", {}).get("vcm", 1.0)
+    for seed in range(1, samples + 1):
+        jobs.append((OFFSET.format(header=spice.header(typical, seed), netlist=netlist_text, vcm=vcm),
+                     out / f"offset_{seed}"))
+        labels.append(("offset", seed))
+    results = spice.run_many(jobs)
+
+    simulated, offsets = {}, []
+    for (kind, key), figures in zip(labels, results):
+        if kind == "loop":
+            spice.need(figures, ("ib_ua", "gm1_us", "phase_low", "ugb_mhz", "pm_deg"), f"loop at {key}")
+            if abs(figures["phase_low"]) > 5:
+                raise ComparisonError(f"loop gain at {key} starts at {figures['phase_low']:.1f} deg, "
+                                      "not near 0; the probe has the wrong sense")
+            if key == opamp.TT:
+                simulated["ib_ua"] = figures["ib_ua"]
+            for name in ("gm1_us", "ugb_mhz", "pm_deg"):
+                simulated[f"{key}.{name}"] = figures[name]
+        elif kind == "p2":
+            spice.need(figures, ("p2_mhz",), f"second pole at {key}")
+            simulated[f"{key}.p2_mhz"] = figures["p2_mhz"]
+        else:
+            spice.need(figures, ("offset_mv",), f"offset sample {key}")
+            offsets.append(figures["offset_mv"])
+    simulated["offset_mv"] = statistics.stdev(offsets)
+    return simulated
+
+
+def rows(hand, simulated):
+    missing = sorted(set(hand) - set(simulated))
+    if missing:
+        raise ComparisonError(f"not simulated: {', '.join(missing)}")
+    return [compare(figure, hand[figure], simulated[figure]) for figure in sorted(hand)]
+
+
+def report(table):
+    lines = [f"{'figure':24s} {'hand':>10s} {'ngspice':>10s} {'error':>9s} {'limit':>7s}  verdict"]
+    for row in table:
+        error = f"{row.error:+.2f}" if row.kind == "abs" else f"{row.error * 100:+.1f}%"
+        limit = f"{row.tolerance:g}" if row.kind == "abs" else f"{row.tolerance * 100:g}%"
+        lines.append(f"{row.figure:24s} {row.hand:10.4g} {row.simulated:10.4g} {error:>9s} "
+                     f"{limit:>7s}  {'pass' if row.passed else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare the sizing's hand model with ngspice.")
+    parser.add_argument("--tables", default="build/gmid")
+    parser.add_argument("--out", default="build/hand_model")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    args = parser.parse_args(argv)
+    try:
+        sizing = opamp.size(gmid.load(args.tables))
+        simulated = simulate(sizing, opamp.netlist(sizing), Path(args.out).resolve(), args.samples)
+        table = rows(opamp.hand_figures(sizing), simulated)
+    except (ComparisonError, spice.SpiceError, opamp.SizingError, gmid.TableError,
+            gmid.SweepError, resistor.ModelError) as error:
+        print(f"hand model: {error}", file=sys.stderr)
+        return 1
+    text = report(table)
+    Path(args.out, "report.txt").write_text(text + "\n")
+    print(text)
+    failed = [row.figure for row in table if not row.passed]
+    if failed:
+        print(f"hand model: {len(failed)} figures outside their tolerance: {', '.join(failed)}")
+        return 1
+    print(f"hand model: {len(table)} figures within their tolerances")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
