@@ -4,18 +4,40 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
-TABLES  := cells/primitives.toml
+CELLS   := cells/primitives.toml
 
-.PHONY: all deps layouts signoff tables test tools clean
+.PHONY: all deps tools tables sizing views hand-model bias-corners layouts signoff test clean
 
-all: signoff
+all: sizing views hand-model bias-corners signoff
 
 # ------------------------------------------------------------------
-# Layouts and schematics
+# Sizing: gm/ID tables, op-amp sizes and schematic, own checks
+# ------------------------------------------------------------------
+
+tables: deps tools
+	$(PYTHON) -m apposedpairs.sizing.gmid --out build/gmid
+
+sizing: tables
+	$(PYTHON) -m apposedpairs.sizing.opamp --tables build/gmid --out build/opamp
+
+# the committed views must equal the ones just built
+views: sizing
+	cmp build/opamp/opamp.spice apposedpairs/sizing/opamp.spice
+	cmp build/opamp/opamp.sizes.toml apposedpairs/sizing/opamp.sizes.toml
+
+hand-model: tables
+	$(PYTHON) -m apposedpairs.checks.hand_model --tables build/gmid --out build/hand_model
+
+bias-corners: tables
+	$(PYTHON) -m apposedpairs.sizing.bias_corners --tables build/gmid --out build/bias_corners.rst
+	cmp build/bias_corners.rst doc/bias_corners.rst
+
+# ------------------------------------------------------------------
+# Layouts and schematics of the primitives
 # ------------------------------------------------------------------
 
 layouts: deps tools
-	$(PYTHON) -m apposedpairs.build $(TABLES) --out build
+	$(PYTHON) -m apposedpairs.build $(CELLS) --out build
 
 # ------------------------------------------------------------------
 # Sign-off, every configuration whole
@@ -24,17 +46,11 @@ layouts: deps tools
 signoff: layouts
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    log=build/$$(basename $$config .toml).signoff.txt; \
+	    $(SIGNOFF) run $$config | tee $$log; \
+	    tail -n 1 $$log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
 	done; \
 	exit $$status
-
-# ------------------------------------------------------------------
-# gm/ID tables of the thick-oxide devices
-# ------------------------------------------------------------------
-
-tables:
-	$(PYTHON) -m apposedpairs.sizing.gmid --out build/gmid
 
 # ------------------------------------------------------------------
 # Tests of the project's own code

@@ -1,0 +1,311 @@
+# ------------------------------------------------------------------
+# tests/test_opamp_sizing.py  Op-amp sizing, budgets and passives
+# ------------------------------------------------------------------
+import math
+import tomllib
+from types import SimpleNamespace
+
+import pytest
+
+from apposedpairs.sizing import gmid, opamp
+from apposedpairs.sizing.macro import Losses
+from apposedpairs.sizing.opamp import FAST, NFET, PFET, SLOW, TT, Device, Sizing, SizingError
+
+
+# ------------------------------------------------------------------
+# Fake tables
+# ------------------------------------------------------------------
+
+class FakeTables:
+    """Analytic gm/ID curves in place of build/gmid.
+
+    The density falls by e for every SLOPE of gm/ID, from TOP at GM_ID_LOW
+    down to about 1e-12 A/um at GM_ID_HIGH, and VGS falls linearly with
+    gm/ID.  The span reaches the 1 nA probe of core_current().
+    """
+
+    GM_ID_LOW  = 2.0
+    GM_ID_HIGH = 30.0
+    TOP        = 1e-4
+    SLOPE      = 1.52
+    VGS_HIGH   = 0.8
+    VGS_SLOPE  = 0.024
+
+    def gm_id_min(self, device, corner, l, vds):
+        return self.GM_ID_LOW
+
+    def gm_id_max(self, device, corner, l, vds):
+        return self.GM_ID_HIGH
+
+    def density(self, gm_id):
+        return self.TOP * math.exp(-(gm_id - self.GM_ID_LOW) / self.SLOPE)
+
+    def at(self, device, corner, l, vds, gm_id):
+        if not self.GM_ID_LOW <= gm_id <= self.GM_ID_HIGH:
+            raise gmid.TableError(f"gm_id = {gm_id:g} /V is outside the fake table")
+        return {
+            "id_w":   self.density(gm_id),
+            "gm_gds": 50.0,
+            "vdsat":  2 / gm_id,
+            "cgg_w":  2e-15 * l,
+            "cdd_w":  0.5e-15,
+            "vgs":    self.VGS_HIGH + self.VGS_SLOPE * (self.GM_ID_HIGH - gm_id),
+        }
+
+
+@pytest.fixture
+def tables():
+    return FakeTables()
+
+
+# ------------------------------------------------------------------
+# Lookups
+# ------------------------------------------------------------------
+
+def test_at_density_inverts_the_lookup(tables):
+    top = tables.density(FakeTables.GM_ID_LOW)
+    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    for id_w in (top * (1 - 1e-6), 83e-9, lowest * (1 + 1e-6)):
+        point = opamp.at_density(tables, PFET, TT, 2.0, 1.65, id_w)
+        assert point["id_w"] == pytest.approx(id_w, rel=1e-6, abs=0)
+        again = tables.at(PFET, TT, 2.0, 1.65, point["gm_id"])
+        assert again["id_w"] == pytest.approx(id_w, rel=1e-6, abs=0)
+        assert point["vgs"] == pytest.approx(again["vgs"], rel=1e-12)
+
+
+def test_at_density_table_edges(tables):
+    top = tables.density(FakeTables.GM_ID_LOW)
+    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    assert opamp.at_density(tables, NFET, TT, 1.0, 1.0, top)["gm_id"] == \
+        pytest.approx(FakeTables.GM_ID_LOW, rel=1e-9)
+    assert opamp.at_density(tables, NFET, TT, 1.0, 1.0, lowest)["gm_id"] == \
+        pytest.approx(FakeTables.GM_ID_HIGH, rel=1e-9)
+
+
+def test_density_above_the_table(tables):
+    top = tables.density(FakeTables.GM_ID_LOW)
+    with pytest.raises(SizingError, match="above the table"):
+        opamp.at_density(tables, NFET, TT, 1.0, 1.0, top * (1 + 1e-6))
+
+
+def test_density_below_weak_inversion(tables):
+    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    with pytest.raises(SizingError, match="below the weak-inversion end"):
+        opamp.at_density(tables, NFET, TT, 1.0, 1.0, lowest * (1 - 1e-6))
+
+
+@pytest.mark.parametrize("width, finger, count", [
+    (10.0, 5.0, 2),
+    (12.4, 5.0, 2),
+    (12.6, 5.0, 3),
+    (1.0,  5.0, 1),     # never below one finger
+    (0.0,  5.0, 1),
+    (48.0, 4.0, 12),
+])
+def test_fingers_for(width, finger, count):
+    assert opamp.fingers_for(width, finger) == count
+
+
+@pytest.mark.parametrize("value, step, snapped", [
+    (1.0024,   0.005, 1.0),
+    (1.0026,   0.005, 1.005),
+    (3.785,    0.005, 3.785),
+    (0.123456, 0.05,  0.1),
+    (0.226,    0.05,  0.25),
+])
+def test_grid(value, step, snapped):
+    assert opamp.grid(value, step) == pytest.approx(snapped, abs=1e-12)
+
+
+# ------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["typ", "low", "high"])
+@pytest.mark.parametrize("length", [0.6, 3.785, 26.075, 137.5])
+def test_resistor_length_round_trip(length, corner):
+    found = opamp.resistor_length(opamp.resistor_value(length, corner), corner)
+    assert abs(found - length) <= 0.005 + 1e-9
+
+
+def test_resistor_too_long():
+    with pytest.raises(SizingError, match="over 500"):
+        opamp.resistor_length(1.01 * opamp.resistor_value(500.0))
+
+
+def test_resistor_value_with_temperature():
+    head, body = opamp.resistor.head_and_body(26.075, opamp.RESISTOR_W)
+    assert opamp.resistor_value(26.075, "typ", 25) == pytest.approx(2 * head + body, rel=1e-12)
+
+    # heads: 1 - 4.3e-4 * 100 - 1.3e-5 * 100**2 = 0.827, body 0.780
+    hot = 2 * head * 0.827 + body * 0.780
+    assert opamp.resistor_value(26.075, "typ", 125) == pytest.approx(hot, rel=1e-6)
+
+
+def test_mim_capacitance_by_hand():
+    assert opamp.mim_capacitance(10) == pytest.approx(2e-15 * 10.15 ** 2, rel=1e-12)
+    assert opamp.mim_capacitance(10) == pytest.approx(206.045e-15, rel=1e-9)
+    assert opamp.mim_capacitance(10, "high") == pytest.approx(2.23e-15 * 10.245 ** 2, rel=1e-12)
+    assert opamp.mim_capacitance(10, "low") == pytest.approx(1.78e-15 * 10.055 ** 2, rel=1e-12)
+
+
+# ------------------------------------------------------------------
+# Offset
+# ------------------------------------------------------------------
+
+def test_offset_sigma_by_hand():
+    sizing = Sizing(devices={
+        "M3": Device(PFET, 6.0, 2.0, 16),      # 192 um2
+        "M7": Device(NFET, 3.0, 8.0, 11),      # 264 um2
+        "M4": Device(PFET, 5.4, 3.0, 1),       # 16.2 um2
+    })
+    gm = {"M3": 100e-6, "M7": 90e-6, "M4": 25e-6}
+
+    # pair    17 / sqrt(192)          = 17 / 13.856406  = 1.2268693 mV
+    # sinks   0.9  * 11.6 / sqrt(264)  = 0.9 * 0.7139307 = 0.6425376 mV
+    # mirror  0.25 * 17 / sqrt(16.2)   = 0.25 * 4.2236840 = 1.0559210 mV
+    # total   sqrt(1.5052086 + 0.4128545 + 1.1149692)     = 1.7415602 mV
+    terms = opamp.offset_sigma(sizing, gm)
+    assert terms["pair"] == pytest.approx(1.2268693, rel=1e-6)
+    assert terms["sinks"] == pytest.approx(0.6425376, rel=1e-6)
+    assert terms["mirror"] == pytest.approx(1.0559210, rel=1e-6)
+    assert terms["total"] == pytest.approx(1.7415602, rel=1e-6)
+
+
+# ------------------------------------------------------------------
+# Budgets
+# ------------------------------------------------------------------
+
+NOMINAL = 100e-6
+OFFSET_DEVICES = {
+    "M3": Device(PFET, 6.0, 2.0, 16),
+    "M7": Device(NFET, 3.0, 8.0, 11),
+    "M4": Device(PFET, 5.4, 3.0, 1),
+}
+GM = {"M3": 100e-6, "M7": 90e-6, "M4": 25e-6}
+
+
+def fake_budget(monkeypatch, rt_ua, loss_deg=None):
+    """Budgets on a 100 uA supply, with each corner's R(T) current and phase loss given."""
+    loss_deg = loss_deg or {TT: 10.0, FAST: 10.0}
+    monkeypatch.setattr(opamp, "nominal_current", lambda sizing: {"supply": NOMINAL})
+
+    def corner_scale(tables, sizing, corner, real):
+        return rt_ua[corner] * 1e-6 / NOMINAL if real else 1.0
+
+    def corner_model(tables, sizing, corner):
+        losses = Losses(p2=loss_deg[corner], zero=0.0, p3=0.0, fold=0.0,
+                        mirror_pole=0.0, mirror_zero=0.0)
+        return {"gm": GM, "model": SimpleNamespace(losses=losses)}
+
+    monkeypatch.setattr(opamp, "corner_scale", corner_scale)
+    monkeypatch.setattr(opamp, "corner_model", corner_model)
+    return opamp.budgets(None, Sizing(devices=dict(OFFSET_DEVICES)))
+
+
+@pytest.mark.parametrize("slow, fast", [(500.1, 400.0), (400.0, 500.1)])
+def test_supply_current_just_over(monkeypatch, slow, fast):
+    with pytest.raises(SizingError, match=r"500\.1 uA with R\(T\)"):
+        fake_budget(monkeypatch, {SLOW: slow, FAST: fast})
+
+
+@pytest.mark.parametrize("slow, fast", [(499.9, 400.0), (400.0, 499.9)])
+def test_supply_current_just_inside(monkeypatch, slow, fast):
+    figures = fake_budget(monkeypatch, {SLOW: slow, FAST: fast})
+    assert figures["iq_tt"] == pytest.approx(NOMINAL, rel=1e-12)
+    assert figures[f"iq_{SLOW}_rt"] == pytest.approx(slow * 1e-6, rel=1e-9)
+    assert figures[f"iq_{FAST}_rt"] == pytest.approx(fast * 1e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("slow, fast, worst", [(650.0, 520.0, "650.0"), (520.0, 650.0, "650.0")])
+def test_supply_current_names_the_worst_corner(monkeypatch, slow, fast, worst):
+    with pytest.raises(SizingError, match=f"{worst} uA"):
+        fake_budget(monkeypatch, {SLOW: slow, FAST: fast})
+
+
+@pytest.mark.parametrize("corner", [TT, FAST])
+def test_phase_loss_just_over(monkeypatch, corner):
+    loss = {TT: 10.0, FAST: 10.0, corner: 30.01}
+    with pytest.raises(SizingError, match=f"30.0 deg at {corner}"):
+        fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, loss)
+
+
+def test_phase_loss_just_inside(monkeypatch):
+    figures = fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, {TT: 29.99, FAST: 29.99})
+    assert figures[f"model_{TT}"]["model"].losses.total == pytest.approx(29.99)
+    assert figures["gm1"] == GM["M3"]
+    assert figures["offset"]["total"] == pytest.approx(1.7415602, rel=1e-6)
+
+
+# ------------------------------------------------------------------
+# Whole sizing
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def sized():
+    return opamp.size(FakeTables())
+
+
+def test_sizes_set_by_the_design_decisions(sized):
+    # IB / (ID3 / 16) = 3 core fingers, 2 ID3 / IB = 10.7 sink units,
+    # 2 ID3 / 2.25 uA = 7.1 tail fingers, 55 uA / 2.25 uA = 24.4 source fingers
+    fingers = {name: device.fingers for name, device in sized.devices.items()}
+    assert fingers["M3"] == 16
+    assert (fingers["MB1"], fingers["MB2"]) == (3, 12)
+    assert fingers["M7"] == 11
+    assert (fingers["M1"], fingers["M8"]) == (7, 24)
+    assert sized.devices["M7"].current == pytest.approx(16.5e-6)
+    assert sized.devices["M6"].current == pytest.approx(8.5e-6)
+    assert sized.devices["M9"].current == pytest.approx(54e-6)
+
+
+def test_compensation_capacitor(sized):
+    gm1 = sized.devices["M3"].gm_id * opamp.ID3
+    unit = opamp.mim_capacitance(opamp.CC_UNIT)
+    assert sized.cc_units == max(1, round(gm1 / (2 * math.pi * opamp.UGB_TT) / unit))
+    assert sized.cc == pytest.approx(sized.cc_units * unit)
+
+
+def test_bias_resistor_from_the_core(sized, tables):
+    # VGS falls linearly with gm/ID, and a quarter density is SLOPE ln 4 higher
+    drop = FakeTables.VGS_SLOPE * FakeTables.SLOPE * math.log(4)
+    assert sized.rbias == pytest.approx(drop / opamp.IB, rel=1e-6)
+    assert opamp.resistor_value(sized.rbias_length) == pytest.approx(sized.rbias, rel=0.001)
+
+
+def test_size_table_reads_back(sized):
+    table = tomllib.loads(opamp.size_table(sized))
+    assert table["devices"]["M3"]["fingers"] == 16
+    assert table["passives"]["cc_units"] == sized.cc_units
+    assert table["current_ua"]["total_tt"] == pytest.approx(sized.figures["iq_tt"] * 1e6, abs=0.01)
+    assert set(table["hand"]) == set(opamp.hand_figures(sized))
+
+
+def test_hand_figures(sized):
+    figures = opamp.hand_figures(sized)
+    assert figures["ib_ua"] == pytest.approx(1.5)
+    for corner in (TT, FAST):
+        model = sized.figures[f"model_{corner}"]["model"]
+        assert figures[f"{corner}.pm_deg"] == pytest.approx(90 - model.losses.total)
+        assert figures[f"{corner}.ugb_mhz"] == pytest.approx(model.wu / (2 * math.pi) / 1e6)
+
+
+def test_netlist_has_one_rc(sized):
+    text = opamp.netlist(sized)
+    assert text.count("\nXRc ") == 1
+    assert f"l={sized.rc_length:g}" in text
+    assert sum(line.startswith("XM3a") for line in text.splitlines()) == 16
+
+
+def test_main_writes_the_views(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(gmid, "load", lambda folder: FakeTables())
+    assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "opamp")]) == 0
+    assert (tmp_path / "opamp" / "opamp.spice").is_file()
+    assert (tmp_path / "opamp" / "opamp.sizes.toml").is_file()
+    assert "uA at tt" in capsys.readouterr().out
+
+
+def test_main_without_tables(tmp_path, capsys):
+    assert opamp.main(["--tables", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
+    assert "opamp sizing:" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
