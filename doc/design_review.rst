@@ -9,8 +9,9 @@ This table follows every finding of the design review of the plan (architecture 
 specification) and every case of the second review of the plan. For each it gives the failing
 case in short, its severity, the fix, and the test or run that covers it. A finding whose part
 is not built yet names the row of ``signoff/pending`` that holds it open. Runs named here are
-``signoff run signoff/primitives.toml`` and ``signoff sim signoff/primitives.toml pair_offset
---samples 40`` on the commit that adds this table.
+``signoff run signoff/primitives.toml``, ``signoff sim signoff/primitives.toml pair_offset
+--samples 40``, ``make hand-model`` and ``python3 -m apposedpairs.sizing.bias_corners`` on the
+commit that last changed this table.
 
 2. First review
 ===============
@@ -33,21 +34,27 @@ The findings of the first review are listed below in its order.
      - Rc placed for a left-half-plane zero on p2, the full p2 expression, the fold and mirror
        poles in the macro model, and non-dominant losses held to 30 degrees at tt_27_3v3 and
        ff_125_3v6.
-     - Not built yet: ``apposedpairs:sizing:macro_model``, ``apposedpairs:check:hand_model``,
-       ``opamp:spec:pm``.
+     - The sizing holds the non-dominant loss to 8.9 deg at tt_27_3v3 and 24.0 deg at
+       ff_125_3v6 (size table), and ``make hand-model`` compares the PM with ngspice at both
+       corners (73.7 and 63.9 deg). The signed-off row is not built yet: ``opamp:spec:pm``.
    * - 2
      - The constant-gm core grows 2.0 to 2.4 times at ff and 125 C, taking a 245 uA plan to
        500 to 580 uA.
      - high
      - About 190 uA nominal, a branch table, a cascoded core.
-     - Not built yet: ``apposedpairs:sizing:opamp``, ``opamp:spec:iq``.
+     - The sizing holds 97.8 uA nominal; the bias corner report gives at most 152.6 uA as
+       modeled and 202.0 uA with R(T) at ff_125_3v6. The signed-off row is not built yet:
+       ``opamp:spec:iq``.
    * - 3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the simulated Rbias
        is 1.28 times the real one at 125 C.
      - high
      - Sizing applies R(T) from the kit's tc1 and tc2; a resistor study reruns the hot and
        cold corners with the coefficients applied.
-     - Not built yet: ``apposedpairs:study:resistor_tc``.
+     - The sizing's resistor model gives R(T), compared with a hand calculation at
+       -40 and 125 C in its tests; the sizing and the bias corner report apply it to the
+       supply current. The rerun of the other benches is not built yet:
+       ``apposedpairs:study:resistor_tc``.
    * - 4
      - A bias core without start-up stays at 0.4 nA from a 10 us ramp and still meets the iq
        row.
@@ -61,9 +68,10 @@ The findings of the first review are listed below in its order.
      - A 2.2 mV budget split by area over the pair, M7 and M4.
      - The pair's share is built: row ``pair_large_offset_sigma`` measured 1.18 mV over 40
        samples for the 192 um2 pair against 1.23 mV from the kit's 17 mV um, and row
-       ``pair_small_offset_sigma`` 4.23 mV against 4.25 mV for the 16 um2 pair. The sinks and
-       the mirror are not built yet: ``apposedpairs:bench:offset_monte_carlo``,
-       ``opamp:spec:offset_sigma``.
+       ``pair_small_offset_sigma`` 4.23 mV against 4.25 mV for the 16 um2 pair. The sizing
+       splits 1.75 mV over the pair, the sinks and the mirror load, and ``make hand-model``
+       measured 1.63 mV over 20 samples of the sized schematic. The op-amp's signed-off row is
+       not built yet: ``apposedpairs:bench:offset_monte_carlo``, ``opamp:spec:offset_sigma``.
    * - 6
      - A wrapped phase reads a loop with a margin of -13 degrees as 347 degrees.
      - medium
@@ -101,12 +109,13 @@ The findings of the first review are listed below in its order.
      - The CI time was guessed.
      - medium
      - A counted budget, timed on two cores.
-     - ``doc/ci_budget.rst``, from the timed ``.ci/run`` of the commit that adds it.
+     - The CI time budget, from the timed ``.ci/run`` of the commit that last changed it.
    * - 12
      - The reference report's gm1 of 955.04 uS does not follow from 2 pi 90 MHz 1.6 pF.
      - note
      - The recomputed figures are compared, never gated.
-     - Not built yet: ``apposedpairs:study:reference_values``.
+     - The reference study recomputes the report's figures (904.8 uS from
+       2 pi 90 MHz 1.6 pF; 955.04 uS is 2 pi 95 MHz 1.6 pF).
 
 3. Second review
 ================
@@ -131,7 +140,10 @@ is written into the reason of the pending row of the part that must meet it.
      - The sizing must hold iq within 500 uA with R(T) from the kit's coefficients applied at
        every corner, before layout (about 125 uA nominal, or a second-stage bias that does
        not follow 1/R squared).
-     - Not built yet: ``apposedpairs:sizing:opamp``.
+     - Fixed in the sizing: the core's devices run in weak inversion, so its current follows
+       1/R, and the nominal total is 97.8 uA. The sizing stops when the current with R(T)
+       exceeds 500 uA, and the bias corner report gives at most 202.0 uA with R(T) at every
+       locked corner.
    * - 2
      - A 10 us ramp couples 0.33 uA per pF and can start the bias by itself; a 10 ms ramp
        couples 0.33 nA per pF, which leakage absorbs, so a capacitively coupled start-up can
@@ -139,4 +151,41 @@ is written into the reason of the pending row of the part that must meet it.
      - high
      - The start-up must conduct at a static VDD until the core runs. The dc bench powers up
        from a 10 us and from a 10 ms ramp and reports the offset of larger magnitude.
-     - Not built yet: ``apposedpairs:fault:startup_removed``, ``opamp:spec:offset_sys``.
+     - The sized start-up conducts at a static VDD: a pull-up (MS3) holds the start-up node
+       high until the core's current (MS2) pulls it low. The dc bench with both ramps is not
+       built yet: ``apposedpairs:fault:startup_removed``, ``opamp:spec:offset_sys``.
+
+4. Findings of the sizing
+=========================
+
+The sizing found the cases below by simulation of the sized schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - ngspice can settle the operating point where the res_xhigh_po body model has a negative
+       resistance, with Rbias's node hundreds of volts below VSS, the core dead and the
+       start-up on. The AC benches then read nonsense at some corners.
+     - high
+     - Every deck runs with ``.option method=gear rshunt=1e12``, and a reverse-biased NMOS
+       drain (MB17) sits on the Rbias node.
+     - ``make hand-model`` and the bias corner report at all 19 corners.
+   * - 2
+     - The 4x core device with its bulk at VDD sees a body effect that the gm/ID tables lack,
+       so the core ran well below the sized current.
+     - medium
+     - The 4x device sits in its own n-well tied to its source.
+     - ``make hand-model`` (IB within 1 percent).
+   * - 3
+     - A device multiplier on one kit instance draws one mismatch sample for all its fingers,
+       so a Monte Carlo run reads the offset of a single finger's area.
+     - medium
+     - The schematic repeats one instance a finger.
+     - ``make hand-model`` (offset sigma over 20 samples).

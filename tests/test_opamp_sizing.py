@@ -17,19 +17,19 @@ from apposedpairs.sizing.opamp import FAST, NFET, PFET, SLOW, TT, Device, Sizing
 # ------------------------------------------------------------------
 
 class FakeTables:
-    """Analytic gm/ID curves in place of build/gmid.
+    """EKV-style gm/ID curves in place of build/gmid.
 
-    The density falls by e for every SLOPE of gm/ID, from TOP at GM_ID_LOW
-    down to about 1e-12 A/um at GM_ID_HIGH, and VGS falls linearly with
-    gm/ID.  The span reaches the 1 nA probe of core_current().
+    With x = (gm/ID) n UT the inversion coefficient is (1 - x) / x**2, and
+    VGS - VT = 2 n UT ln(exp(sqrt(IC)) - 1).  The top gm/ID sits at an
+    inversion coefficient of 1e-5, below the 1 nA probe of core_current().
     """
 
+    UT         = 0.02585
+    N_UT       = 1.3 * UT
     GM_ID_LOW  = 2.0
-    GM_ID_HIGH = 30.0
-    TOP        = 1e-4
-    SLOPE      = 1.52
-    VGS_HIGH   = 0.8
-    VGS_SLOPE  = 0.024
+    GM_ID_HIGH = (1 - 1e-5) / N_UT
+    MU_COX     = {NFET: 120e-6, PFET: 40e-6}     # A/V2
+    VT         = {NFET: 0.7, PFET: 0.9}
 
     def gm_id_min(self, device, corner, l, vds):
         return self.GM_ID_LOW
@@ -37,20 +37,31 @@ class FakeTables:
     def gm_id_max(self, device, corner, l, vds):
         return self.GM_ID_HIGH
 
-    def density(self, gm_id):
-        return self.TOP * math.exp(-(gm_id - self.GM_ID_LOW) / self.SLOPE)
+    def specific(self, device, l):
+        """Specific current of one um of width, A/um."""
+        return 2 * self.N_UT * self.UT * self.MU_COX[device] / l
+
+    def vgs(self, device, inversion):
+        return self.VT[device] + 2 * self.N_UT * math.log(math.expm1(math.sqrt(inversion)))
 
     def at(self, device, corner, l, vds, gm_id):
         if not self.GM_ID_LOW <= gm_id <= self.GM_ID_HIGH:
             raise gmid.TableError(f"gm_id = {gm_id:g} /V is outside the fake table")
+        x = gm_id * self.N_UT
+        inversion = (1 - x) / x ** 2
         return {
-            "id_w":   self.density(gm_id),
+            "id_w":   inversion * self.specific(device, l),
             "gm_gds": 50.0,
             "vdsat":  2 / gm_id,
-            "cgg_w":  2e-15 * l,
+            "cgg_w":  2e-15 * l + 0.2e-15,
             "cdd_w":  0.5e-15,
-            "vgs":    self.VGS_HIGH + self.VGS_SLOPE * (self.GM_ID_HIGH - gm_id),
+            "vgs":    self.vgs(device, inversion),
         }
+
+    def edges(self, device, l):
+        """Highest and lowest density of a sweep."""
+        return (self.at(device, TT, l, 1.0, self.GM_ID_LOW)["id_w"],
+                self.at(device, TT, l, 1.0, self.GM_ID_HIGH)["id_w"])
 
 
 @pytest.fixture
@@ -63,8 +74,7 @@ def tables():
 # ------------------------------------------------------------------
 
 def test_at_density_inverts_the_lookup(tables):
-    top = tables.density(FakeTables.GM_ID_LOW)
-    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    top, lowest = tables.edges(PFET, 2.0)
     for id_w in (top * (1 - 1e-6), 83e-9, lowest * (1 + 1e-6)):
         point = opamp.at_density(tables, PFET, TT, 2.0, 1.65, id_w)
         assert point["id_w"] == pytest.approx(id_w, rel=1e-6, abs=0)
@@ -74,8 +84,7 @@ def test_at_density_inverts_the_lookup(tables):
 
 
 def test_at_density_table_edges(tables):
-    top = tables.density(FakeTables.GM_ID_LOW)
-    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    top, lowest = tables.edges(NFET, 1.0)
     assert opamp.at_density(tables, NFET, TT, 1.0, 1.0, top)["gm_id"] == \
         pytest.approx(FakeTables.GM_ID_LOW, rel=1e-9)
     assert opamp.at_density(tables, NFET, TT, 1.0, 1.0, lowest)["gm_id"] == \
@@ -83,15 +92,20 @@ def test_at_density_table_edges(tables):
 
 
 def test_density_above_the_table(tables):
-    top = tables.density(FakeTables.GM_ID_LOW)
+    top, _ = tables.edges(NFET, 1.0)
     with pytest.raises(SizingError, match="above the table"):
         opamp.at_density(tables, NFET, TT, 1.0, 1.0, top * (1 + 1e-6))
 
 
 def test_density_below_weak_inversion(tables):
-    lowest = tables.density(FakeTables.GM_ID_HIGH)
+    _, lowest = tables.edges(NFET, 1.0)
     with pytest.raises(SizingError, match="below the weak-inversion end"):
         opamp.at_density(tables, NFET, TT, 1.0, 1.0, lowest * (1 - 1e-6))
+
+
+def test_density_not_a_number(tables):
+    with pytest.raises(SizingError):
+        opamp.at_density(tables, NFET, TT, 1.0, 1.0, math.nan)
 
 
 @pytest.mark.parametrize("width, finger, count", [
@@ -153,19 +167,20 @@ def test_mim_capacitance_by_hand():
 # Offset
 # ------------------------------------------------------------------
 
-def test_offset_sigma_by_hand():
-    sizing = Sizing(devices={
-        "M3": Device(PFET, 6.0, 2.0, 16),      # 192 um2
-        "M7": Device(NFET, 3.0, 8.0, 11),      # 264 um2
-        "M4": Device(PFET, 5.4, 3.0, 1),       # 16.2 um2
-    })
-    gm = {"M3": 100e-6, "M7": 90e-6, "M4": 25e-6}
+PAIR_AND_LOADS = {
+    "M3": Device(PFET, 6.0, 2.0, 16),      # 192 um2
+    "M7": Device(NFET, 3.0, 8.0, 11),      # 264 um2
+    "M4": Device(PFET, 5.4, 3.0, 1),       # 16.2 um2
+}
+GM = {"M3": 100e-6, "M7": 90e-6, "M4": 25e-6}
 
-    # pair    17 / sqrt(192)          = 17 / 13.856406  = 1.2268693 mV
-    # sinks   0.9  * 11.6 / sqrt(264)  = 0.9 * 0.7139307 = 0.6425376 mV
-    # mirror  0.25 * 17 / sqrt(16.2)   = 0.25 * 4.2236840 = 1.0559210 mV
+
+def test_offset_sigma_by_hand():
+    # pair    17 / sqrt(192)          = 17 / 13.856406    = 1.2268693 mV
+    # sinks   0.9 * 11.6 / sqrt(264)  = 0.9 * 0.7139307   = 0.6425376 mV
+    # mirror  0.25 * 17 / sqrt(16.2)  = 0.25 * 4.2236840  = 1.0559210 mV
     # total   sqrt(1.5052086 + 0.4128545 + 1.1149692)     = 1.7415602 mV
-    terms = opamp.offset_sigma(sizing, gm)
+    terms = opamp.offset_sigma(Sizing(devices=dict(PAIR_AND_LOADS)), GM)
     assert terms["pair"] == pytest.approx(1.2268693, rel=1e-6)
     assert terms["sinks"] == pytest.approx(0.6425376, rel=1e-6)
     assert terms["mirror"] == pytest.approx(1.0559210, rel=1e-6)
@@ -177,12 +192,6 @@ def test_offset_sigma_by_hand():
 # ------------------------------------------------------------------
 
 NOMINAL = 100e-6
-OFFSET_DEVICES = {
-    "M3": Device(PFET, 6.0, 2.0, 16),
-    "M7": Device(NFET, 3.0, 8.0, 11),
-    "M4": Device(PFET, 5.4, 3.0, 1),
-}
-GM = {"M3": 100e-6, "M7": 90e-6, "M4": 25e-6}
 
 
 def fake_budget(monkeypatch, rt_ua, loss_deg=None):
@@ -200,7 +209,7 @@ def fake_budget(monkeypatch, rt_ua, loss_deg=None):
 
     monkeypatch.setattr(opamp, "corner_scale", corner_scale)
     monkeypatch.setattr(opamp, "corner_model", corner_model)
-    return opamp.budgets(None, Sizing(devices=dict(OFFSET_DEVICES)))
+    return opamp.budgets(None, Sizing(devices=dict(PAIR_AND_LOADS)))
 
 
 @pytest.mark.parametrize("slow, fast", [(500.1, 400.0), (400.0, 500.1)])
@@ -217,9 +226,9 @@ def test_supply_current_just_inside(monkeypatch, slow, fast):
     assert figures[f"iq_{FAST}_rt"] == pytest.approx(fast * 1e-6, rel=1e-9)
 
 
-@pytest.mark.parametrize("slow, fast, worst", [(650.0, 520.0, "650.0"), (520.0, 650.0, "650.0")])
-def test_supply_current_names_the_worst_corner(monkeypatch, slow, fast, worst):
-    with pytest.raises(SizingError, match=f"{worst} uA"):
+@pytest.mark.parametrize("slow, fast", [(650.0, 520.0), (520.0, 650.0)])
+def test_supply_current_names_the_worst_corner(monkeypatch, slow, fast):
+    with pytest.raises(SizingError, match=r"650\.0 uA"):
         fake_budget(monkeypatch, {SLOW: slow, FAST: fast})
 
 
@@ -267,8 +276,9 @@ def test_compensation_capacitor(sized):
 
 
 def test_bias_resistor_from_the_core(sized, tables):
-    # VGS falls linearly with gm/ID, and a quarter density is SLOPE ln 4 higher
-    drop = FakeTables.VGS_SLOPE * FakeTables.SLOPE * math.log(4)
+    # VGS of MB1 at IB over 18 um and of MB2 at a quarter of that, in closed form
+    unit = opamp.IB / 18 / tables.specific(PFET, opamp.PAIR_L)
+    drop = tables.vgs(PFET, unit) - tables.vgs(PFET, unit / 4)
     assert sized.rbias == pytest.approx(drop / opamp.IB, rel=1e-6)
     assert opamp.resistor_value(sized.rbias_length) == pytest.approx(sized.rbias, rel=0.001)
 

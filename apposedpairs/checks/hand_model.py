@@ -132,7 +132,10 @@ def compare(figure, hand, simulated):
 
 
 def _second_pole_netlist(text, rc):
-    text = text.replace(".subckt opamp VDD VSS INP INN OUT", ".subckt opamp VDD VSS INP INN OUT o1", 1)
+    text, ports = re.subn(r"^\.subckt opamp VDD VSS INP INN OUT$", ".subckt opamp VDD VSS INP INN OUT o1",
+                          text, flags=re.M)
+    if ports != 1:
+        raise ComparisonError("the netlist has no single .subckt opamp VDD VSS INP INN OUT line")
     text, count = re.subn(r"^XRc o1 cm .*$", f"RRc o1 cm {rc:.6g}", text, flags=re.M)
     if count != 1:
         raise ComparisonError("the netlist has no single Rc to replace")

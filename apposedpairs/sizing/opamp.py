@@ -83,6 +83,8 @@ class SizingError(ValueError):
 
 def at_density(tables, device, corner, l, vds, id_w):
     """Table point at a current density, by bisection on gm/ID."""
+    if not math.isfinite(id_w) or id_w <= 0:
+        raise SizingError(f"{device} at {corner}: current density {id_w!r} A/um is not positive")
     low = tables.gm_id_min(device, corner, l, vds)
     high = tables.gm_id_max(device, corner, l, vds)
     lowest = tables.at(device, corner, l, vds, high)["id_w"]
@@ -104,8 +106,8 @@ def at_density(tables, device, corner, l, vds, id_w):
 
 
 def fingers_for(width, finger):
-    count = max(1, round(width / finger))
-    return count
+    """Nearest whole number of fingers, a half rounded up, at least one."""
+    return max(1, math.floor(width / finger + 0.5))
 
 
 def grid(value, step=0.005):

@@ -28,7 +28,18 @@ def corners(path=LIMITS):
         table = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
         raise SpiceError(f"limits file {path} does not exist") from None
-    found = {entry["name"]: entry for entry in table.get("corner", [])}
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"limits file {path} is not valid TOML: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise SpiceError(f"a corner of {path} lacks {', '.join(missing)}")
+        if ("res" in entry) != ("cap" in entry):
+            raise SpiceError(f"corner {entry['name']} of {path} gives res and cap apart")
+        if entry["name"] in found:
+            raise SpiceError(f"limits file {path} repeats corner {entry['name']}")
+        found[entry["name"]] = entry
     if not found:
         raise SpiceError(f"limits file {path} names no corner")
     return found
@@ -97,6 +108,9 @@ def run(deck, folder):
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
+            if match[1] in figures and figures[match[1]] != float(match[2]):
+                raise SpiceError(f"ngspice run in {folder} printed {match[1]} twice, "
+                                 f"{figures[match[1]]:g} and {match[2]}")
             figures[match[1]] = float(match[2])
     return figures
 

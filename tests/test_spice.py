@@ -1,0 +1,211 @@
+# ------------------------------------------------------------------
+# tests/test_spice.py  Locked corners and ngspice runs
+# ------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import pytest
+
+from apposedpairs.sizing import gmid, spice
+from apposedpairs.sizing.spice import SpiceError
+
+TYPICAL = {"name": "tt_27_3v3", "process": "tt", "vdd": 3.3, "temp": 27,
+           "params": {"cl": "2p", "vcm": 1.0}}
+SLOW = {"name": "ss_m40_3v0", "process": "ss", "vdd": 3.0, "temp": -40,
+        "res": "high", "cap": "high"}
+FAST = {"name": "ff_125_3v6", "process": "ff", "vdd": 3.6, "temp": 125,
+        "res": "low", "cap": "low"}
+
+LIMITS = """\
+kind = "analog"
+
+[[corner]]
+name    = "tt_27_3v3"
+process = "tt"
+vdd     = 3.3
+temp    = 27
+params  = {cl = "2p", vcm = 1.0}
+
+[[corner]]
+name    = "ss_m40_3v0"
+process = "ss"
+vdd     = 3.0
+temp    = -40
+res     = "high"
+cap     = "high"
+"""
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# ------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------
+
+def test_corners_by_name(tmp_path):
+    found = spice.corners(write(tmp_path / "limits.toml", LIMITS))
+    assert list(found) == ["tt_27_3v3", "ss_m40_3v0"]
+    assert found["ss_m40_3v0"]["temp"] == -40
+    assert found["tt_27_3v3"]["params"]["vcm"] == 1.0
+
+
+def test_corners_missing_file(tmp_path):
+    with pytest.raises(SpiceError, match="does not exist"):
+        spice.corners(tmp_path / "none.toml")
+
+
+def test_corners_none_named(tmp_path):
+    with pytest.raises(SpiceError, match="names no corner"):
+        spice.corners(write(tmp_path / "limits.toml", 'kind = "analog"\n'))
+
+
+def test_corners_garbled(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.corners(write(tmp_path / "limits.toml", '[[corner]\nname = "tt_27_3v3"\n'))
+
+
+def test_corner_without_name(tmp_path):
+    with pytest.raises(SpiceError):
+        spice.corners(write(tmp_path / "limits.toml", '[[corner]]\nprocess = "tt"\n'))
+
+
+# ------------------------------------------------------------------
+# Model cards
+# ------------------------------------------------------------------
+
+def included(text):
+    return [Path(line.split()[1]) for line in text.splitlines() if line.startswith(".include")]
+
+
+def test_typical_models():
+    text = spice.models(TYPICAL)
+    assert "parameters_res_nom.spice" in text
+    assert "res_typical__cap_typical.spice" in text
+    assert all(path.is_file() for path in included(text))
+    assert not any(line.startswith(".lib") or line.startswith(".endl") for line in text.splitlines())
+
+
+@pytest.mark.parametrize("corner", [SLOW, FAST, {**SLOW, "cap": "low"}, {**FAST, "cap": "high"}])
+def test_passive_corner_swapped(corner):
+    res, cap = corner["res"], corner["cap"]
+    text = spice.models(corner)
+    assert f"parameters_fet_{corner['process']}.spice" in text
+    assert f"parameters_res_{res}.spice" in text
+    assert f"parameters_cap_{cap}.spice" in text
+    assert f"res_{res}__cap_{cap}.spice" in text
+    assert "res_nom" not in text and "cap_nom" not in text and "typical" not in text
+    assert all(path.is_file() for path in included(text))
+
+
+def test_mismatch_section():
+    text = spice.models(TYPICAL, mismatch=True)
+    assert re.search(r"mc_mm_switch\s*=\s*1", text, re.IGNORECASE)
+    assert not re.search(r"mc_mm_switch\s*=\s*1", spice.models(TYPICAL), re.IGNORECASE)
+
+
+def test_unknown_process():
+    with pytest.raises(SpiceError, match="no section xx"):
+        spice.models({**TYPICAL, "process": "xx"})
+
+
+def test_wrong_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(gmid.SweepError, match="does not exist"):
+        spice.models(TYPICAL)
+
+
+def test_header():
+    text = spice.header(SLOW, seed=7)
+    lines = text.splitlines()
+    for line in (".temp -40", ".param vdd=3.0", spice.OPTIONS, ".option seed=7"):
+        assert line in lines
+    assert ".param cl=2p" in spice.header(TYPICAL).splitlines()
+    assert ".option seed" not in spice.header(TYPICAL)
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """Install a shell script as ngspice; the script checks that it runs in the deck's folder."""
+    def install(body):
+        script = tmp_path / "bin" / "ngspice"
+        script.parent.mkdir(exist_ok=True)
+        script.write_text(f'#!/bin/sh\n[ "$1 $2" = "-b deck.sp" ] && [ -f deck.sp ] || exit 9\n{body}\n')
+        script.chmod(0o755)
+        monkeypatch.setattr(gmid, "NGSPICE", str(script))
+        return script
+    return install
+
+
+def test_run_reads_figures(tmp_path, fake_ngspice):
+    fake_ngspice('cat deck.sp\necho "gm1_us = 1.184e+02" >&2')
+    folder = tmp_path / "run"
+    deck = "* test deck\nugb_mhz = 24.71\npm_deg =  -3.5\nphase_low = 1.2 deg\n"
+    figures = spice.run(deck, folder)
+    assert figures == {"ugb_mhz": 24.71, "pm_deg": -3.5, "gm1_us": 118.4}
+    assert (folder / "deck.sp").read_text() == deck
+    assert (folder / ".spiceinit").read_text() == gmid.SPICEINIT
+    assert "gm1_us" in (folder / "run.log").read_text()
+
+
+@pytest.mark.parametrize("log", [
+    "Error: unknown subckt: x1 vdd vss inp inn out opamp",
+    "meas ac ugb when mag=0 failed!",
+    "doAnalyses: TRAN:  Timestep too small",
+])
+def test_run_error_lines(tmp_path, fake_ngspice, log):
+    fake_ngspice(f'echo "x = 1.5"\necho "{log}"')
+    with pytest.raises(SpiceError, match="failed: " + re.escape(log.split(":")[0])):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_exit_code(tmp_path, fake_ngspice):
+    fake_ngspice('echo "x = 1.5"\nexit 1')
+    with pytest.raises(SpiceError, match="exit code 1"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("warning", [
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: source stepping failed",
+])
+def test_run_stepping_warning_passes(tmp_path, fake_ngspice, warning):
+    fake_ngspice(f'echo "{warning}"\necho "x = 1.5"')
+    assert spice.run("* deck\n", tmp_path / "run") == {"x": 1.5}
+
+
+def test_run_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(gmid, "NGSPICE", str(tmp_path / "bin" / "ngspice"))
+    with pytest.raises(SpiceError, match="is not installed"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_many_keeps_order(tmp_path, fake_ngspice):
+    fake_ngspice("cat deck.sp")
+    jobs = [(f"* deck {index}\nindex = {index}\n", tmp_path / f"run_{index}") for index in range(6)]
+    results = spice.run_many(jobs, workers=3)
+    assert [figures["index"] for figures in results] == list(range(6))
+
+
+def test_run_many_stops_on_a_failure(tmp_path, fake_ngspice):
+    fake_ngspice("cat deck.sp")
+    jobs = [("x = 1\n", tmp_path / "good"), ("Error: no convergence\n", tmp_path / "bad")]
+    with pytest.raises(SpiceError, match="no convergence"):
+        spice.run_many(jobs, workers=2)
+
+
+# ------------------------------------------------------------------
+# Needed figures
+# ------------------------------------------------------------------
+
+def test_need():
+    figures = {"ugb_mhz": 24.7, "pm_deg": 66.0}
+    assert spice.need(figures, ("ugb_mhz", "pm_deg"), "loop") is figures
+    with pytest.raises(SpiceError, match="loop at tt printed no gm1_us, p2_mhz"):
+        spice.need(figures, ("ugb_mhz", "gm1_us", "p2_mhz"), "loop at tt")

@@ -14,7 +14,7 @@ Two commands do all of it, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | draws every layout and netlist into `build/` and runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds the gm/ID tables, sizes the op-amp and checks its hand model against ngspice, draws every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | runs the tests of the project's own code (pytest) |
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, the
@@ -33,7 +33,16 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 |---|---|
 | `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring) and of the common-centroid pair (two sizes) |
 
-## 3. Tools
+## 3. Sizing
+
+The op-amp is sized as code. `make tables` sweeps both thick-oxide devices in ngspice into
+gm/ID tables (`build/gmid`), and `make sizing` turns them into the size table and the
+schematic netlist, which are committed beside their generator in `apposedpairs/sizing` and
+held equal to the rebuilt ones by `make views`. `make hand-model` compares the hand model
+(gm1, p2, UGB, phase margin, bias current, offset) with ngspice at tt_27_3v3 and ff_125_3v6,
+and `make bias-corners` rebuilds the bias corner report in `doc`.
+
+## 4. Tools
 
 The following tools are used where the machine has them; a missing one stops `make` and CI
 with its name.
@@ -49,16 +58,18 @@ with its name.
 
 The models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
-## 4. Layout
+## 5. Layout
 
 | Path | Content |
 |---|---|
 | `apposedpairs/tech` | layers, rule values with the kit's rule names, 5 nm grid |
 | `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
+| `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic |
+| `apposedpairs/checks` | hand model against ngspice |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
 | `benches` | ngspice decks |
 | `signoff` | configurations, locked limits, open items |
 | `tests` | pytest, with own inputs in `tests/cases` |
-| `doc` | design review table, CI budget |
+| `doc` | design review table, op-amp sizing, bias corner report, reference study, CI budget |
