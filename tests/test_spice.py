@@ -165,6 +165,18 @@ def test_run_error_lines(tmp_path, fake_ngspice, log):
         spice.run("* deck\n", tmp_path / "run")
 
 
+def test_run_same_figure_at_two_precisions(tmp_path, fake_ngspice):
+    fake_ngspice('echo "phase_low = -4.843630e-02"\necho "phase_low = -0.0484363"')
+    assert spice.run("* deck\n", tmp_path / "run") == {"phase_low": pytest.approx(-0.0484363)}
+
+
+@pytest.mark.parametrize("first, second", [("1.5", "1.6"), ("1.6", "1.5")])
+def test_run_figure_printed_twice_with_other_values(tmp_path, fake_ngspice, first, second):
+    fake_ngspice(f'echo "x = {first}"\necho "x = {second}"')
+    with pytest.raises(SpiceError, match="printed x twice"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
 def test_run_exit_code(tmp_path, fake_ngspice):
     fake_ngspice('echo "x = 1.5"\nexit 1')
     with pytest.raises(SpiceError, match="exit code 1"):

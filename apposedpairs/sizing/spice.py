@@ -108,10 +108,12 @@ def run(deck, folder):
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
-            if match[1] in figures and figures[match[1]] != float(match[2]):
+            value = float(match[2])
+            # meas and print give the same value at different precision
+            if match[1] in figures and abs(figures[match[1]] - value) > 1e-4 * abs(value):
                 raise SpiceError(f"ngspice run in {folder} printed {match[1]} twice, "
                                  f"{figures[match[1]]:g} and {match[2]}")
-            figures[match[1]] = float(match[2])
+            figures[match[1]] = value
     return figures
 
 
