@@ -14,8 +14,11 @@ all: sizing views hand-model bias-corners signoff
 # Sizing: gm/ID tables, op-amp sizes and schematic, own checks
 # ------------------------------------------------------------------
 
-tables: deps tools
+tables: build/gmid/stamp
+
+build/gmid/stamp: apposedpairs/sizing/gmid.py | deps tools
 	$(PYTHON) -m apposedpairs.sizing.gmid --out build/gmid
+	touch $@
 
 sizing: tables
 	$(PYTHON) -m apposedpairs.sizing.opamp --tables build/gmid --out build/opamp

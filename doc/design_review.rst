@@ -36,14 +36,14 @@ The findings of the first review are listed below in its order.
        ff_125_3v6.
      - The sizing holds the non-dominant loss to 8.9 deg at tt_27_3v3 and 24.0 deg at
        ff_125_3v6 (size table), and ``make hand-model`` compares the PM with ngspice at both
-       corners (73.7 and 63.9 deg). The signed-off row is not built yet: ``opamp:spec:pm``.
+       corners (74.1 and 64.2 deg). The signed-off row is not built yet: ``opamp:spec:pm``.
    * - 2
      - The constant-gm core grows 2.0 to 2.4 times at ff and 125 C, taking a 245 uA plan to
        500 to 580 uA.
      - high
      - About 190 uA nominal, a branch table, a cascoded core.
      - The sizing holds 97.8 uA nominal; the bias corner report gives at most 152.6 uA as
-       modeled and 202.0 uA with R(T) at ff_125_3v6. The signed-off row is not built yet:
+       modeled and 202.1 uA with R(T) at ff_125_3v6. The signed-off row is not built yet:
        ``opamp:spec:iq``.
    * - 3
      - ngspice applies no temperature coefficient to res_xhigh_po, so the simulated Rbias
@@ -142,7 +142,7 @@ is written into the reason of the pending row of the part that must meet it.
        not follow 1/R squared).
      - Fixed in the sizing: the core's devices run in weak inversion, so its current follows
        1/R, and the nominal total is 97.8 uA. The sizing stops when the current with R(T)
-       exceeds 500 uA, and the bias corner report gives at most 202.0 uA with R(T) at every
+       exceeds 500 uA, and the bias corner report gives at most 202.1 uA with R(T) at every
        locked corner.
    * - 2
      - A 10 us ramp couples 0.33 uA per pF and can start the bias by itself; a 10 ms ramp

@@ -40,6 +40,11 @@ The decisions that set the sizes are listed in the following table.
        phase
    * - UGB of 25 MHz at tt_27_3v3, Cc of four 10 x 10 um MiM units
      - at least 18 MHz at the slowest corner
+   * - magic batteries as on page 6 of the reference report, with k = 6 (NMOS) and k = 5
+       (PMOS): the upper device copies the cascode, the lower one has 2/k of the W/L of the
+       device under the cascode
+     - the sinks keep at least 0.28 V and the mirror load at least 0.40 V at every corner (bias
+       corner report)
 
 2. Budgets
 ==========
@@ -78,7 +83,7 @@ coefficients to Rbias by hand.
 The sizing stops with an error when the supply current with R(T) exceeds 500 uA at either
 corner or when the phase loss exceeds 30 degrees at either corner. The supply current at every
 locked corner, with and without R(T), is in the bias corner report (largest with R(T):
-202.0 uA at ff_125_3v6, from ``python3 -m apposedpairs.sizing.bias_corners``).
+202.1 uA at ff_125_3v6, from ``python3 -m apposedpairs.sizing.bias_corners``).
 
 3. Hand model against ngspice
 =============================
@@ -101,23 +106,23 @@ following table.
      - Limit
    * - tt_27_3v3 gm1
      - 118.4 uS
-     - 119.7 uS
-     - -1.1 %
+     - 119.6 uS
+     - -1.0 %
      - 10 %
    * - tt_27_3v3 p2
      - 43.76 MHz
-     - 47.93 MHz
-     - -8.7 %
+     - 47.87 MHz
+     - -8.6 %
      - 30 %
    * - tt_27_3v3 UGB
      - 24.71 MHz
-     - 23.18 MHz
-     - +6.6 %
+     - 23.26 MHz
+     - +6.3 %
      - 20 %
    * - tt_27_3v3 PM
      - 81.2 deg
-     - 73.7 deg
-     - +7.5 deg
+     - 74.1 deg
+     - +7.0 deg
      - 10 deg
    * - ff_125_3v6 gm1
      - 138.1 uS
@@ -126,18 +131,18 @@ following table.
      - 10 %
    * - ff_125_3v6 p2
      - 43.15 MHz
-     - 47.15 MHz
-     - -8.5 %
+     - 47.06 MHz
+     - -8.3 %
      - 30 %
    * - ff_125_3v6 UGB
      - 28.66 MHz
-     - 28.12 MHz
-     - +1.9 %
+     - 28.20 MHz
+     - +1.6 %
      - 20 %
    * - ff_125_3v6 PM
      - 66.0 deg
-     - 63.9 deg
-     - +2.1 deg
+     - 64.2 deg
+     - +1.8 deg
      - 10 deg
    * - IB, tt_27_3v3
      - 1.50 uA
@@ -147,10 +152,10 @@ following table.
    * - offset sigma, tt_27_3v3
      - 1.75 mV
      - 1.63 mV
-     - +7.2 %
+     - +7.3 %
      - 40 %
 
-The hand model reads the phase margin at tt_27_3v3 about 7 degrees high, because it treats the
+The hand model reads the phase margin at tt_27_3v3 7 degrees high, because it treats the
 mirror's pole-zero pair as acting on half the signal and ignores the cascode nodes' own
 capacitance beyond the tables' unit-width values.
 

@@ -319,3 +319,24 @@ def test_main_without_tables(tmp_path, capsys):
     assert opamp.main(["--tables", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
     assert "opamp sizing:" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------
+# Magic batteries
+# ------------------------------------------------------------------
+
+def test_battery_by_hand():
+    # upper: 10 um x 1.5/8.5 = 1.7647 um, on the 0.05 um grid 1.75 um at L = 1 um
+    # lower: 2/6 x (33/8) x 1.5/16.5 = 0.125 as W/L, so 1.0 um at L = 8 um
+    cascode = opamp.Device(NFET, 5.0, 1.0, 2, 8.5e-6)
+    under = opamp.Device(NFET, 3.0, 8.0, 11, 16.5e-6)
+    upper, lower = opamp.battery(cascode, under, 6, 1.5e-6)
+    assert (upper.w, upper.l) == (1.75, 1.0)
+    assert (lower.w, lower.l) == (1.0, 8.0)
+
+
+def test_battery_below_the_minimum_width():
+    cascode = opamp.Device(NFET, 5.0, 1.0, 2, 8.5e-6)
+    under = opamp.Device(NFET, 3.0, 8.0, 11, 16.5e-6)
+    with pytest.raises(SizingError, match="below 0.42 um"):
+        opamp.battery(cascode, under, 20, 1.5e-6)

@@ -45,17 +45,20 @@ DRIVER = (NFET, 0.5, 4.0, 11.0, 1.0)          # M9
 CC_UNIT = 10.0          # side of a square cap_mim_m3_1 unit
 RESISTOR_W = 1.0        # res_xhigh_po width of Rc and Rbias
 
-# Magic batteries, core cascodes and start-up: sizes set by simulation of
-# the bias network, so that the sinks keep about 0.4 V and the mirror
-# load about 0.5 V across corners, and the start-up trickle stays below
-# a quarter of the current that switches it off.
+# Magic batteries as on page 6 of the reference report: the upper device
+# copies the cascode and the lower one has 2/k of the W/L of the device
+# under the cascode, both at the battery's current.  k was chosen by
+# simulation of the bias network, so that the sinks keep about 0.3 V and
+# the mirror load about 0.5 V across corners.
+K_NMOS = 6
+K_PMOS = 5
+BATTERY_L = 8.0
+
+# Core cascodes and start-up: the start-up trickle stays below a quarter
+# of the current that switches it off.
 FIXED = {
     "MB9":  (PFET, 5.0, 1.0, 1),      # core cascodes, PMOS
     "MB11": (NFET, 5.0, 1.0, 1),      # core cascodes, NMOS
-    "MB13": (NFET, 5.0, 1.0, 1),      # NMOS battery, upper
-    "MB14": (NFET, 1.0, 8.0, 1),      # NMOS battery, lower
-    "MB15": (PFET, 5.0, 1.0, 1),      # PMOS battery, upper
-    "MB16": (PFET, 1.0, 8.0, 1),      # PMOS battery, lower
     "MS1":  (NFET, 1.0, 1.0, 1),      # start-up switches
     "MS3":  (PFET, 0.42, 20.0, 1),    # start-up pull-up, three in series
     "MB17": (NFET, 0.42, 0.5, 1),     # junction on the Rbias node
@@ -259,6 +262,10 @@ def size(tables):
     sizing.rc_length = resistor_length(fast_nulling_resistor(tables, sizing), res)
     sizing.rc = resistor_value(sizing.rc_length)
 
+    for upper, lower, cascode, under, k in (("MB13", "MB14", "M6", "M7", K_NMOS),
+                                            ("MB15", "MB16", "M5", "M4", K_PMOS)):
+        dev[upper], dev[lower] = battery(dev[cascode], dev[under], k, IB)
+
     for name, (model, w, l, count) in FIXED.items():
         dev[name] = Device(model, w, l, count)
     dev["MB4"] = Device(NFET, SINK_W, SINK_L, 1, IB)
@@ -268,6 +275,18 @@ def size(tables):
 
     sizing.figures = budgets(tables, sizing)
     return sizing
+
+
+def battery(cascode, under, k, current):
+    """Upper and lower device of a magic battery carrying current."""
+    upper = Device(cascode.model, grid(cascode.width * current / cascode.current, 0.05),
+                   cascode.l, 1, current)
+    ratio = 2 / k * (under.width / under.l) * current / under.current
+    lower = Device(under.model, grid(ratio * BATTERY_L, 0.05), BATTERY_L, 1, current)
+    for device in (upper, lower):
+        if device.w < 0.42:
+            raise SizingError(f"a magic battery device of {device.w:g} um is below 0.42 um")
+    return upper, lower
 
 
 def mim_capacitance(side, corner="nom"):
