@@ -8,7 +8,7 @@ CELLS   := cells/primitives.toml
 
 .PHONY: all deps tools tables sizing views hand-model bias-corners layouts signoff test clean
 
-all: sizing views hand-model bias-corners signoff
+all: sizing views bias-corners signoff
 
 # ------------------------------------------------------------------
 # Sizing: gm/ID tables, op-amp sizes and schematic, own checks
@@ -59,8 +59,10 @@ signoff: layouts
 # Tests of the project's own code
 # ------------------------------------------------------------------
 
-test: deps
+# pytest, then the hand model of the sizing against ngspice
+test: deps tables
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m apposedpairs.checks.hand_model --tables build/gmid --out build/hand_model
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt

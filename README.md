@@ -14,8 +14,8 @@ Two commands do all of it, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, sizes the op-amp and checks its hand model against ngspice, draws every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the tests of the project's own code (pytest) |
+| `make` | builds the gm/ID tables, sizes the op-amp, checks the committed views and the bias corner report, draws every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice, which needs the gm/ID tables |
 
 Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, the
 build and every sign-off, fails when a configuration ends in anything but `SIGNOFF PASS` or
@@ -38,9 +38,10 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 The op-amp is sized as code. `make tables` sweeps both thick-oxide devices in ngspice into
 gm/ID tables (`build/gmid`), and `make sizing` turns them into the size table and the
 schematic netlist, which are committed beside their generator in `apposedpairs/sizing` and
-held equal to the rebuilt ones by `make views`. `make hand-model` compares the hand model
-(gm1, p2, UGB, phase margin, bias current, offset) with ngspice at tt_27_3v3 and ff_125_3v6,
-and `make bias-corners` rebuilds the bias corner report in `doc`.
+held equal to the rebuilt ones by `make views`. `make hand-model`, which `make test` runs,
+compares the hand model (gm1, p2, UGB, phase margin, bias current, offset) with ngspice at
+tt_27_3v3 and ff_125_3v6, and `make bias-corners` rebuilds the bias corner report in `doc` and
+fails when it differs from the committed one.
 
 ## 4. Tools
 
