@@ -70,12 +70,12 @@ def document(table, command):
     mirror = min(table, key=lambda row: row[6])
     typical = next(row for row in table if row[0] == opamp.TT)
     lines = [
-        "=================================",
+        "===============================",
         "apposedpairs bias corner report",
-        "=================================",
+        "===============================",
         "",
         "1. Bias core over corners",
-        "========================",
+        "=========================",
         "",
         "The constant-gm core of the sized op-amp sets every branch current, so the supply current",
         "follows the core current. Both were taken from the operating point of the unity-gain",
