@@ -12,11 +12,14 @@ from apposedpairs import netlist, tech
 from apposedpairs.primitives.common_centroid import common_centroid_pair
 from apposedpairs.primitives.drawing import Drawing
 from apposedpairs.primitives.guard_ring import ring_around
+from apposedpairs.primitives.interdigitated import interdigitated_array
 from apposedpairs.primitives.mos import mos_finger
 
 RING_OF = {"n": "psub", "p": "nwell"}
 MOS_KEYS = {"name", "device", "w", "l", "nf", "dummies", "gate"}
 PAIR_KEYS = {"name", "device", "w", "l", "pattern"}
+ARRAY_KEYS = {"name", "device", "w", "l", "pattern", "diode"}
+KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS}
 REQUIRED = {"name", "device", "w", "l"}
 NUMBERS = ("w", "l")
 
@@ -57,6 +60,14 @@ def pair_cell(entry):
     return top
 
 
+def array_cell(entry):
+    layout = _layout()
+    top = interdigitated_array(layout, entry["device"], entry["w"], entry["l"], entry["pattern"],
+                               entry.get("diode", ""), name=entry["name"])
+    label_ports(top)
+    return top
+
+
 def read_table(path):
     try:
         table = tomllib.loads(Path(path).read_text())
@@ -64,10 +75,10 @@ def read_table(path):
         raise tech.RuleError(f"cell table {path} does not exist") from None
     except tomllib.TOMLDecodeError as error:
         raise tech.RuleError(f"cell table {path} is not valid TOML: {error}") from None
-    unknown = set(table) - {"mos", "pair"}
+    unknown = set(table) - set(KINDS)
     if unknown:
         raise tech.RuleError(f"cell table {path} has unknown sections: {', '.join(sorted(unknown))}")
-    for kind, keys in (("mos", MOS_KEYS), ("pair", PAIR_KEYS)):
+    for kind, keys in KINDS.items():
         for entry in table.get(kind, []):
             extra = set(entry) - keys
             if extra:
@@ -81,7 +92,7 @@ def read_table(path):
                 if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
                     raise tech.RuleError(f"{kind} entry {entry['name']!r}: {key} = {entry[key]!r} "
                                          "is not a number of um")
-    names = [entry["name"] for kind in ("mos", "pair") for entry in table.get(kind, [])]
+    names = [entry["name"] for kind in KINDS for entry in table.get(kind, [])]
     if len(names) != len(set(names)):
         raise tech.RuleError(f"cell table {path} repeats a cell name")
     return table
@@ -95,6 +106,8 @@ def build(table_path, out):
         made.append((mos_cell(entry), netlist.mos(entry)))
     for entry in table.get("pair", []):
         made.append((pair_cell(entry), netlist.pair(entry)))
+    for entry in table.get("array", []):
+        made.append((array_cell(entry), netlist.array(entry)))
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)

@@ -40,3 +40,17 @@ def pair(entry):
     return _ENVIRONMENT.get_template("pair.spice.j2").render(
         name=entry["name"], model=info["model"], w=_number(entry["w"]), l=_number(entry["l"]),
         fingers=fingers)
+
+
+def array(entry):
+    """Schematic of an interdigitated array or current mirror: one instance a finger."""
+    info = tech.device(entry["device"])
+    diode = entry.get("diode", "")
+    letters = sorted(set(entry["pattern"]))
+    drains = {letter: "G" if letter == diode else f"D{letter}" for letter in letters}
+    devices = [(letter, 2 * entry["pattern"].count(letter), drains[letter]) for letter in letters]
+    bulk = BULK[info["polarity"]]
+    ports = ["G", "S"] + [drains[letter] for letter in letters if letter != diode] + [bulk]
+    return _ENVIRONMENT.get_template("array.spice.j2").render(
+        name=entry["name"], model=info["model"], w=_number(entry["w"]), l=_number(entry["l"]),
+        diode=diode, devices=devices, bulk=bulk, ports=ports)

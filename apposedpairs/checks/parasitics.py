@@ -1,0 +1,102 @@
+# ------------------------------------------------------------------
+# checks/parasitics.py  Capacitance balance of matched nets
+# ------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+CARD = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.IGNORECASE)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+class ParasiticError(ValueError):
+    pass
+
+
+def _value(text, line):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnu]?)", text, re.IGNORECASE)
+    if not match:
+        raise ParasiticError(f"unreadable capacitance {text!r} in: {line.strip()}")
+    return float(match[1]) * UNITS.get(match[2].lower(), 1.0)
+
+
+def couplings(text, cell):
+    """Capacitance between each pair of nets of one subcircuit, in F."""
+    inside, found, table = False, False, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, found = True, True
+            continue
+        if keyword.startswith(".ends"):
+            inside = False
+            continue
+        if inside and keyword.startswith("c"):
+            if len(words) < 4:
+                raise ParasiticError(f"capacitor card with too few fields: {line.strip()}")
+            value = _value(words[3], line)
+            key = tuple(sorted((words[1], words[2])))
+            table[key] = table.get(key, 0.0) + value
+    if not found:
+        raise ParasiticError(f"no subcircuit {cell} in the netlist")
+    return table
+
+
+def total(table, net):
+    if not any(net in key for key in table):
+        raise ParasiticError(f"net {net} has no capacitance in the netlist")
+    return sum(value for key, value in table.items() if net in key and key[0] != key[1])
+
+
+def imbalance(first, second):
+    """Difference of two capacitances as a percentage of their mean."""
+    mean = (first + second) / 2
+    if mean <= 0:
+        raise ParasiticError("both capacitances are zero")
+    return 100 * abs(first - second) / mean
+
+
+def figures(text, cell, first, second, first_gate, second_gate):
+    table = couplings(text, cell)
+    drain_first, drain_second = total(table, first), total(table, second)
+    own_first = table.get(tuple(sorted((first, first_gate))), 0.0)
+    own_second = table.get(tuple(sorted((second, second_gate))), 0.0)
+    cross_first = table.get(tuple(sorted((first, second_gate))), 0.0)
+    cross_second = table.get(tuple(sorted((second, first_gate))), 0.0)
+    return {
+        "drain_cap_ff": (drain_first + drain_second) / 2 * 1e15,
+        "drain_cap_imbalance_pct": imbalance(drain_first, drain_second),
+        "miller_cap_imbalance_pct": imbalance(own_first, own_second) if own_first + own_second else 0.0,
+        "cross_cap_imbalance_pct": imbalance(cross_first, cross_second) if cross_first + cross_second else 0.0,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Capacitance balance of the two sides of a pair.")
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--nets", nargs=2, default=("DA", "DB"))
+    parser.add_argument("--gates", nargs=2, default=("INP", "INN"))
+    args = parser.parse_args(argv)
+    try:
+        if not args.netlist:
+            raise ParasiticError("no netlist given and SIGNOFF_NETLIST is not set")
+        path = Path(args.netlist)
+        if not path.is_file():
+            raise ParasiticError(f"netlist {path} does not exist")
+        result = figures(path.read_text(), args.cell, *args.nets, *args.gates)
+    except ParasiticError as error:
+        print(f"parasitics: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
