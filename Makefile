@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 CONFIGS := signoff/primitives.toml
 CELLS   := cells/primitives.toml
 
-.PHONY: all deps tools tables sizing views hand-model bias-corners layouts signoff test clean
+.PHONY: all deps tools tables sizing views hand-model bias-corners layouts checks signoff test clean
 
-all: sizing views bias-corners signoff
+all: sizing views bias-corners checks signoff
 
 # ------------------------------------------------------------------
 # Sizing: gm/ID tables, op-amp sizes and schematic, own checks
@@ -41,6 +41,18 @@ bias-corners: tables
 
 layouts: deps tools
 	$(PYTHON) -m apposedpairs.build $(CELLS) --out build
+
+# centroid of every matched group and the ring around every pair and array
+checks: layouts
+	@for cell in pair_w2_l1_u4 pair_w6_l2_u8; do \
+	    $(PYTHON) -m apposedpairs.checks.centroid build/gds/$$cell.gds cells/pair.design.toml || exit 1; \
+	    $(PYTHON) -m apposedpairs.checks.guard_ring build/gds/$$cell.gds cells/pair.design.toml || exit 1; \
+	done
+	$(PYTHON) -m apposedpairs.checks.centroid build/gds/sinks_n_w3_l8.gds cells/array.design.toml
+	$(PYTHON) -m apposedpairs.checks.guard_ring build/gds/sinks_n_w3_l8.gds cells/array.design.toml
+	@for cell in mirror_n_1to2 mirror_p_1to1; do \
+	    $(PYTHON) -m apposedpairs.checks.centroid build/gds/$$cell.gds cells/mirror.design.toml || exit 1; \
+	done
 
 # ------------------------------------------------------------------
 # Sign-off, every configuration whole

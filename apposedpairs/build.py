@@ -14,13 +14,17 @@ from apposedpairs.primitives.drawing import Drawing
 from apposedpairs.primitives.guard_ring import ring_around
 from apposedpairs.primitives.interdigitated import interdigitated_array
 from apposedpairs.primitives.mos import mos_finger
+from apposedpairs.primitives import resistor_array
 
 RING_OF = {"n": "psub", "p": "nwell"}
 MOS_KEYS = {"name", "device", "w", "l", "nf", "dummies", "gate"}
 PAIR_KEYS = {"name", "device", "w", "l", "pattern"}
 ARRAY_KEYS = {"name", "device", "w", "l", "pattern", "diode"}
-KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS}
-REQUIRED = {"name", "device", "w", "l"}
+RESISTOR_KEYS = {"name", "w", "l", "units", "connection", "dummies"}
+KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS, "resistor": RESISTOR_KEYS}
+REQUIRED_BY_KIND = {"mos": {"device", "nf"}, "pair": {"device", "pattern"},
+                    "array": {"device", "pattern"}, "resistor": {"units", "connection"}}
+REQUIRED = {"name", "w", "l"}
 NUMBERS = ("w", "l")
 
 
@@ -68,6 +72,19 @@ def array_cell(entry):
     return top
 
 
+def resistor_cell(entry):
+    layout = _layout()
+    top = resistor_array.resistor_array(layout, entry["w"], entry["l"], entry["units"],
+                                        entry["connection"], entry.get("dummies", 1), entry["name"])
+    label_ports(top)
+    return top
+
+
+def resistor_netlist(entry):
+    return resistor_array.schematic(entry["name"], entry["w"], entry["l"], entry["units"],
+                                    entry["connection"])
+
+
 def read_table(path):
     try:
         table = tomllib.loads(Path(path).read_text())
@@ -84,7 +101,7 @@ def read_table(path):
             if extra:
                 raise tech.RuleError(f"{kind} entry {entry.get('name')!r} has unknown keys: "
                                      f"{', '.join(sorted(extra))}")
-            missing = (REQUIRED | ({"nf"} if kind == "mos" else {"pattern"})) - set(entry)
+            missing = (REQUIRED | REQUIRED_BY_KIND[kind]) - set(entry)
             if missing:
                 raise tech.RuleError(f"{kind} entry {entry.get('name')!r} lacks keys: "
                                      f"{', '.join(sorted(missing))}")
@@ -108,6 +125,8 @@ def build(table_path, out):
         made.append((pair_cell(entry), netlist.pair(entry)))
     for entry in table.get("array", []):
         made.append((array_cell(entry), netlist.array(entry)))
+    for entry in table.get("resistor", []):
+        made.append((resistor_cell(entry), resistor_netlist(entry)))
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)

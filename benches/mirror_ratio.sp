@@ -22,7 +22,7 @@ Vop out_p 0 {vdd - 1.0}
 * sink array, 1 to 1
 Xs gs vss da_s db_s vss sinks_n_w3_l8
 Irs vdd gs 16u
-XMref gs gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=8
+XMref gs gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8
 Vda_s da_s 0 1.0
 Vdb_s db_s 0 1.0
 

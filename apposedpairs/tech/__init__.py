@@ -42,9 +42,16 @@ LAYERS = {
     "met2.pin":  (69, 16),
     "met3.label": (70, 5),
     "met3.pin":  (70, 16),
+    "polyres":   (66, 13),
+    "urpm":      (79, 20),
+    "via3":      (70, 44),
+    "met4":      (71, 20),
+    "capm":      (89, 44),
+    "met4.label": (71, 5),
+    "met4.pin":  (71, 16),
 }
 
-METALS = ("li1", "met1", "met2", "met3")
+METALS = ("li1", "met1", "met2", "met3", "met4")
 
 # ------------------------------------------------------------------
 # Devices
@@ -140,6 +147,38 @@ RULES = {
     "hvntm.space":           (0.70,  "hvntm.2"),
     "hvntm.enc_ndiff":       (0.185, "hvntm.3"),
     "hvntm.ptap_space":      (0.185, "hvntm.4"),
+    # res_xhigh_po strips
+    "xres.w_min":            (0.35,  "poly.1a for P+ poly resistors"),
+    "xres.l_min":            (0.51,  "poly.1a for P+ poly resistors on l less the two 0.08 um head overlaps"),
+    "xres.contact_w":        (0.19,  "licon.1b"),
+    "xres.contact_l":        (2.00,  "licon.1c"),
+    "xres.contact_enc":      (0.08,  "li.5, as in licon.1b + 2 * li.5 and licon.1c + li.5"),
+    "xres.contact_space":    (0.52,  "slot spacing of Magic's GDS output, above the 0.35 minimum"),
+    "xres.space":            (0.48,  "poly.9, as the kit's device generator spaces its strips"),
+    "xres.diff_space":       (0.48,  "poly.9"),
+    "urpm.enc_xres":         (0.20,  "rpm.3, which Magic applies to urpm"),
+    "urpm.w":                (1.27,  "urpm.1a"),
+    "npc.enc_xres":          (0.095, "npc around the resistor as Magic's GDS output draws it"),
+    "psdm.enc_xres":         (0.11,  "psdm around the resistor as Magic's GDS output draws it"),
+    # cap_mim_m3_1: capm over met3, via3 and met4 (Magic's sky130A.tech, the KLayout deck)
+    "capm.w":                (1.00,  "capm.1"),
+    "capm.side_min":         (2.00,  "wmin and lmin of the kit's cap_mim_m3_1 generator (sky130A.tcl), above capm.1"),
+    "capm.side_max":         (30.00, "wmax and lmax of the kit's cap_mim_m3_1 generator (sky130A.tcl)"),
+    "capm.space":            (0.84,  "capm.2a"),
+    "capm.plate_space":      (1.20,  "capm.2b, between bottom plates (capm grown by capm.3)"),
+    "met3.enc_capm":         (0.14,  "capm.3"),
+    "capm.enc_via3":         (0.14,  "capm.4 (Magic: 0.08 around its 0.32 um mimcc)"),
+    "capm.via3_space":       (0.14,  "capm.5 (Magic: 0.08 from its 0.32 um via3)"),
+    "capm.met3_space":       (1.34,  "capm.11 of Magic's full rules, unrelated met3 (the KLayout deck's capm.11 is 0.5)"),
+    "via3.w":                (0.20,  "via3.1a and via3.1b"),
+    "via3.space":            (0.20,  "via3.2"),
+    "met3.enc_via3":         (0.06,  "via3.4"),
+    "met3.enc_via3_dir":     (0.09,  "via3.5"),
+    "met3.space_wide":       (0.40,  "m3.3c and m3.3d, next to met3 over 3 um wide"),
+    "met4.w":                (0.30,  "m4.1"),
+    "met4.space":            (0.30,  "m4.2"),
+    "met4.enc_via3":         (0.065, "m4.3"),
+    "met4.space_wide":       (0.40,  "m4.5a and m4.5b, next to met4 over 3 um wide"),
 }
 
 
