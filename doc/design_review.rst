@@ -89,17 +89,20 @@ The findings of the first review are listed below in its order.
      - medium
      - The fault moves an A unit to another legal slot; the check's tolerance is below that
        shift.
-     - The pattern is a parameter of the pair (``cells/primitives.toml``), and a swapped
-       pattern is drawn DRC and LVS clean by the same code (tests of the pattern). The fault
-       and the check are not built yet: ``apposedpairs:fault:finger_shift``,
-       ``apposedpairs:check:centroid``.
+     - The finger_shift fault of ``signoff/primitives.toml`` swaps the first A unit of the
+       192 um2 pair with its B neighbour. The patched layout stays DRC and LVS clean (run on a
+       patched copy with ``signoff run signoff/primitives.toml --only drc,lvs``), and the
+       centroid check fails with an offset of 1.14 um against its tolerance of 0.071 um, which
+       is half a pitch over the 16 fingers a side. The ring_open fault cuts a gap in the
+       pair's ring and the guard-ring check fails. Both checks run on every built pair and
+       array in CI (``make checks``).
    * - 9
      - A wildcard pending row such as ``primitives:spec:*`` hides a met row that regresses.
      - medium
      - Each open item is named.
      - ``signoff/pending`` holds no ``*`` in an item; the locked ``opamp:*`` and
        ``monitor:*`` are narrowed to named checks, and ``primitives:spec:*`` is removed
-       because every primitive row is met.
+       because every primitive row is met (read at each change of the list).
    * - 10
      - A class-A output cannot meet a 100 uA load step.
      - medium
@@ -155,10 +158,11 @@ is written into the reason of the pending row of the part that must meet it.
        high until the core's current (MS2) pulls it low. The dc bench with both ramps is not
        built yet: ``apposedpairs:fault:startup_removed``, ``opamp:spec:offset_sys``.
 
-4. Findings of the sizing
-=========================
+4. Findings of the sizing and the primitives
+============================================
 
-The sizing found the cases below by simulation of the sized schematic.
+The sizing and the primitives found the cases below by simulation of the sized schematic and
+by the own layout checks.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +193,13 @@ The sizing found the cases below by simulation of the sized schematic.
      - medium
      - The schematic repeats one instance a finger.
      - ``make hand-model`` (offset sigma over 20 samples).
+   * - 4
+     - A matched pair of devices in one row with an odd number of two-finger units a device
+       cannot be common-centroid: the first sink array (five units a device) read 3.3 um of
+       centroid offset.
+     - medium
+     - Matched arrays hold an even number of units a device; the sink array test instance now
+       has four. The sizing gives M7 11 fingers, which the op-amp layout must round to a
+       multiple of four.
+     - ``make checks`` on the sink array; the op-amp layout is not built yet:
+       ``apposedpairs:layout:opamp``.
