@@ -14,18 +14,21 @@ from apposedpairs.primitives.drawing import Drawing
 from apposedpairs.primitives.guard_ring import ring_around
 from apposedpairs.primitives.interdigitated import interdigitated_array
 from apposedpairs.primitives.mos import mos_finger
-from apposedpairs.primitives import resistor_array
+from apposedpairs.primitives import mim_array, resistor_array
 
 RING_OF = {"n": "psub", "p": "nwell"}
 MOS_KEYS = {"name", "device", "w", "l", "nf", "dummies", "gate"}
 PAIR_KEYS = {"name", "device", "w", "l", "pattern"}
 ARRAY_KEYS = {"name", "device", "w", "l", "pattern", "diode"}
 RESISTOR_KEYS = {"name", "w", "l", "units", "connection", "dummies"}
-KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS, "resistor": RESISTOR_KEYS}
-REQUIRED_BY_KIND = {"mos": {"device", "nf"}, "pair": {"device", "pattern"},
-                    "array": {"device", "pattern"}, "resistor": {"units", "connection"}}
-REQUIRED = {"name", "w", "l"}
-NUMBERS = ("w", "l")
+CAPACITOR_KEYS = {"name", "side", "pattern", "dummy_net"}
+KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS, "resistor": RESISTOR_KEYS,
+         "capacitor": CAPACITOR_KEYS}
+REQUIRED_BY_KIND = {"mos": {"w", "l", "device", "nf"}, "pair": {"w", "l", "device", "pattern"},
+                    "array": {"w", "l", "device", "pattern"}, "resistor": {"w", "l", "units", "connection"},
+                    "capacitor": {"side", "pattern"}}
+REQUIRED = {"name"}
+NUMBERS = ("w", "l", "side")
 
 
 def _layout():
@@ -85,6 +88,19 @@ def resistor_netlist(entry):
                                     entry["connection"])
 
 
+def capacitor_cell(entry):
+    layout = _layout()
+    top = mim_array.mim_array(layout, entry["side"], tuple(entry["pattern"]), entry["name"],
+                              entry.get("dummy_net", "VSS"))
+    label_ports(top)
+    return top
+
+
+def capacitor_netlist(entry):
+    return mim_array.mim_netlist(entry["name"], entry["side"], tuple(entry["pattern"]),
+                                 entry.get("dummy_net", "VSS"))
+
+
 def read_table(path):
     try:
         table = tomllib.loads(Path(path).read_text())
@@ -105,7 +121,7 @@ def read_table(path):
             if missing:
                 raise tech.RuleError(f"{kind} entry {entry.get('name')!r} lacks keys: "
                                      f"{', '.join(sorted(missing))}")
-            for key in NUMBERS:
+            for key in [key for key in NUMBERS if key in entry]:
                 if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
                     raise tech.RuleError(f"{kind} entry {entry['name']!r}: {key} = {entry[key]!r} "
                                          "is not a number of um")
@@ -127,6 +143,8 @@ def build(table_path, out):
         made.append((array_cell(entry), netlist.array(entry)))
     for entry in table.get("resistor", []):
         made.append((resistor_cell(entry), resistor_netlist(entry)))
+    for entry in table.get("capacitor", []):
+        made.append((capacitor_cell(entry), capacitor_netlist(entry)))
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlist").mkdir(parents=True, exist_ok=True)
