@@ -48,19 +48,34 @@ run signoff/primitives.toml``). The cost of a primitive bench run was measured w
      - 19 corners
      - about 0.8 s
      - within the sign-off
-   * - sign-off of the primitives
-     - the two benches, DRC, LVS and extraction of six cells
+   * - mirror_ratio bench
+     - 19 corners and 40 samples
+     - about 1 s
+     - within the sign-off
+   * - passives bench
+     - 19 corners
+     - about 1 s
+     - within the sign-off
+   * - pair drain balance
+     - 2 readings of the extracted netlists
      -
-     - 99 s
-
-No fault is planted yet.
+     - within the sign-off
+   * - faults finger_shift and ring_open
+     - 2 rebuilds of the layouts and 2 own checks
+     -
+     - within the sign-off
+   * - sign-off of the primitives
+     - the benches, DRC, LVS and extraction of 13 cells, the faults
+     -
+     - 150 s
 
 3. Timed run
 ============
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1``
-on the commit that last changed this file. It installed nothing new, ran 404 tests and the
-hand-model comparison, built the tables, the sizing and the bias corner report, and signed
-off ``signoff/primitives.toml`` whole in 5 min 19 s. That is 13 percent of the 40 minutes.
+on the commit that last changed this file. It installed nothing new, ran 620 tests and the
+hand-model comparison, built the tables, the sizing and the bias corner report, ran the
+centroid and guard-ring checks on every pair and array, and signed off
+``signoff/primitives.toml`` whole in 5 min 34 s. That is 14 percent of the 40 minutes.
 The op-amp's estimate in the architecture (about 11 decks at 19 corners, 40 samples and about
 6 fault reruns) is counted here when its benches exist.

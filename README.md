@@ -31,7 +31,7 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring) and of the common-centroid pair (two sizes) |
+| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays and two MiM capacitor arrays, with the finger_shift and ring_open faults |
 
 ## 3. Sizing
 
@@ -43,7 +43,15 @@ compares the hand model (gm1, p2, UGB, phase margin, bias current, offset) with 
 tt_27_3v3 and ff_125_3v6, and `make bias-corners` rebuilds the bias corner report in `doc` and
 fails when it differs from the committed one.
 
-## 4. Tools
+## 4. Layout checks
+
+`make checks` runs the project's own layout checks on the built GDS. The centroid check
+groups the gates of each matched group named in a design file by their nets and fails when
+two members' centroids differ by more than half a pitch over the finger count. The
+guard-ring check fails when no closed tap ring on the right supply, strapped in li1 and met1,
+encloses the named group.
+
+## 5. Tools
 
 The following tools are used where the machine has them; a missing one stops `make` and CI
 with its name.
@@ -59,17 +67,18 @@ with its name.
 
 The models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
 
-## 5. Layout
+## 6. Layout
 
 | Path | Content |
 |---|---|
 | `apposedpairs/tech` | layers, rule values with the kit's rule names, 5 nm grid |
-| `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair |
+| `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair, interdigitated arrays and current mirrors, poly-resistor and MiM capacitor arrays |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
 | `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic |
-| `apposedpairs/checks` | hand model against ngspice |
+| `apposedpairs/checks` | hand model against ngspice, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
+| `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read |
 | `benches` | ngspice decks |
 | `signoff` | configurations, locked limits, open items |
 | `tests` | pytest, with own inputs in `tests/cases` |
