@@ -57,43 +57,21 @@ def _row(layout, name, sides, w_nm, l_nm, polarity):
     the right, so that a copy turned by 180 degrees meets the same columns.
     """
     drawing = Drawing(layout, name)
-    count = 2 * len(sides) + 2
-    strips, polys = mos.finger_plan(count, l_nm)
-    centres = [mos.strip_centre(strip, index, count) for index, strip in enumerate(strips)]
-    width = strips[-1][1]
+    row = mos.unit_row(drawing, len(sides), w_nm, l_nm, polarity)
+    width = row.width
 
-    diff_box = Box(0, 0, width, w_nm)
-    drawing.box("diff", diff_box)
-    mos.wells_and_implants(drawing, polarity, diff_box)
-
-    lis, mcon_columns = [], []
-    for centre in centres:
-        li_box, mcons = mos.sd_contacts(drawing, centre, w_nm)
-        lis.append(li_box)
-        mcon_columns.append(mcons)
-
-    # sources: the odd strips and both outer strips, on a met2 track across the middle
-    track_via = (w_nm // 2 - mos.HALF_VIA) - (w_nm // 2 - mos.HALF_VIA) % 5
-    via_w, m2_enc = rule_nm("via.w"), rule_nm("met2.enc_via")
-    for index in [0] + list(range(1, count + 1, 2)) + [count]:
-        centre = centres[index]
-        via = drawing.box("via", Box(centre - mos.HALF_VIA, track_via,
-                                     centre + mos.HALF_VIA, track_via + via_w))
-        mcons = mcon_columns[index]
-        drawing.box("met1", Box(centre - mos.STRIP_HALF,
-                                min(mcons[0].y1 - mos.M1_MCON_DIR, via.y1 - mos.M1_VIA_DIR),
-                                centre + mos.STRIP_HALF,
-                                max(mcons[-1].y2 + mos.M1_MCON_DIR, via.y2 + mos.M1_VIA_DIR)))
-    track = Box(-SOURCE_COLUMN - COLUMN_REACH, track_via - m2_enc,
-                width + SOURCE_COLUMN + COLUMN_REACH, track_via + via_w + m2_enc)
+    # sources: on a met2 track across the middle
+    via_low, via_high = mos.source_vias(drawing, row, w_nm)
+    m2_enc = rule_nm("met2.enc_via")
+    track = Box(-SOURCE_COLUMN - COLUMN_REACH, via_low - m2_enc,
+                width + SOURCE_COLUMN + COLUMN_REACH, via_high + m2_enc)
     drawing.box("met2", track)
 
     # units
     licons = {"top": [], "bottom": []}
     drain_vias = {"top": [], "bottom": []}
     for number, side in enumerate(sides):
-        first = 1 + 2 * number
-        fingers = [polys[first], polys[first + 1]]
+        first, fingers = row.unit_fingers(number)
         licons[side] += mos.gate_contacts(drawing, fingers, w_nm, side)
         for x1, x2 in fingers:
             if side == "top":
@@ -101,8 +79,8 @@ def _row(layout, name, sides, w_nm, l_nm, polarity):
             else:
                 drawing.box("poly", Box(x1, -mos.BAR_HIGH, x2, w_nm + rule_nm("poly.endcap")))
         drain = first + 1
-        drain_vias[side].append(mos.strip_to_bus(drawing, centres[drain], w_nm,
-                                                 mcon_columns[drain], side))
+        drain_vias[side].append(mos.strip_to_bus(drawing, row.centres[drain], w_nm,
+                                                 row.mcon_columns[drain], side))
 
     straps = {}
     buses = {}
@@ -125,14 +103,7 @@ def _row(layout, name, sides, w_nm, l_nm, polarity):
         buses[side] = drawing.box("met2", bus)
         mos.npc_over(drawing, licons[side])
 
-    # dummies: left one contacted below, right one above
-    for index, side in ((0, "bottom"), (count - 1, "top")):
-        x1, x2 = polys[index]
-        drawing.box("poly", Box(x1, -mos.BAR_HIGH if side == "bottom" else -rule_nm("poly.endcap"),
-                                x2, w_nm + (mos.BAR_HIGH if side == "top" else rule_nm("poly.endcap"))))
-        licon = mos.gate_contacts(drawing, [polys[index]], w_nm, side)[0]
-        mos.npc_over(drawing, [licon])
-        mos.tie_dummy(drawing, lis[0 if index == 0 else count], licon, side)
+    mos.tie_end_dummies(drawing, row, w_nm)
 
     drawing.track = track
     drawing.straps = straps

@@ -63,52 +63,31 @@ def interdigitated_array(layout, device, w, l, pattern, diode="", name=None, rin
     top = Drawing(layout, name)
     core = Drawing(layout, f"{name}_core")
 
-    count = 2 * len(pattern) + 2
-    strips, polys = mos.finger_plan(count, l_nm)
-    centres = [mos.strip_centre(strip, index, count) for index, strip in enumerate(strips)]
-    width = strips[-1][1]
-    diff_box = Box(0, 0, width, w_nm)
-    core.box("diff", diff_box)
-    mos.wells_and_implants(core, polarity, diff_box)
-
-    lis, mcon_columns = [], []
-    for centre in centres:
-        li_box, mcons = mos.sd_contacts(core, centre, w_nm)
-        lis.append(li_box)
-        mcon_columns.append(mcons)
+    row = mos.unit_row(core, len(pattern), w_nm, l_nm, polarity)
+    width = row.width
 
     # sources on a met2 track across the middle
     via_w, m2_enc = rule_nm("via.w"), rule_nm("met2.enc_via")
-    track_via = (w_nm // 2 - mos.HALF_VIA) - (w_nm // 2 - mos.HALF_VIA) % 5
-    for index in [0] + list(range(1, count + 1, 2)) + [count]:
-        centre = centres[index]
-        via = core.box("via", Box(centre - mos.HALF_VIA, track_via, centre + mos.HALF_VIA,
-                                  track_via + via_w))
-        mcons = mcon_columns[index]
-        core.box("met1", Box(centre - mos.STRIP_HALF,
-                             min(mcons[0].y1 - mos.M1_MCON_DIR, via.y1 - mos.M1_VIA_DIR),
-                             centre + mos.STRIP_HALF,
-                             max(mcons[-1].y2 + mos.M1_MCON_DIR, via.y2 + mos.M1_VIA_DIR)))
-    source = core.box("met2", Box(centres[0] - mos.HALF_VIA - mos.M2_VIA_DIR, track_via - m2_enc,
-                                  width + COLUMN_REACH, track_via + via_w + m2_enc))
+    via_low, via_high = mos.source_vias(core, row, w_nm)
+    source = core.box("met2", Box(row.centres[0] - mos.HALF_VIA - mos.M2_VIA_DIR, via_low - m2_enc,
+                                  width + COLUMN_REACH, via_high + m2_enc))
     core.port("S", "met2", source)
 
     # units: gates above, drains down to their device's track
     tracks = {letter: index for index, letter in enumerate(sizes.devices)}
     licons, drain_vias = [], {letter: [] for letter in sizes.devices}
     for number, letter in enumerate(pattern):
-        first = 1 + 2 * number
-        fingers = [polys[first], polys[first + 1]]
+        first, fingers = row.unit_fingers(number)
         licons += mos.gate_contacts(core, fingers, w_nm, "top")
         for x1, x2 in fingers:
             core.box("poly", Box(x1, -rule_nm("poly.endcap"), x2, w_nm + mos.BAR_HIGH))
         drain = first + 1
         offset = tracks[letter] * TRACK_PITCH
         via_y = -(mos.BUS_VIA_HIGH + offset)
-        centre = centres[drain]
+        centre = row.centres[drain]
         via = core.box("via", Box(centre - mos.HALF_VIA, via_y, centre + mos.HALF_VIA, via_y + via_w))
         core.box("met1", Box(centre - mos.STRIP_HALF, via.y1 - mos.M1_VIA_DIR,
-                             centre + mos.STRIP_HALF, mcon_columns[drain][-1].y2 + mos.M1_MCON_DIR))
+                             centre + mos.STRIP_HALF, row.mcon_columns[drain][-1].y2 + mos.M1_MCON_DIR))
         drain_vias[letter].append(via)
 
     c1, c2 = mos.side_y(w_nm, mos.CONTACT_LOW, mos.CONTACT_HIGH, "top")
@@ -140,15 +119,7 @@ def interdigitated_array(layout, device, w, l, pattern, diode="", name=None, rin
                                   -GATE_COLUMN + mos.STRIP_HALF, strap.y2 + mos.M1_MCON_DIR))
     core.port("G", "met1", column)
 
-    # dummies: left one contacted below, right one above, tied to their outer strip
-    for index, side in ((0, "bottom"), (count - 1, "top")):
-        x1, x2 = polys[index]
-        low = -mos.BAR_HIGH if side == "bottom" else -rule_nm("poly.endcap")
-        high = w_nm + (mos.BAR_HIGH if side == "top" else rule_nm("poly.endcap"))
-        core.box("poly", Box(x1, low, x2, high))
-        licon = mos.gate_contacts(core, [polys[index]], w_nm, side)[0]
-        mos.npc_over(core, [licon])
-        mos.tie_dummy(core, lis[0 if index == 0 else count], licon, side)
+    mos.tie_end_dummies(core, row, w_nm)
 
     ports = top.place(core)
     if ring:

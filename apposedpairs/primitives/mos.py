@@ -166,6 +166,74 @@ def strip_to_bus(drawing, x_centre, w_nm, mcons, side):
     return via
 
 
+# ------------------------------------------------------------------
+# Rows of two-finger units
+# ------------------------------------------------------------------
+
+@dataclass
+class UnitRow:
+    """A dummy, two-finger units around one drain each, and a dummy."""
+    count: int
+    strips: list
+    polys: list
+    centres: list
+    width: int
+    lis: list
+    mcon_columns: list
+
+    def unit_fingers(self, number):
+        first = 1 + 2 * number
+        return first, [self.polys[first], self.polys[first + 1]]
+
+    @property
+    def source_strips(self):
+        return [0] + list(range(1, self.count + 1, 2)) + [self.count]
+
+
+def unit_row(drawing, units, w_nm, l_nm, polarity):
+    """Diffusion, implants and contacted strips of a row of units."""
+    count = 2 * units + 2
+    strips, polys = finger_plan(count, l_nm)
+    centres = [strip_centre(strip, index, count) for index, strip in enumerate(strips)]
+    width = strips[-1][1]
+    diff_box = Box(0, 0, width, w_nm)
+    drawing.box("diff", diff_box)
+    wells_and_implants(drawing, polarity, diff_box)
+    lis, mcon_columns = [], []
+    for centre in centres:
+        li_box, mcons = sd_contacts(drawing, centre, w_nm)
+        lis.append(li_box)
+        mcon_columns.append(mcons)
+    return UnitRow(count, strips, polys, centres, width, lis, mcon_columns)
+
+
+def source_vias(drawing, row, w_nm):
+    """met1 and a via from every source strip to mid-height; returns the via row's y range."""
+    via_w = rule_nm("via.w")
+    low = (w_nm // 2 - HALF_VIA) - (w_nm // 2 - HALF_VIA) % 5
+    for index in row.source_strips:
+        centre = row.centres[index]
+        via = drawing.box("via", Box(centre - HALF_VIA, low, centre + HALF_VIA, low + via_w))
+        mcons = row.mcon_columns[index]
+        drawing.box("met1", Box(centre - STRIP_HALF,
+                                min(mcons[0].y1 - M1_MCON_DIR, via.y1 - M1_VIA_DIR),
+                                centre + STRIP_HALF,
+                                max(mcons[-1].y2 + M1_MCON_DIR, via.y2 + M1_VIA_DIR)))
+    return low, low + via_w
+
+
+def tie_end_dummies(drawing, row, w_nm):
+    """End dummies, the left one contacted below and the right one above."""
+    for index, side in ((0, "bottom"), (row.count - 1, "top")):
+        x1, x2 = row.polys[index]
+        low = -BAR_HIGH if side == "bottom" else -rule_nm("poly.endcap")
+        high = w_nm + (BAR_HIGH if side == "top" else rule_nm("poly.endcap"))
+        drawing.box("poly", Box(x1, low, x2, high))
+        licon = gate_contacts(drawing, [row.polys[index]], w_nm, side)[0]
+        npc_over(drawing, [licon])
+        tie_dummy(drawing, row.lis[0 if index == 0 else row.count], licon, side)
+
+
 def bus(drawing, vias, w_nm, side):
     y1, y2 = side_y(w_nm, BUS_LOW, BUS_HIGH, side)
     box = Box(min(v.x1 for v in vias) - M2_VIA_DIR, y1, max(v.x2 for v in vias) + M2_VIA_DIR, y2)
