@@ -1,11 +1,8 @@
 # ------------------------------------------------------------------
 # sizing/macro.py  Two-stage op-amp macro model and phase budget
 # ------------------------------------------------------------------
-"""Macro model of the two-stage op-amp.
-
-Frequencies named ugb are in Hz.  Poles, zeros and the unity-gain
-frequency wu are angular, in rad/s.  Phases and losses are in degrees.
-"""
+# Frequencies named ugb are in Hz; poles, zeros and wu are in rad/s;
+# phases and losses are in degrees.
 import argparse
 import math
 from dataclasses import dataclass, fields

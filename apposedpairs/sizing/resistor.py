@@ -1,18 +1,10 @@
 # ------------------------------------------------------------------
 # sizing/resistor.py  res_xhigh_po value against temperature
 # ------------------------------------------------------------------
-"""R(T) of res_xhigh_po from the kit's own coefficients.
-
-ngspice drops tc1 and tc2 of the body, because the body's value is an
-expression, so a simulated res_xhigh_po keeps its 25 C body value at
-every temperature.  The two heads are plain resistors and do follow
-their coefficients, which moves the total by less than 0.2 percent.
-The sizing applies ratio() by hand.
-
-Lengths and widths are in um, temperatures in C, resistances in ohm.
-The kit is found under $PDK_ROOT, or under the continuous model
-directory passed as `directory`.
-"""
+# ngspice drops tc1 and tc2 of the body, because the body's value is an
+# expression, so a simulated res_xhigh_po keeps its 25 C body value at
+# every temperature; the heads follow their own.  The sizing applies
+# ratio() by hand.  Lengths are in um, temperatures in C, values in ohm.
 import ast
 import math
 import os

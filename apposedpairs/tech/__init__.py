@@ -1,13 +1,9 @@
 # ------------------------------------------------------------------
 # tech/__init__.py  SKY130 layers, rules and grid
 # ------------------------------------------------------------------
-"""SKY130 layer numbers and the rule values that the primitives use.
-
-Every value is in um and carries the kit's rule name.  The thick-oxide
-values are the ones that Magic's sky130A technology file enforces for
-its mv (medium-voltage) layers, which are stricter than the thin-oxide
-ones.
-"""
+# Values are in um, each with the kit's rule name.  The thick-oxide ones
+# are those that Magic's sky130A technology file holds for its mv layers,
+# which are stricter than the thin-oxide ones.
 
 GRID = 0.005
 DBU = 0.001
