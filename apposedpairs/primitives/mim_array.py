@@ -221,25 +221,21 @@ def mim_array(layout, side, pattern, name=None, dummy_net="VSS"):
         else:
             h_nets[level + 1]["low"] = letter
 
-    def v_track(v, letter):
-        """x span of a letter's met4 track in vertical channel v."""
-        low, high = v * pitch_x - GAP_X, v * pitch_x
-        if v_nets[v]["low"] == v_nets[v]["high"]:
+    def channel_span(channel, pitch, gap, nets, space, letter):
+        """Span of a letter's track in a channel, alone in its middle or beside the other."""
+        low, high = channel * pitch - gap, channel * pitch
+        if nets[channel]["low"] == nets[channel]["high"]:
             middle = (low + high) // 2
             return middle - TRACK // 2, middle + TRACK // 2
-        if v_nets[v]["low"] == letter:
-            return low + M4_SPACE, low + M4_SPACE + TRACK
-        return high - M4_SPACE - TRACK, high - M4_SPACE
+        if nets[channel]["low"] == letter:
+            return low + space, low + space + TRACK
+        return high - space - TRACK, high - space
+
+    def v_track(v, letter):
+        return channel_span(v, pitch_x, GAP_X, v_nets, M4_SPACE, letter)
 
     def h_track(h, letter):
-        """y span of a letter's met3 track in horizontal channel h."""
-        low, high = h * pitch_y - GAP_Y, h * pitch_y
-        if h_nets[h]["low"] == h_nets[h]["high"]:
-            middle = (low + high) // 2
-            return middle - TRACK // 2, middle + TRACK // 2
-        if h_nets[h]["low"] == letter:
-            return low + CAPM_M3, low + CAPM_M3 + TRACK
-        return high - CAPM_M3 - TRACK, high - CAPM_M3
+        return channel_span(h, pitch_y, GAP_Y, h_nets, CAPM_M3, letter)
 
     # -- stubs ------------------------------------------------------
     v_stubs, h_stubs = {}, {}          # (channel, letter) -> [stub boxes]

@@ -161,6 +161,15 @@ def check_log(run, returncode, log, log_path):
             raise SweepError(f"run {run.name}: ngspice reported {line.strip()!r}; see {log_path}")
 
 
+def finite(text):
+    """A finite number from text, or None."""
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
 def read_output(run, path):
     """Columns of one wrdata file, by parameter name, with the sweep as 'sweep'."""
     if not path.is_file():
@@ -183,11 +192,8 @@ def read_output(run, path):
             raise SweepError(f"run {run.name}: {path} line {number} has {len(fields)} fields "
                              f"of {len(names)}")
         for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
+            value = finite(field)
+            if value is None:
                 raise SweepError(f"run {run.name}: {path} line {number}: {name} = {field!r} "
                                  "is not a number")
             columns[name].append(value)
@@ -426,14 +432,10 @@ def read_table(path, rows, seen, sweep=None):
                              f"{row['corner']}, not {sweep[0]} at {sweep[1]}")
         for column in NUMBER_COLUMNS:
             text = fields[position[column]]
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
+            row[column] = finite(text)
+            if row[column] is None:
                 raise TableError(f"gm/ID table {path} line {number}: {column} = {text!r} "
                                  "is not a number")
-            row[column] = value
         key = tuple(row[column] for column in ("device", "corner", "l", "vds", "vgs"))
         if key in seen:
             raise TableError(f"gm/ID table {path} line {number} repeats the point {key}")

@@ -40,6 +40,17 @@ def _lag(wu, frequency):
 # Shared relations
 # ------------------------------------------------------------------
 
+def bisect(below, low, high, steps, geometric=False):
+    """Narrow [low, high] to where below(x) turns from true to false."""
+    for _ in range(steps):
+        middle = math.sqrt(low * high) if geometric else (low + high) / 2
+        if below(middle):
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
 def ugb_from(gm1, cc):
     """Unity-gain bandwidth in Hz of a Miller loop."""
     return _positive("gm1", gm1) / (2 * math.pi * _positive("cc", cc))
@@ -257,12 +268,7 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
     low, high = gm1 / cc / 100, gm1 / cc * 100
     if gain(low) < 1 or gain(high) > 1:
         raise ValueError("the loop gain does not cross unity within two decades of gm1/Cc")
-    for _ in range(100):
-        middle = math.sqrt(low * high)
-        if gain(middle) > 1:
-            low = middle
-        else:
-            high = middle
+    low, high = bisect(lambda w: gain(w) > 1, low, high, 100, geometric=True)
     return math.sqrt(low * high)
 
 

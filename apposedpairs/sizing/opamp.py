@@ -98,12 +98,8 @@ def at_density(tables, device, corner, l, vds, id_w):
     if id_w > top:
         raise SizingError(f"{device} at {corner}, l = {l:g} um: {id_w * 1e6:.4g} uA/um is "
                           f"above the table ({top * 1e6:.4g} uA/um)")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if tables.at(device, corner, l, vds, middle)["id_w"] > id_w:
-            low = middle
-        else:
-            high = middle
+    low, high = macro.bisect(lambda gm_id: tables.at(device, corner, l, vds, gm_id)["id_w"] > id_w,
+                             low, high, 60)
     gm_id = (low + high) / 2
     return {"gm_id": gm_id, **tables.at(device, corner, l, vds, gm_id)}
 
@@ -154,15 +150,9 @@ class Sizing:
 def resistor_length(value, corner="typ"):
     """Length of a res_xhigh_po of RESISTOR_W with value ohm at tnom."""
     low, high = 0.5, 500.0
-    if sum(resistor.head_and_body(high, RESISTOR_W, corner)) < value:
+    if resistor_value(high, corner) < value:
         raise SizingError(f"{value:.4g} ohm needs a resistor over {high} um")
-    for _ in range(60):
-        middle = (low + high) / 2
-        head, body = resistor.head_and_body(middle, RESISTOR_W, corner)
-        if 2 * head + body < value:
-            low = middle
-        else:
-            high = middle
+    _, high = macro.bisect(lambda length: resistor_value(length, corner) < value, low, high, 60)
     return grid(high)
 
 
@@ -186,12 +176,7 @@ def core_current(tables, corner, core_width, rbias):
     low, high = 1e-9, 50e-6
     if excess(low) < 0 or excess(high) > 0:
         raise SizingError(f"the core has no operating point at {corner} with {rbias:.4g} ohm")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if excess(middle) > 0:
-            low = middle
-        else:
-            high = middle
+    low, high = macro.bisect(lambda current: excess(current) > 0, low, high, 60, geometric=True)
     return math.sqrt(low * high)
 
 
