@@ -43,8 +43,75 @@ def test_bad_netlists(text, cell, message):
 
 
 def test_net_without_capacitance():
-    with pytest.raises(ParasiticError, match="net DC has no capacitance"):
-        parasitics.figures(NETLIST, "pair_small", "DA", "DC", "INP", "INN")
+    text = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("Cw") or " DB " not in line)
+    with pytest.raises(ParasiticError, match="net DB has no capacitance"):
+        parasitics.figures(text, "pair_small", "DA", "DB", "INP", "INN")
+
+
+@pytest.mark.parametrize("nets", [("DA", "DC", "INP", "INN"), ("DA", "DB", "INP", "INX"),
+                                  ("DX", "DB", "INP", "INN"), ("DA", "DB", "INQ", "INN")])
+def test_misspelled_net(nets):
+    # a gate name that is not in the cell would read as zero Miller capacitance
+    with pytest.raises(ParasiticError, match="subcircuit pair_small has no net"):
+        parasitics.figures(NETLIST, "pair_small", *nets)
+
+
+def test_negative_capacitance():
+    text = NETLIST.replace("Cw3 DA S 2e-15", "Cw3 DA S -1e-18")
+    with pytest.raises(ParasiticError, match="negative capacitance"):
+        parasitics.figures(text, "pair_small", "DA", "DB", "INP", "INN")
+
+
+def test_zero_capacitance_is_read():
+    # the edge of the negative refusal: a zero card adds nothing
+    text = NETLIST.replace("Cw3 DA S 2e-15", "Cw3 DA S 0")
+    result = parasitics.figures(text, "pair_small", "DA", "DB", "INP", "INN")
+    assert result["drain_cap_ff"] == pytest.approx((4.7 + 7.0) / 2)
+
+
+@pytest.mark.parametrize("extra", ["m=2", "M=2", "mult=2", "m = 2", "$ comment"])
+def test_card_parameters_refused(extra):
+    text = NETLIST.replace("Cw3 DA S 2e-15", f"Cw3 DA S 2e-15 {extra}")
+    with pytest.raises(ParasiticError, match="parameters this reader does not apply"):
+        parasitics.figures(text, "pair_small", "DA", "DB", "INP", "INN")
+
+
+def test_imbalance_at_the_row_edge():
+    # DA is 6.7 fF; 1 percent of the mean needs DB - 6.7 = 0.005 (6.7 + DB),
+    # so DB = 6.7335 / 0.995 = 6.767337 fF and Cw4 drops from 2 to 1.767337 fF
+    text = NETLIST.replace("Cw4 DB S 2e-15", "Cw4 DB S 1.767337e-15")
+    result = parasitics.figures(text, "pair_small", "DA", "DB", "INP", "INN")
+    assert result["drain_cap_imbalance_pct"] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_empty_netlist():
+    with pytest.raises(ParasiticError, match="no subcircuit pair_small"):
+        parasitics.figures("", "pair_small", "DA", "DB", "INP", "INN")
+
+
+def test_main_empty_file(tmp_path, capsys):
+    path = tmp_path / "empty.spice"
+    path.write_text("")
+    assert parasitics.main([str(path), "--cell", "pair_small"]) == 1
+    assert "no subcircuit pair_small" in capsys.readouterr().err
+
+
+def test_main_directory(tmp_path, capsys):
+    assert parasitics.main([str(tmp_path), "--cell", "pair_small"]) == 1
+    assert "is a directory" in capsys.readouterr().err
+
+
+def test_main_binary(capsys):
+    assert parasitics.main([str(CASES / "binary.bin"), "--cell", "pair_small"]) == 1
+    assert "is not a text file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("option", ["--gate", "--net", "--cel"])
+def test_main_misspelled_option(option, capsys):
+    with pytest.raises(SystemExit) as stop:
+        parasitics.main([str(CASES / "pair_parasitics.spice"), "--cell", "pair_small",
+                         option, "INP", "INN"])
+    assert stop.value.code == 2
 
 
 def test_main_missing_file(tmp_path, capsys):

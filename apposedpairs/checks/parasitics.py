@@ -24,7 +24,12 @@ def _value(text, line):
 
 def couplings(text, cell):
     """Capacitance between each pair of nets of one subcircuit, in F."""
-    inside, found, table = False, False, {}
+    return read_cell(text, cell)[0]
+
+
+def read_cell(text, cell):
+    """Couplings in F and every net named in one subcircuit."""
+    inside, found, table, nets = False, False, {}, set()
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -32,19 +37,35 @@ def couplings(text, cell):
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
             inside, found = True, True
+            nets.update(words[2:])
             continue
         if keyword.startswith(".ends"):
             inside = False
             continue
-        if inside and keyword.startswith("c"):
-            if len(words) < 4:
-                raise ParasiticError(f"capacitor card with too few fields: {line.strip()}")
-            value = _value(words[3], line)
-            key = tuple(sorted((words[1], words[2])))
-            table[key] = table.get(key, 0.0) + value
+        if not inside or keyword.startswith(("*", "+")):
+            continue
+        if keyword.startswith("c"):
+            table_card(table, words, line)
+        nets.update(word for word in words[1:] if "=" not in word)
     if not found:
         raise ParasiticError(f"no subcircuit {cell} in the netlist")
-    return table
+    return table, nets
+
+
+def table_card(table, words, line):
+    """Add one capacitor card, which must be a bare value of at least zero."""
+    if len(words) < 4:
+        raise ParasiticError(f"capacitor card with too few fields: {line.strip()}")
+    # Magic writes a bare value; a multiplier or any other parameter would
+    # change the capacitance in a way this reader does not model.
+    if len(words) > 4:
+        raise ParasiticError(f"capacitor card with parameters this reader does not apply "
+                             f"({' '.join(words[4:])}): {line.strip()}")
+    value = _value(words[3], line)
+    if value < 0:
+        raise ParasiticError(f"negative capacitance in: {line.strip()}")
+    key = tuple(sorted((words[1], words[2])))
+    table[key] = table.get(key, 0.0) + value
 
 
 def total(table, net):
@@ -62,7 +83,10 @@ def imbalance(first, second):
 
 
 def figures(text, cell, first, second, first_gate, second_gate):
-    table = couplings(text, cell)
+    table, nets = read_cell(text, cell)
+    unknown = [net for net in (first, second, first_gate, second_gate) if net not in nets]
+    if unknown:
+        raise ParasiticError(f"subcircuit {cell} has no net {', '.join(unknown)}")
     drain_first, drain_second = total(table, first), total(table, second)
     own_first = table.get(tuple(sorted((first, first_gate))), 0.0)
     own_second = table.get(tuple(sorted((second, second_gate))), 0.0)
@@ -76,8 +100,22 @@ def figures(text, cell, first, second, first_gate, second_gate):
     }
 
 
+def read_netlist(path):
+    if path.is_dir():
+        raise ParasiticError(f"netlist {path} is a directory")
+    if not path.is_file():
+        raise ParasiticError(f"netlist {path} does not exist")
+    try:
+        return path.read_text()
+    except UnicodeDecodeError:
+        raise ParasiticError(f"netlist {path} is not a text file") from None
+    except OSError as error:
+        raise ParasiticError(f"netlist {path} cannot be read: {error.strerror}") from None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Capacitance balance of the two sides of a pair.")
+    parser = argparse.ArgumentParser(description="Capacitance balance of the two sides of a pair.",
+                                     allow_abbrev=False)
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--cell", required=True)
     parser.add_argument("--nets", nargs=2, default=("DA", "DB"))
@@ -86,10 +124,7 @@ def main(argv=None):
     try:
         if not args.netlist:
             raise ParasiticError("no netlist given and SIGNOFF_NETLIST is not set")
-        path = Path(args.netlist)
-        if not path.is_file():
-            raise ParasiticError(f"netlist {path} does not exist")
-        result = figures(path.read_text(), args.cell, *args.nets, *args.gates)
+        result = figures(read_netlist(Path(args.netlist)), args.cell, *args.nets, *args.gates)
     except ParasiticError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1
