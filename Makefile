@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := signoff/primitives.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS   := cells/primitives.toml
+TABLES  := $(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5,\
+               $(foreach corner,tt_27_3v3 ss_m40_3v0 ff_125_3v6,build/gmid/$(device)_$(corner).csv))
 
 .PHONY: all deps tools tables sizing views hand-model bias-corners layouts checks signoff test clean
 
@@ -14,11 +16,11 @@ all: sizing views bias-corners checks signoff
 # Sizing: gm/ID tables, op-amp sizes and schematic, own checks
 # ------------------------------------------------------------------
 
-tables: build/gmid/stamp
+tables: $(TABLES)
 
-build/gmid/stamp: apposedpairs/sizing/gmid.py | deps tools
+# one sweep writes every table, and a missing table starts it again
+$(TABLES) &: apposedpairs/sizing/gmid.py | deps tools
 	$(PYTHON) -m apposedpairs.sizing.gmid --out build/gmid
-	touch $@
 
 sizing: tables
 	$(PYTHON) -m apposedpairs.sizing.opamp --tables build/gmid --out build/opamp

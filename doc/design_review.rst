@@ -6,7 +6,8 @@ apposedpairs design review
 ========
 
 This table follows every finding of the design review of the plan (architecture and
-specification) and every case of the second review of the plan. For each it gives the failing
+specification), every case of the second review of the plan, and the findings of the review of
+the monitor plan and of the sized schematic. For each it gives the failing
 case in short, its severity, the fix, and the test or run that covers it. A finding whose part
 is not built yet names the row of ``signoff/pending`` that holds it open. Runs named here are
 ``signoff run signoff/primitives.toml``, ``signoff sim signoff/primitives.toml pair_offset
@@ -158,7 +159,68 @@ is written into the reason of the pending row of the part that must meet it.
        high until the core's current (MS2) pulls it low. The dc bench with both ramps is not
        built yet: ``apposedpairs:fault:startup_removed``, ``opamp:spec:offset_sys``.
 
-4. Findings of the sizing and the primitives
+4. Review of the monitor plan and the sized schematic
+=====================================================
+
+The review of the monitor's plan, the router's proof cell and the changed benches found the
+cases below, and a run of the sized schematic with wiring capacitance found the last. The
+monitor's rows are now in the locked specification. No part that they name is built yet, so
+each is held by the named rows of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A trip of 2.90 V at a 3.0 V corner puts the release at 3.005 V, above the supply.
+     - high
+     - The falling trip is set to 2.55 V (2.40 to 2.70 V), so the highest release with three
+       sigma and the rail's sag stays below about 2.95 V.
+     - Not built yet: ``monitor:spec:release_slow``, ``monitor:spec:bor_chatter``.
+   * - 14
+     - At low supply or after a deep dip the delay capacitor can be full before the
+       comparator decides, so POR_N rises at once.
+     - high
+     - The discharge switch is on unless the comparator releases it, the charge current flows
+       only after release, and BOR gates POR_N low.
+     - Not built yet: ``monitor:spec:low_supply_hold``, ``monitor:spec:deep_rerelease``,
+       ``monitor:spec:deep_redelay``.
+   * - 15
+     - No binding row watched POR_N in a brown-out, so a monitor whose discharge never sees
+       BOR passed every row.
+     - high
+     - reset_on_dip, rerelease and redelay are binding, and the discharge_open fault must
+       fail redelay.
+     - Not built yet: ``monitor:spec:reset_on_dip``, ``monitor:spec:rerelease``,
+       ``monitor:spec:redelay``, ``apposedpairs:fault:discharge_open``.
+   * - 16
+     - Removing the filter or shorting the hysteresis changed no row named for it.
+     - medium
+     - The filter gets its own rows, the threshold sweep carries a 20 kHz ripple below the
+       filter's corner, and the aggressor's bank must disturb the rail by 20 mV.
+     - Not built yet: ``monitor:spec:filter_1m``, ``monitor:spec:glitch``,
+       ``monitor:spec:aggressor_active``, ``apposedpairs:fault:filter_removed``,
+       ``apposedpairs:fault:hysteresis_shorted``.
+   * - 17
+     - The monitor's benches would take about 33 minutes of CI on two cores.
+     - medium
+     - The aggressor runs at the ten 3.0 V corners for 3 us, and the Monte Carlo uses a sweep
+       without ripple; each step count goes into the CI time budget first.
+     - Not built yet: ``apposedpairs:monitor:benches``.
+   * - 18
+     - With wiring capacitance on every internal node, the sized op-amp reads 54.9 degrees of
+       phase margin at ff_125_3v0 and ff_125_3v6, and 51.8 degrees with R(T) as well.
+     - high
+     - The op-amp is resized to at least 60 degrees and 17 MHz at every corner with the
+       wiring allowance and R(T) before the layout is drawn.
+     - Not built yet: ``opamp:spec:pm``, ``apposedpairs:layout:opamp``.
+
+5. Findings of the sizing and the primitives
 ============================================
 
 The sizing and the primitives found the cases below by simulation of the sized schematic and
