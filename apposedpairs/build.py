@@ -2,6 +2,8 @@
 # build.py  Layouts and schematics of a cell table
 # ------------------------------------------------------------------
 import argparse
+import math
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -29,6 +31,8 @@ REQUIRED_BY_KIND = {"mos": {"w", "l", "device", "nf"}, "pair": {"w", "l", "devic
                     "capacitor": {"side", "pattern"}}
 REQUIRED = {"name"}
 NUMBERS = ("w", "l", "side")
+WHOLE = ("nf", "units", "dummies")
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
 
 def _layout():
@@ -101,56 +105,130 @@ def capacitor_netlist(entry):
                                  entry.get("dummy_net", "VSS"))
 
 
-def read_table(path):
+def _text(path):
     try:
-        table = tomllib.loads(Path(path).read_text())
+        data = Path(path).read_bytes()
     except FileNotFoundError:
         raise tech.RuleError(f"cell table {path} does not exist") from None
+    except IsADirectoryError:
+        raise tech.RuleError(f"cell table {path} is a directory, not a file") from None
+    except OSError as error:
+        raise tech.RuleError(f"cell table {path} cannot be read: {error.strerror}") from None
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError:
+        raise tech.RuleError(f"cell table {path} is not UTF-8 text") from None
+
+
+def _check_entry(kind, entry):
+    label = f"{kind} entry {entry.get('name')!r}"
+    extra = set(entry) - KINDS[kind]
+    if extra:
+        raise tech.RuleError(f"{label} has unknown keys: {', '.join(sorted(extra))}")
+    missing = (REQUIRED | REQUIRED_BY_KIND[kind]) - set(entry)
+    if missing:
+        raise tech.RuleError(f"{label} lacks keys: {', '.join(sorted(missing))}")
+    name = entry["name"]
+    if not isinstance(name, str) or not NAME.fullmatch(name):
+        raise tech.RuleError(f"{label}: name must be letters, digits and underscores, "
+                             "starting with a letter")
+    for key, value in entry.items():
+        if key in NUMBERS:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise tech.RuleError(f"{label}: {key} = {value!r} is not a number of um")
+        elif key in WHOLE:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise tech.RuleError(f"{label}: {key} = {value!r} is not a whole number")
+        elif key == "pattern" and kind == "array":
+            if not isinstance(value, str):
+                raise tech.RuleError(f"{label}: pattern = {value!r} is not a string")
+        elif key == "pattern":
+            if not isinstance(value, list) or not all(isinstance(row, str) for row in value):
+                raise tech.RuleError(f"{label}: pattern = {value!r} is not a list of strings")
+        elif not isinstance(value, str):
+            raise tech.RuleError(f"{label}: {key} = {value!r} is not a string")
+
+
+def read_table(path):
+    try:
+        table = tomllib.loads(_text(path))
     except tomllib.TOMLDecodeError as error:
         raise tech.RuleError(f"cell table {path} is not valid TOML: {error}") from None
     unknown = set(table) - set(KINDS)
     if unknown:
         raise tech.RuleError(f"cell table {path} has unknown sections: {', '.join(sorted(unknown))}")
-    for kind, keys in KINDS.items():
-        for entry in table.get(kind, []):
-            extra = set(entry) - keys
-            if extra:
-                raise tech.RuleError(f"{kind} entry {entry.get('name')!r} has unknown keys: "
-                                     f"{', '.join(sorted(extra))}")
-            missing = (REQUIRED | REQUIRED_BY_KIND[kind]) - set(entry)
-            if missing:
-                raise tech.RuleError(f"{kind} entry {entry.get('name')!r} lacks keys: "
-                                     f"{', '.join(sorted(missing))}")
-            for key in [key for key in NUMBERS if key in entry]:
-                if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
-                    raise tech.RuleError(f"{kind} entry {entry['name']!r}: {key} = {entry[key]!r} "
-                                         "is not a number of um")
+    for kind in table:
+        entries = table[kind]
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise tech.RuleError(f"cell table {path}: {kind} must be an array of tables, "
+                                 f"each under [[{kind}]]")
+        for entry in entries:
+            _check_entry(kind, entry)
     names = [entry["name"] for kind in KINDS for entry in table.get(kind, [])]
+    if not names:
+        raise tech.RuleError(f"cell table {path} holds no cells")
     if len(names) != len(set(names)):
         raise tech.RuleError(f"cell table {path} repeats a cell name")
     return table
 
 
-def build(table_path, out):
-    """Draw and netlist every cell; nothing is written when one fails."""
+# ------------------------------------------------------------------
+# Drawing and writing
+# ------------------------------------------------------------------
+
+MAKERS = {
+    "mos":       (mos_cell, netlist.mos),
+    "pair":      (pair_cell, netlist.pair),
+    "array":     (array_cell, netlist.array),
+    "resistor":  (resistor_cell, resistor_netlist),
+    "capacitor": (capacitor_cell, capacitor_netlist),
+}
+
+
+def draw(table_path):
+    """Layout and schematic of every cell of a table, in memory."""
     table = read_table(table_path)
     made = []
-    for entry in table.get("mos", []):
-        made.append((mos_cell(entry), netlist.mos(entry)))
-    for entry in table.get("pair", []):
-        made.append((pair_cell(entry), netlist.pair(entry)))
-    for entry in table.get("array", []):
-        made.append((array_cell(entry), netlist.array(entry)))
-    for entry in table.get("resistor", []):
-        made.append((resistor_cell(entry), resistor_netlist(entry)))
-    for entry in table.get("capacitor", []):
-        made.append((capacitor_cell(entry), capacitor_netlist(entry)))
+    for kind, (cell, schematic) in MAKERS.items():
+        for entry in table.get(kind, []):
+            try:
+                made.append((cell(entry), schematic(entry)))
+            except (TypeError, ValueError) as error:
+                raise tech.RuleError(f"{kind} entry {entry['name']!r}: {error}") from None
+    return made
+
+
+def write(made, out):
+    """Replace the GDS and netlists of an earlier build; return how many stale files went."""
     out = Path(out)
-    (out / "gds").mkdir(parents=True, exist_ok=True)
-    (out / "netlist").mkdir(parents=True, exist_ok=True)
-    for drawing, text in made:
-        drawing.write(out / "gds" / f"{drawing.name}.gds")
-        (out / "netlist" / f"{drawing.name}.spice").write_text(text)
+    folders = {"gds": ".gds", "netlist": ".spice"}
+    fresh = {(folder, f"{drawing.name}{suffix}")
+             for drawing, _ in made for folder, suffix in folders.items()}
+    removed = 0
+    try:
+        for folder, suffix in folders.items():
+            (out / folder).mkdir(parents=True, exist_ok=True)
+            for path in sorted((out / folder).iterdir()):
+                if path.suffix == suffix and not path.is_dir():
+                    path.unlink()
+                    removed += (folder, path.name) not in fresh
+        for drawing, text in made:
+            drawing.write(out / "gds" / f"{drawing.name}.gds")
+            (out / "netlist" / f"{drawing.name}.spice").write_text(text)
+    except OSError as error:
+        raise tech.RuleError(f"cannot write into {out}: {error.strerror}: "
+                             f"{error.filename}") from None
+    except RuntimeError as error:
+        # klayout reports a GDS file it cannot open as a RuntimeError
+        raise tech.RuleError(f"cannot write into {out}: {error}") from None
+    return removed
+
+
+def build(table_path, out):
+    """Draw and netlist every cell; nothing is written when one fails."""
+    made = draw(table_path)
+    write(made, out)
     return [drawing.name for drawing, _ in made]
 
 
@@ -160,11 +238,15 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     try:
-        names = build(args.table, args.out)
+        made = draw(args.table)
+        removed = write(made, args.out)
     except tech.RuleError as error:
         print(f"build: {error}", file=sys.stderr)
         return 1
-    print(f"build: {len(names)} cells in {args.out}: {' '.join(names)}")
+    names = [drawing.name for drawing, _ in made]
+    cells = f"{len(names)} cell" + ("s" if len(names) != 1 else "")
+    stale = f"{removed} stale file" + ("s" if removed != 1 else "")
+    print(f"build: {cells} in {args.out}, {stale} removed: {' '.join(names)}")
     return 0
 
 

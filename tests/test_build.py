@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # tests/test_build.py  Cell table builds and refusals
 # ------------------------------------------------------------------
+import re
 import struct
 import tomllib
 
@@ -11,6 +12,7 @@ from apposedpairs import build, tech
 from conftest import CASES
 
 GOOD = CASES / "good.toml"
+SHORT = CASES / "build_short.toml"
 ENTRIES = tomllib.loads(GOOD.read_text())
 
 BAD = [
@@ -23,6 +25,19 @@ BAD = [
     ("one_bad_cell.toml",    "model bin"),
     ("missing_key.toml",     "lacks keys: l"),
     ("text_width.toml",      "is not a number of um"),
+    ("build_empty.toml",     "build_empty.toml holds no cells"),
+    ("build_comments.toml",  "build_comments.toml holds no cells"),
+    ("build_no_entries.toml", "build_no_entries.toml holds no cells"),
+    ("build_binary.bin",     "build_binary.bin is not UTF-8 text"),
+    ("build_single_table.toml", "mos must be an array of tables, each under [[mos]]"),
+    ("build_width_in_nm.toml", "mos entry 'nfet_w2_l1_nf2': w = 2000 um is above 100.0 um"),
+    ("build_nan_width.toml", "mos entry 'nfet_nan_w': w = nan is not a number of um"),
+    ("build_inf_length.toml", "pair entry 'pair_inf_l': l = inf is not a number of um"),
+    ("build_inf_side.toml",  "capacitor entry 'cc_inf': side = -inf is not a number of um"),
+    ("build_name_path.toml", "name must be letters, digits and underscores"),
+    ("build_number_pattern.toml", "pair entry 'pair_w2_l1': pattern = 4 is not a list of strings"),
+    ("build_number_diode.toml", "array entry 'mirror_n': diode = 1 is not a string"),
+    ("build_true_dummies.toml", "mos entry 'nfet_w1_l0p5_nf2': dummies = True is not a whole number"),
 ]
 
 
@@ -121,12 +136,78 @@ def test_bad_table_writes_nothing(tmp_path, capsys, table, message):
     assert build.main([str(CASES / table), "--out", str(out)]) == 1
     error = capsys.readouterr().err
     assert error.startswith("build: ") and message in error
+    assert error.count("\n") == 1
     assert not out.exists()
 
 
 @pytest.mark.parametrize("table, message", BAD)
 def test_bad_table_raises_rule_error(tmp_path, table, message):
-    with pytest.raises(tech.RuleError, match=message):
+    with pytest.raises(tech.RuleError, match=re.escape(message)):
         build.build(CASES / table, tmp_path)
     assert written(tmp_path) == []
 
+
+
+def test_directory_refused(tmp_path, capsys):
+    out = tmp_path / "out"
+    assert build.main([str(CASES), "--out", str(out)]) == 1
+    assert capsys.readouterr().err == f"build: cell table {CASES} is a directory, not a file\n"
+    assert not out.exists()
+
+
+def test_crash_names_the_entry(tmp_path, capsys, monkeypatch):
+    def broken(entry):
+        raise TypeError("unsupported operand")
+    monkeypatch.setitem(build.MAKERS, "pair", (broken, build.netlist.pair))
+    assert build.main([str(GOOD), "--out", str(tmp_path)]) == 1
+    assert capsys.readouterr().err == "build: pair entry 'pair_w1_l0p5_u2': unsupported operand\n"
+    assert written(tmp_path) == []
+
+
+def test_out_is_a_file(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.write_text("")
+    assert build.main([str(GOOD), "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith(f"build: cannot write into {out}: ") and error.count("\n") == 1
+
+
+# ------------------------------------------------------------------
+# Earlier builds in the same folder
+# ------------------------------------------------------------------
+
+def cells_in(out):
+    return sorted(path.name for folder in ("gds", "netlist") for path in (out / folder).iterdir())
+
+
+def test_shorter_table_leaves_no_stale_cell(tmp_path, capsys):
+    # files outside the cell views are kept, inside gds/ and netlist/ too
+    for kept in ("gmid/stamp", "gds/notes.txt", "netlist/notes.txt"):
+        (tmp_path / kept).parent.mkdir(exist_ok=True)
+        (tmp_path / kept).write_text("kept")
+    assert build.main([str(GOOD), "--out", str(tmp_path)]) == 0
+    assert "0 stale files removed" in capsys.readouterr().out
+
+    assert build.main([str(SHORT), "--out", str(tmp_path)]) == 0
+    assert f"1 cell in {tmp_path}, 4 stale files removed: nfet_w1_l0p5_nf2" in capsys.readouterr().out
+    assert cells_in(tmp_path) == ["nfet_w1_l0p5_nf2.gds", "nfet_w1_l0p5_nf2.spice",
+                                  "notes.txt", "notes.txt"]
+    assert all((tmp_path / kept).read_text() == "kept"
+               for kept in ("gmid/stamp", "gds/notes.txt", "netlist/notes.txt"))
+
+
+def test_same_table_again_removes_nothing(tmp_path, capsys):
+    build.main([str(GOOD), "--out", str(tmp_path)])
+    before = {name: (tmp_path / name).read_bytes() for name in written(tmp_path)}
+    capsys.readouterr()
+    assert build.main([str(GOOD), "--out", str(tmp_path)]) == 0
+    assert f"3 cells in {tmp_path}, 0 stale files removed: " in capsys.readouterr().out
+    assert {name: (tmp_path / name).read_bytes() for name in written(tmp_path)} == before
+
+
+def test_failed_build_keeps_the_earlier_one(tmp_path):
+    build.build(GOOD, tmp_path)
+    before = written(tmp_path)
+    for table in ("build_empty.toml", "one_bad_cell.toml"):
+        assert build.main([str(CASES / table), "--out", str(tmp_path)]) == 1
+        assert written(tmp_path) == before

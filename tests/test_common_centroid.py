@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # tests/test_common_centroid.py  Pair ports, symmetry, pattern and area
 # ------------------------------------------------------------------
+import math
 import tomllib
 
 import klayout.db as kdb
@@ -172,6 +173,7 @@ def test_pattern_moves_inputs(first, second):
     (("ABBA",),              r"must be two strings"),
     (("AB", "BA", "AB"),     r"must be two strings"),
     (("abba", "baab"),       r"only A and B"),
+    (("AB" * 55 + "A", "BA" * 55 + "B"), r"111 units make 222 fingers, above 220 \(in one diffusion row"),
 ])
 def test_bad_pattern_refused(pattern, message):
     with pytest.raises(tech.RuleError, match=message):
@@ -184,6 +186,10 @@ def test_bad_pattern_refused(pattern, message):
     (PFET,             0.415, 1.0, r"model bin"),
     (PFET,             2.0, 0.495, r"poly\.1b"),
     (PFET,             1.003, 1.0, r"x\.1b"),
+    (PFET,             100.005, 1.0, r"w = 100\.005 um is above 100\.0 um"),
+    (PFET,             2.0, 100.005, r"l = 100\.005 um is above 100\.0 um"),
+    (PFET,             math.nan, 1.0, r"w = nan is not a number of um"),
+    (PFET,             2.0, math.inf, r"l = inf is not a number of um"),
 ])
 def test_bad_sizes_refused(device, w, l, message):
     with pytest.raises(tech.RuleError, match=message):
@@ -192,6 +198,11 @@ def test_bad_sizes_refused(device, w, l, message):
 
 def test_smallest_pair_passes():
     common_centroid_pair(new_layout(), PFET, 0.42, 0.5, ("AB", "BA"))
+
+
+def test_longest_rows_pass():
+    drawing = common_centroid_pair(new_layout(), PFET, 0.42, 0.5, ("AB" * 55, "BA" * 55))
+    assert drawing.sizes.fingers_a_side == 220
 
 
 # ------------------------------------------------------------------

@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # tests/test_interdigitated.py  Interdigitated arrays and current mirrors
 # ------------------------------------------------------------------
+import math
+
 import klayout.db as kdb
 import pytest
 
@@ -53,6 +55,8 @@ def test_finger_counts_by_hand():
     ("AAAA", "", "at least two devices"),
     ("AbBA", "", "only capital letters"),
     ("ABBA", "C", "not a device"),
+    ("AB" * 55 + "A", "", "111 units make 222 fingers, above 220 \\(in one diffusion row"),
+    ("ABBA", 1, "diode 1 must be a device letter or empty"),
 ])
 def test_bad_patterns(pattern, diode, message):
     with pytest.raises(tech.RuleError, match=message):
@@ -63,10 +67,19 @@ def test_bad_patterns(pattern, diode, message):
     (0.415, 2.0, "model bin"),
     (2.0, 0.495, "poly.1b"),
     (2.003, 2.0, "x.1b"),
+    (100.005, 2.0, r"w = 100\.005 um is above 100\.0 um"),
+    (2.0, 100.005, r"l = 100\.005 um is above 100\.0 um"),
+    (math.nan, 2.0, "w = nan is not a number of um"),
+    (2.0, -math.inf, "l = -inf is not a number of um"),
 ])
 def test_bad_sizes(w, l, message):
     with pytest.raises(tech.RuleError, match=message):
         interdigitated_array(new_layout(), NFET, w, l, "ABBA")
+
+
+def test_longest_row_passes():
+    drawing = interdigitated_array(new_layout(), NFET, 0.42, 0.5, "AB" * 55)
+    assert len(list(gate_region(drawing).each())) == 220 + 2
 
 
 def test_unknown_device():

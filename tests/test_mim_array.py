@@ -242,6 +242,11 @@ def test_pair_wiring_is_mirrored():
     (0.995, CC, {}, r"below 2\.0 um"),
     (10.003, CC, {}, r"off the 5 nm grid \(x\.1b\)"),
     (30.5, CC, {}, r"above 30\.0 um"),
+    (30.005, CC, {}, r"side = 30\.005 um is above 30\.0 um"),
+    (float("nan"), CC, {}, "side = nan is not a length"),
+    (float("inf"), CC, {}, "side = inf is not a length"),
+    (2, ("AB" * 10 + "A",) * 20, {}, r"pattern of 20 x 21 has 420 units, above 400 \(400 places of"),
+    (2, ("AB" * 201,), {}, r"pattern of 1 x 402 has 402 units, above 400"),
     ("10", CC, {}, "not a length"),
     (10, ("DDDD", "DAAD", "AAAD", "DDDD"), {}, "whole outer ring"),
     (10, ("DDDDD", "DADAD", "DDDDD"), {}, "whole outer ring"),
@@ -253,6 +258,17 @@ def test_bad_input(side, pattern, keys, message):
         draw(side, pattern, **keys)
     with pytest.raises(tech.RuleError, match=message):
         mim.mim_netlist("bad", side, pattern, **keys)
+
+
+@pytest.mark.parametrize("side, pattern", [
+    (30, CC),
+    (2, ("AB" * 10,) * 20),
+    (2, ("AB" * 200,)),
+])
+def test_largest_sizes_pass(side, pattern):
+    drawing = draw(side, pattern)
+    assert flatten(drawing, "capm").count() == len(pattern) * len(pattern[0])
+    assert flatten(drawing, "capm").bbox().width() >= side * NM
 
 
 def test_bad_input_writes_nothing():

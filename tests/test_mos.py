@@ -1,6 +1,8 @@
 # ------------------------------------------------------------------
 # tests/test_mos.py  MOS finger ports, finger counts and size checks
 # ------------------------------------------------------------------
+import math
+
 import pytest
 
 from apposedpairs import tech
@@ -136,6 +138,17 @@ def test_length_at_limit_passes(layout, l):
     ({"nf": 2.0},             r"nf = 2\.0 must be a whole number"),
     ({"dummies": 3},          r"dummies = 3 must be 0, 1 or 2"),
     ({"gate": "left"},        r"gate = 'left' must be 'top' or 'both'"),
+    ({"w": 100.005},          r"w = 100\.005 um is above 100\.0 um \(wmax of the widest model bins"),
+    ({"w": 2000},             r"w = 2000 um is above 100\.0 um"),
+    ({"l": 100.005},          r"l = 100\.005 um is above 100\.0 um \(lmax of the longest model bins"),
+    ({"w": math.nan},         r"w = nan is not a number of um"),
+    ({"w": math.inf},         r"w = inf is not a number of um"),
+    ({"l": -math.inf},        r"l = -inf is not a number of um"),
+    ({"w": "2"},              r"w = '2' is not a number of um"),
+    ({"l": None},             r"l = None is not a number of um"),
+    ({"nf": 221},             r"nf = 221 is above 220 fingers \(in one diffusion row"),
+    ({"nf": True},            r"nf = True must be a whole number"),
+    ({"dummies": True},       r"dummies = True must be 0, 1 or 2"),
 ])
 def test_bad_sizes_refused(layout, changes, message):
     sizes = {"device": NFET, "w": 1.0, "l": 0.5, "nf": 2, "dummies": 1, "gate": "top"} | changes
@@ -143,6 +156,13 @@ def test_bad_sizes_refused(layout, changes, message):
         mos_finger(layout, **sizes)
     with pytest.raises(tech.RuleError, match=message):
         Sizes(**sizes).validate()
+
+
+def test_largest_sizes_pass(layout):
+    drawing = draw(layout, NFET, 100.0, 100.0, 1, 0, name="widest")
+    assert gate_region(drawing).area() == 100_000 * 100_000
+    drawing = draw(layout, PFET, 0.42, 0.5, 220, 2, name="most_fingers")
+    assert gate_region(drawing).count() == 220 + 4
 
 
 def test_refusal_draws_nothing(layout):

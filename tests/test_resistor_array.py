@@ -186,6 +186,15 @@ def test_deterministic(tmp_path):
     ({"connection": None},  r"connection = None is unknown"),
     ({"dummies": -1},       r"dummies = -1 must be a whole number of strips a side"),
     ({"dummies": 1.0},      r"dummies = 1\.0 must be a whole number"),
+    ({"w": 5.735},          r"w = 5\.735 um is above 5\.73 um \(wmax of res_xhigh_po_5p73"),
+    ({"w": 2000},           r"w = 2000 um is above 5\.73 um"),
+    ({"l": 500.005},        r"l = 500\.005 um is above 500\.0 um \(longest body the op-amp sizing"),
+    ({"l": math.inf},       r"l = inf is not a number of um"),
+    ({"w": -math.inf},      r"w = -inf is not a number of um"),
+    ({"units": 201},        r"units = 201 is above 200 strips \(200 strips of"),
+    ({"units": True},       r"units = True must be a whole number"),
+    ({"dummies": 3},        r"dummies = 3 is above 2 strips a side"),
+    ({"dummies": True},     r"dummies = True must be a whole number"),
 ])
 def test_bad_sizes(change, message):
     sizes = {"w": 1.0, "l": 6.505, "units": 4, "connection": "series", "dummies": 1, **change}
@@ -201,6 +210,13 @@ def test_bad_sizes(change, message):
 def test_least_sizes_pass():
     check(0.35, 0.51, 1, "parallel", 0)
     assert flatten(draw(w=0.35, l=0.51, units=1, dummies=0), "polyres").count() == 1
+
+
+def test_largest_sizes_pass():
+    check(5.73, 500.0, 200, "series", 2)
+    drawing = draw(w=5.73, l=500.0, units=200, dummies=2)
+    assert flatten(drawing, "polyres").count() == 204
+    assert flatten(drawing, "polyres").bbox().height() == 500_000
 
 
 def test_nothing_drawn_on_refusal():

@@ -1,9 +1,14 @@
 # ------------------------------------------------------------------
-# tests/test_tech.py  Rule table, grid helpers and device lookup
+# tests/test_tech.py  Rule table, upper bounds, grid helpers and device lookup
 # ------------------------------------------------------------------
+import math
+import tomllib
+
 import pytest
 
 from apposedpairs import tech
+from apposedpairs.sizing import opamp
+from conftest import ROOT
 
 
 def test_rule_values():
@@ -57,3 +62,80 @@ def test_device_lookup():
     assert tech.device("nfet_g5v0d10v5")["model"] == "sky130_fd_pr__nfet_g5v0d10v5"
     with pytest.raises(tech.RuleError, match="unknown device 'nokit_fet'.*known devices"):
         tech.device("nokit_fet")
+
+
+# ------------------------------------------------------------------
+# Upper bounds
+# ------------------------------------------------------------------
+
+def test_bound_values():
+    assert tech.rule("gate.w_max") == 100.0 and tech.rule("gate.l_max") == 100.0
+    assert tech.rule("xres.w_max") == 5.73 and tech.rule("xres.l_max") == 500.0
+    assert tech.COUNTS["row.fingers_max"][0] == 220
+    assert tech.COUNTS["xres.units_max"][0] == 200
+    assert tech.COUNTS["xres.dummies_max"][0] == 2
+    assert tech.COUNTS["capm.units_max"][0] == 400
+    assert all(isinstance(value, int) and value > 0 and source
+               for value, source in tech.COUNTS.values())
+
+
+def test_check_max_names_rule():
+    tech.check_max("w", 100.0, "gate.w_max")
+    with pytest.raises(tech.RuleError, match=r"w = 100\.005 um is above 100\.0 um \(wmax of"):
+        tech.check_max("w", 100.005, "gate.w_max")
+
+
+@pytest.mark.parametrize("value", [0.42, 100.0, 1, 100])
+def test_check_size_at_limits(value):
+    tech.check_size("w", value, "gate.w_min", "gate.w_max")
+
+
+@pytest.mark.parametrize("value, message", [
+    (0.415,          r"w = 0\.415 um is below 0\.42 um"),
+    (100.005,        r"w = 100\.005 um is above 100\.0 um"),
+    (2000,           r"w = 2000 um is above 100\.0 um"),
+    (1.003,          r"w = 1\.003 um is off the 5 nm grid"),
+    (math.nan,       r"w = nan is not a number of um"),
+    (math.inf,       r"w = inf is not a number of um"),
+    (-math.inf,      r"w = -inf is not a number of um"),
+    ("1",            r"w = '1' is not a number of um"),
+    (True,           r"w = True is not a number of um"),
+    (None,           r"w = None is not a number of um"),
+])
+def test_check_size_refuses(value, message):
+    with pytest.raises(tech.RuleError, match=message):
+        tech.check_size("w", value, "gate.w_min", "gate.w_max")
+
+
+def test_check_count():
+    tech.check_count("units", 200, "xres.units_max", "strips")
+    with pytest.raises(tech.RuleError, match=r"units = 201 is above 200 strips \(200 strips of"):
+        tech.check_count("units", 201, "xres.units_max", "strips")
+
+
+def test_op_amp_fits_the_bounds():
+    sizes = tomllib.loads((ROOT / "apposedpairs" / "sizing" / "opamp.sizes.toml").read_text())
+    devices = sizes["devices"].values()
+    assert max(device["w"] for device in devices) <= tech.rule("gate.w_max")
+    assert max(device["l"] for device in devices) <= tech.rule("gate.l_max")
+    assert max(device["fingers"] for device in devices) <= tech.COUNTS["row.fingers_max"][0]
+    passives = sizes["passives"]
+    assert max(passives["rc_length_um"], passives["rbias_length_um"]) <= tech.rule("xres.l_max")
+    assert passives["cc_unit_um"] <= tech.rule("capm.side_max")
+    assert opamp.RESISTOR_W <= tech.rule("xres.w_max")
+
+
+def test_sizing_searches_up_to_the_longest_strip():
+    longest = tech.rule("xres.l_max")
+    value = opamp.resistor_value(longest)
+    assert opamp.resistor_length(value * 0.999) <= longest
+    with pytest.raises(opamp.SizingError, match=f"over {longest} um"):
+        opamp.resistor_length(value * 1.001)
+
+
+def test_test_cells_fit_the_counts():
+    table = tomllib.loads((ROOT / "cells" / "primitives.toml").read_text())
+    rbias = next(entry for entry in table["resistor"] if entry["name"] == "rbias_4s")
+    assert rbias["units"] <= tech.COUNTS["xres.units_max"][0]
+    places = max(len(entry["pattern"]) * len(entry["pattern"][0]) for entry in table["capacitor"])
+    assert places <= tech.COUNTS["capm.units_max"][0]

@@ -28,8 +28,7 @@ class PairSizes:
 
     def validate(self):
         info = tech.device(self.device)
-        tech.check_min("w", self.w, "gate.w_min")
-        tech.check_min("l", self.l, "gate.l_min")
+        mos.check_gate(self.w, self.l)
         if info["polarity"] != "p":
             raise tech.RuleError(f"the pair is drawn in an n-well ring; {self.device} is not a pfet")
         rows = self.pattern
@@ -44,6 +43,7 @@ class PairSizes:
             raise tech.RuleError(f"pattern {rows!r} needs both A and B in each row")
         if letters.count("A") != letters.count("B"):
             raise tech.RuleError(f"pattern {rows!r} gives A and B unequal unit counts")
+        mos.check_row(len(rows[0]))
 
     @property
     def fingers_a_side(self):

@@ -24,14 +24,16 @@ class ArraySizes:
 
     def validate(self):
         tech.device(self.device)
-        tech.check_min("w", self.w, "gate.w_min")
-        tech.check_min("l", self.l, "gate.l_min")
+        mos.check_gate(self.w, self.l)
         if not isinstance(self.pattern, str) or not self.pattern:
             raise tech.RuleError(f"pattern {self.pattern!r} must be a non-empty string of letters")
         if not all("A" <= letter <= "Z" for letter in self.pattern):
             raise tech.RuleError(f"pattern {self.pattern!r} may hold only capital letters")
         if len(set(self.pattern)) < 2:
             raise tech.RuleError(f"pattern {self.pattern!r} needs at least two devices")
+        mos.check_row(len(self.pattern))
+        if not isinstance(self.diode, str):
+            raise tech.RuleError(f"diode {self.diode!r} must be a device letter or empty")
         if self.diode and self.diode not in self.pattern:
             raise tech.RuleError(f"diode {self.diode!r} is not a device of pattern {self.pattern!r}")
 

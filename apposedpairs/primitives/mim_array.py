@@ -7,6 +7,7 @@ Dummies fill the whole outer ring or are absent.  Met3 keeps capm.11
 (1.34 um) from every capm it does not surround, which sets the height of
 the channels between rows.
 """
+import math
 from dataclasses import dataclass
 
 import klayout.db as kdb
@@ -67,7 +68,8 @@ class MimSizes:
     dummy_net: str = "VSS"
 
     def validate(self):
-        if isinstance(self.side, bool) or not isinstance(self.side, (int, float)):
+        if isinstance(self.side, bool) or not isinstance(self.side, (int, float)) \
+                or not math.isfinite(self.side):
             raise tech.RuleError(f"side = {self.side!r} is not a length in um")
         tech.check_min("side", self.side, "capm.side_min")
         limit, source = tech.RULES["capm.side_max"]
@@ -78,6 +80,11 @@ class MimSizes:
             raise tech.RuleError(f"pattern {rows!r} must be a tuple of non-empty row strings")
         if len({len(row) for row in rows}) != 1:
             raise tech.RuleError(f"pattern {rows!r} has rows of unequal length")
+        places = len(rows) * len(rows[0])
+        limit, source = tech.COUNTS["capm.units_max"]
+        if places > limit:
+            raise tech.RuleError(f"pattern of {len(rows)} x {len(rows[0])} has {places} units, "
+                                 f"above {limit} ({source})")
         letters = set("".join(rows))
         unknown = sorted(letters - set(CAPACITORS + DUMMY))
         if unknown:

@@ -42,6 +42,19 @@ STRIP_HALF = (rule_nm("via.w") + 2 * rule_nm("met1.enc_via")) // 2
 assert SD_END >= rule_nm("poly.diff_ext")
 
 
+def check_gate(w, l):
+    """Finger width and length inside the model bins, on the grid."""
+    tech.check_size("w", w, "gate.w_min", "gate.w_max")
+    tech.check_size("l", l, "gate.l_min", "gate.l_max")
+
+
+def check_row(units):
+    """Fingers of a row of two-finger units against the row limit."""
+    limit, source = tech.COUNTS["row.fingers_max"]
+    if 2 * units > limit:
+        raise tech.RuleError(f"{units} units make {2 * units} fingers, above {limit} ({source})")
+
+
 @dataclass(frozen=True)
 class Sizes:
     device: str
@@ -53,11 +66,12 @@ class Sizes:
 
     def validate(self):
         tech.device(self.device)
-        tech.check_min("w", self.w, "gate.w_min")
-        tech.check_min("l", self.l, "gate.l_min")
-        if not isinstance(self.nf, int) or self.nf < 1:
+        check_gate(self.w, self.l)
+        if isinstance(self.nf, bool) or not isinstance(self.nf, int) or self.nf < 1:
             raise tech.RuleError(f"nf = {self.nf!r} must be a whole number of fingers, at least 1")
-        if not isinstance(self.dummies, int) or self.dummies not in (0, 1, 2):
+        tech.check_count("nf", self.nf, "row.fingers_max", "fingers")
+        if isinstance(self.dummies, bool) or not isinstance(self.dummies, int) \
+                or self.dummies not in (0, 1, 2):
             raise tech.RuleError(f"dummies = {self.dummies!r} must be 0, 1 or 2 a side")
         if self.gate not in ("top", "both"):
             raise tech.RuleError(f"gate = {self.gate!r} must be 'top' or 'both'")

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # primitives/resistor_array.py  Row of res_xhigh_po strips
 # ------------------------------------------------------------------
-import math
 import re
 
 from apposedpairs import netlist, tech
@@ -41,19 +40,18 @@ CLEARANCE = max(rule_nm("xres.diff_space"),
 
 def check(w, l, units, connection, dummies=0):
     """Refuse sizes the kit or the drawing does not allow."""
-    for label, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise tech.RuleError(f"{label} = {value!r} is not a number of um")
-    tech.check_min("w", w, "xres.w_min")
-    tech.check_min("l", l, "xres.l_min")
+    tech.check_size("w", w, "xres.w_min", "xres.w_max")
+    tech.check_size("l", l, "xres.l_min", "xres.l_max")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise tech.RuleError(f"units = {units!r} must be a whole number of strips, at least 1")
+    tech.check_count("units", units, "xres.units_max", "strips")
     if not isinstance(connection, str) or connection not in CONNECTIONS:
         raise tech.RuleError(f"connection = {connection!r} is unknown; "
                              f"known connections: {', '.join(CONNECTIONS)}")
     if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise tech.RuleError(f"dummies = {dummies!r} must be a whole number of strips a side, "
                              "0 or more")
+    tech.check_count("dummies", dummies, "xres.dummies_max", "strips a side")
 
 
 def _check_net(body_net):

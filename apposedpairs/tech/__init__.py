@@ -4,6 +4,7 @@
 # Values are in um, each with the kit's rule name.  The thick-oxide ones
 # are those that Magic's sky130A technology file holds for its mv layers,
 # which are stricter than the thin-oxide ones.
+import math
 
 GRID = 0.005
 DBU = 0.001
@@ -67,6 +68,8 @@ RULES = {
     # device size
     "gate.l_min":            (0.50,  "poly.1b"),
     "gate.w_min":            (0.42,  "model bin minimum W of the g5v0d10v5 devices"),
+    "gate.l_max":            (100.0, "lmax of the longest model bins of the g5v0d10v5 devices"),
+    "gate.w_max":            (100.0, "wmax of the widest model bins of the g5v0d10v5 devices"),
     # diffusion and tap
     "diff.w_mv":             (0.29,  "difftap.14"),
     "tap.w":                 (0.15,  "difftap.1"),
@@ -146,6 +149,8 @@ RULES = {
     # res_xhigh_po strips
     "xres.w_min":            (0.35,  "poly.1a for P+ poly resistors"),
     "xres.l_min":            (0.51,  "poly.1a for P+ poly resistors on l less the two 0.08 um head overlaps"),
+    "xres.w_max":            (5.73,  "wmax of res_xhigh_po_5p73, the kit's widest res_xhigh_po generator (sky130A.tcl)"),
+    "xres.l_max":            (500.0, "longest body the op-amp sizing searches for Rc and Rbias, as the kit gives no lmax"),
     "xres.contact_w":        (0.19,  "licon.1b"),
     "xres.contact_l":        (2.00,  "licon.1c"),
     "xres.contact_enc":      (0.08,  "li.5, as in licon.1b + 2 * li.5 and licon.1c + li.5"),
@@ -175,6 +180,23 @@ RULES = {
     "met4.space":            (0.30,  "m4.2"),
     "met4.enc_via3":         (0.065, "m4.3"),
     "met4.space_wide":       (0.40,  "m4.5a and m4.5b, next to met4 over 3 um wide"),
+}
+
+# ------------------------------------------------------------------
+# Counts
+# ------------------------------------------------------------------
+# name: (largest value, reason).  The largest block's area goal is
+# 30000 um2, a square of 173 um a side, so a row or array longer than
+# that side is a typing error, not a design.
+
+COUNTS = {
+    "row.fingers_max":       (220,   "in one diffusion row; 220 fingers of the shortest gate, 0.78 um apart, span 172 um, "
+                                     "the side of the op-amp's 30000 um2 area goal"),
+    "xres.units_max":        (200,   "200 strips of the narrowest res_xhigh_po, 0.83 um apart, span 166 um, "
+                                     "the side of the op-amp's 30000 um2 area goal"),
+    "xres.dummies_max":      (2,     "as many a side as mos_finger takes"),
+    "capm.units_max":        (400,   "400 places of the smallest MiM unit, 8.4 um apart, fill 168 um by 168 um, "
+                                     "the side of the op-amp's 30000 um2 area goal"),
 }
 
 
@@ -212,6 +234,27 @@ def check_min(name, value, rule_name):
     if value < limit - 1e-9:
         raise RuleError(f"{name} = {value} um is below {limit} um ({source})")
     check_grid(name, value)
+
+
+def check_max(name, value, rule_name):
+    limit, source = RULES[rule_name]
+    if value > limit + 1e-9:
+        raise RuleError(f"{name} = {value} um is above {limit} um ({source})")
+
+
+def check_size(name, value, least, most):
+    """A finite length in um between two rules, on the grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"{name} = {value!r} is not a number of um")
+    check_max(name, value, most)
+    check_min(name, value, least)
+
+
+def check_count(name, value, count_name, unit):
+    """A whole number no larger than its count limit."""
+    limit, source = COUNTS[count_name]
+    if value > limit:
+        raise RuleError(f"{name} = {value} is above {limit} {unit} ({source})")
 
 
 def device(name):

@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# build_no_entries.toml  Sections given as empty arrays
+# ------------------------------------------------------------------
+
+mos  = []
+pair = []

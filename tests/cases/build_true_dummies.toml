@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------
+# build_true_dummies.toml  Device entry whose dummy count is true
+# ------------------------------------------------------------------
+
+[[mos]]
+name    = "nfet_w1_l0p5_nf2"
+device  = "nfet_g5v0d10v5"
+w       = 1.0
+l       = 0.5
+nf      = 2
+dummies = true
