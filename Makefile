@@ -46,15 +46,14 @@ layouts: deps tools
 
 # centroid of every matched group and the ring around every pair and array
 checks: layouts
-	@for cell in pair_w2_l1_u4 pair_w6_l2_u8; do \
-	    $(PYTHON) -m apposedpairs.checks.centroid build/gds/$$cell.gds cells/pair.design.toml || exit 1; \
-	    $(PYTHON) -m apposedpairs.checks.guard_ring build/gds/$$cell.gds cells/pair.design.toml || exit 1; \
-	done
-	$(PYTHON) -m apposedpairs.checks.centroid build/gds/sinks_n_w3_l8.gds cells/array.design.toml
-	$(PYTHON) -m apposedpairs.checks.guard_ring build/gds/sinks_n_w3_l8.gds cells/array.design.toml
-	@for cell in mirror_n_1to2 mirror_p_1to1; do \
-	    $(PYTHON) -m apposedpairs.checks.centroid build/gds/$$cell.gds cells/mirror.design.toml || exit 1; \
-	done
+	@status=0; \
+	for cell in pair_w2_l1_u4 pair_w6_l2_u8 sinks_n_w3_l8 mirror_n_1to2 mirror_p_1to1 cap_pair_4u; do \
+	    $(PYTHON) -m apposedpairs.checks.centroid build/gds/$$cell.gds cells/$$cell.design.toml || status=1; \
+	done; \
+	for cell in pair_w2_l1_u4 pair_w6_l2_u8 sinks_n_w3_l8 mirror_n_1to2 mirror_p_1to1; do \
+	    $(PYTHON) -m apposedpairs.checks.guard_ring build/gds/$$cell.gds cells/$$cell.design.toml || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Sign-off, every configuration whole

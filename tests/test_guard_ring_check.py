@@ -10,11 +10,23 @@ from apposedpairs.checks.guard_ring import check, main
 from apposedpairs.primitives.common_centroid import common_centroid_pair
 from apposedpairs.primitives.drawing import Box, Drawing
 from apposedpairs.primitives.guard_ring import guard_ring, ring_around
-from conftest import CASES, new_layout
+from apposedpairs.primitives.interdigitated import current_mirror, interdigitated_array
+from conftest import CASES, ROOT, new_layout
 
 PFET = "pfet_g5v0d10v5"
-DESIGN = CASES / "pair_design.toml"
+NFET = "nfet_g5v0d10v5"
+CELL = "pair_w2_l1_u4"
+DESIGN = ROOT / "cells" / f"{CELL}.design.toml"
+CHECKS = CASES / "checks"
+GROUP = '''[[group]]
+name    = "input_pair"
+members = [
+    {name = "A", gate = "INP", drain = "DA", fingers = 8},
+    {name = "B", gate = "INN", drain = "DB", fingers = 8},
+]
+'''
 RING = '[[ring]]\ngroup = "input_pair"\nsupply = "{supply}"\ngates = {gates}\n'
+WHERE = f"guard_ring: cell {CELL}, ring of input_pair on VDD"
 
 
 # ------------------------------------------------------------------
@@ -25,13 +37,30 @@ def pair(ring="nwell", net=None, labelled=True):
     """Labelled pair_w2_l1_u4 with a ring of a given kind and net, or none."""
     layout = new_layout()
     if ring == "nwell" and net is None:
-        top = common_centroid_pair(layout, PFET, 2.0, 1.0, name="pair")
+        top = common_centroid_pair(layout, PFET, 2.0, 1.0, name=CELL)
     else:
-        top = common_centroid_pair(layout, PFET, 2.0, 1.0, name="pair", ring=False)
+        top = common_centroid_pair(layout, PFET, 2.0, 1.0, name=CELL, ring=False)
         if ring:
-            placed = top.place(ring_around(layout, ring, top, "pair_ring", net=net))
+            placed = top.place(ring_around(layout, ring, top, f"{CELL}_ring", net=net))
             if labelled:
                 top.ports += placed
+    label_ports(top)
+    return top
+
+
+def nested(inner, first):
+    """The pair in an inner ring of one kind and an outer ring of the other, placed in either order."""
+    layout = new_layout()
+    top = common_centroid_pair(layout, PFET, 2.0, 1.0, name=CELL, ring=False)
+    body = top.bbox([layer for layer in ("diff", "poly", "li1", "met1", "met2")])
+    inside = body.grown(500)
+    # the outer ring clears the inner ring's well and implants
+    outside = inside.grown(4000)
+    outer = "psub" if inner == "nwell" else "nwell"
+    rings = {"inner": guard_ring(layout, inner, inside, "inner_ring"),
+             "outer": guard_ring(layout, outer, outside, "outer_ring")}
+    second = "outer" if first == "inner" else "inner"
+    top.ports += top.place(rings[first]) + top.place(rings[second])
     label_ports(top)
     return top
 
@@ -59,7 +88,7 @@ def written(drawing, path):
 
 
 def ring_design(path, supply="VDD", gates='["INP", "INN"]', extra=""):
-    path.write_text(RING.format(supply=supply, gates=gates) + extra)
+    path.write_text(GROUP + RING.format(supply=supply, gates=gates) + extra)
     return path
 
 
@@ -89,14 +118,13 @@ def test_pair_in_its_ring(normal, capsys):
     assert result.gates == 16
     assert result.chosen.net == "VDD" and result.chosen.kind == "ntap"
     assert main([str(normal), str(DESIGN)]) == 0
-    assert capsys.readouterr().out.splitlines()[-1] == "guard_ring: PASS"
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == f"{WHERE}: PASS"
+    assert out[0].startswith(f"{WHERE}: 16 gates on INN, INP inside the n-tap ring at ")
 
 
-def test_gates_from_group(normal, tmp_path):
-    path = tmp_path / "design.toml"
-    path.write_text(DESIGN.read_text().replace('gates  = ["INP", "INN"]\n', ""))
-    assert "gates" not in path.read_text()
-    result = only(check(normal, path))
+def test_gates_given(normal, tmp_path):
+    result = only(check(normal, ring_design(tmp_path / "design.toml")))
     assert result.passed and result.gates == 16
 
 
@@ -106,7 +134,7 @@ def test_ring_elsewhere(tmp_path):
     drawing.ports = drawing.place(far)
     label_ports(drawing)
     message = failure(written(drawing, tmp_path / "pair.gds"), DESIGN)
-    assert message == "ring of input_pair: no closed tap ring encloses its 16 gates"
+    assert message == "ring of input_pair on VDD: no closed tap ring encloses its 16 gates"
 
 
 def test_group_partly_inside(tmp_path):
@@ -117,14 +145,14 @@ def test_group_partly_inside(tmp_path):
     top.ports = top.place(ringed) + top.place(bare, dx=30000, prefix="Q")
     label_ports(top)
     gds = written(top, tmp_path / "two.gds")
-    assert only(check(gds, DESIGN)).passed
+    assert only(check(gds, ring_design(tmp_path / "design.toml"))).passed
     path = ring_design(tmp_path / "design.toml", gates='["INP", "QINP"]')
-    assert failure(gds, path) == "ring of input_pair: no closed tap ring encloses its 16 gates"
+    assert failure(gds, path) == "ring of input_pair on VDD: no closed tap ring encloses its 24 gates"
 
 
 def test_no_ring(tmp_path):
     message = failure(written(pair(ring=None), tmp_path / "pair.gds"), DESIGN)
-    assert message == "ring of input_pair: no closed tap ring encloses its 16 gates"
+    assert message == "ring of input_pair on VDD: no closed tap ring encloses its 16 gates"
 
 
 # ------------------------------------------------------------------
@@ -184,7 +212,43 @@ def test_unlabelled_ring(tmp_path):
     assert "it carries no supply label" in failure(gds, DESIGN)
 
 
-def test_nested_rings(tmp_path):
+# ------------------------------------------------------------------
+# A ring inside a ring
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("first", ["inner", "outer"])
+@pytest.mark.parametrize("design", ["rings_vdd_first.toml", "rings_vss_first.toml"])
+def test_n_ring_inside_p_ring(tmp_path, first, design):
+    gds = written(nested("nwell", first), tmp_path / "pair.gds")
+    results = check(gds, CHECKS / design)
+    assert [result.ring.supply for result in results] == (
+        ["VDD", "VSS"] if design == "rings_vdd_first.toml" else ["VSS", "VDD"])
+    for result in results:
+        assert result.passed
+        assert [enclosure.net for enclosure in result.enclosures] == ["VDD", "VSS"]
+        assert result.chosen.net == result.ring.supply
+        assert result.chosen.kind == {"VDD": "ntap", "VSS": "ptap"}[result.ring.supply]
+
+
+@pytest.mark.parametrize("first", ["inner", "outer"])
+@pytest.mark.parametrize("design", ["rings_vdd_first.toml", "rings_vss_first.toml"])
+def test_p_ring_inside_n_ring(tmp_path, first, design):
+    # the n ring's well covers the inner p ring, so that one is neither kind
+    gds = written(nested("psub", first), tmp_path / "pair.gds")
+    results = {result.ring.supply: result for result in check(gds, CHECKS / design)}
+    assert results["VDD"].passed
+    assert [enclosure.net for enclosure in results["VDD"].enclosures] == ["VSS", "VDD"]
+    assert results["VDD"].chosen.net == "VDD"
+    assert not results["VSS"].passed
+    assert results["VSS"].failures == [
+        f"ring of input_pair on VSS: the tap ring at {enclosure.describe()} encloses it, but "
+        + " and ".join(enclosure.problems(results["VSS"].ring))
+        for enclosure in results["VSS"].enclosures]
+    assert "neither an n-tap nor a p-tap" in results["VSS"].failures[0]
+    assert "it is on VDD, not VSS" in results["VSS"].failures[1]
+
+
+def test_nested_rings_one_asked(tmp_path):
     drawing = pair("psub", net="VSS")
     outer = kdb.Region(drawing.cell.begin_shapes_rec(drawing.layer("psdm"))).bbox()
     inside = Box(outer.left - 1500, outer.bottom - 1500, outer.right + 1500, outer.top + 1500)
@@ -198,38 +262,100 @@ def test_nested_rings(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Mirrors
+# ------------------------------------------------------------------
+
+MIRRORS = [
+    # cell, device, w, l, pattern, gates, ring
+    ("mirror_n_1to2", NFET, 2.0, 2.0, "BABBAB", 12, "p-tap ring on VSS"),
+    ("mirror_p_1to1", PFET, 2.0, 3.0, "ABBA",   8,  "n-tap ring on VDD"),
+]
+
+
+@pytest.mark.parametrize("cell, device, w, l, pattern, gates, ring", MIRRORS)
+def test_mirror_in_its_ring(tmp_path, capsys, cell, device, w, l, pattern, gates, ring):
+    top = current_mirror(new_layout(), device, w, l, pattern, name=cell)
+    label_ports(top)
+    gds = written(top, tmp_path / "mirror.gds")
+    design = ROOT / "cells" / f"{cell}.design.toml"
+    result = only(check(gds, design))
+    assert result.passed and result.gates == gates
+    assert main([str(gds), str(design)]) == 0
+    supply = ring.split()[-1]
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        f"guard_ring: cell {cell}, ring of mirror on {supply}: PASS")
+
+
+@pytest.mark.parametrize("cell, device, w, l, pattern, gates, ring", MIRRORS)
+def test_mirror_without_ring(tmp_path, cell, device, w, l, pattern, gates, ring):
+    top = interdigitated_array(new_layout(), device, w, l, pattern, diode="A", name=cell, ring=False)
+    label_ports(top)
+    gds = written(top, tmp_path / "mirror.gds")
+    supply = ring.split()[-1]
+    assert failure(gds, ROOT / "cells" / f"{cell}.design.toml") == (
+        f"ring of mirror on {supply}: no closed tap ring encloses its {gates} gates")
+
+
+# ------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------
 
+def test_unknown_group(normal, capsys):
+    path = CHECKS / "ring_unknown_group.toml"
+    with pytest.raises(CheckError, match="ring of no_such_group names a group that the file "
+                                         "does not define"):
+        check(normal, path)
+    assert main([str(normal), str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err == (f"guard_ring: cell pair_w2_l1_u4, no ring read: design {path}: ring of "
+                            "no_such_group names a group that the file does not define\n")
+    assert captured.out == "guard_ring: cell pair_w2_l1_u4, no ring read: FAIL\n"
+
+
+def test_group_without_gates(normal, capsys):
+    path = CHECKS / "ring_group_without_gates.toml"
+    result = only(check(normal, path))
+    assert result.failures == [
+        "ring of input_pair on VDD: member A (gate INP, drain DX) has no gate",
+        "ring of input_pair on VDD: member B (gate INN, drain DY) has no gate"]
+    assert main([str(normal), str(path)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == (
+        "guard_ring: cell pair_w2_l1_u4, ring of input_pair on VDD: FAIL")
+
+
 def test_gate_net_missing(normal, tmp_path):
     path = ring_design(tmp_path / "design.toml", gates='["INP", "NOSUCHNET"]')
-    assert failure(normal, path) == "ring of input_pair: no gate on NOSUCHNET"
+    assert failure(normal, path) == "ring of input_pair on VDD: no gate on NOSUCHNET"
 
 
 RINGS = [
     # design text, message
-    ('[[group]]\nname = "g"\nmembers = [{name = "A", gate = "A"}, {name = "B", gate = "B"}]\n',
-     "has no [[ring]]"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\n', "needs gates as a list"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = []\n', "needs gates as a list"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = "INP"\n', "needs gates as a list"),
-    ('[[ring]]\ngroup = "input_pair"\ngates = ["INP"]\n', "needs supply"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDDA"\ngates = ["INP"]\n', "needs kind"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = ["INP"]\nkind = "nokit"\n',
+    (GROUP, "has no [[ring]]"),
+    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = ["INP"]\n',
+     "ring of input_pair names a group that the file does not define"),
+    (GROUP + '[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = []\n', "needs gates as a list"),
+    (GROUP + '[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = "INP"\n', "needs gates as a list"),
+    (GROUP + '[[ring]]\ngroup = "input_pair"\ngates = ["INP"]\n', "needs supply"),
+    (GROUP + '[[ring]]\ngroup = "input_pair"\nsupply = "VDDA"\ngates = ["INP"]\n', "needs kind"),
+    (GROUP + '[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = ["INP"]\nkind = "nokit"\n',
      "needs kind"),
-    ('[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = ["INP"]\nwidth = 3\n',
+    (GROUP + '[[ring]]\ngroup = "input_pair"\nsupply = "VDD"\ngates = ["INP"]\nwidth = 3\n',
      "unknown keys: width"),
+    (GROUP + '[[ring]]\nsupply = "VDD"\n', "needs group as a non-empty string"),
     ('[[ring]\ngroup = "input_pair"\n', "is not valid TOML"),
 ]
 
 
 @pytest.mark.parametrize("text, message", RINGS)
-def test_bad_design(normal, tmp_path, text, message):
+def test_bad_design(normal, tmp_path, capsys, text, message):
     path = tmp_path / "design.toml"
     path.write_text(text)
     with pytest.raises(CheckError, match=message.replace("[", r"\[")):
         check(normal, path)
     assert main([str(normal), str(path)]) == 1
+    captured = capsys.readouterr()
+    assert len(captured.err.splitlines()) == 1 and message in captured.err
+    assert captured.out.endswith(": FAIL\n")
 
 
 def test_missing_design(normal, tmp_path):
@@ -238,23 +364,38 @@ def test_missing_design(normal, tmp_path):
     assert main([str(normal), str(tmp_path / "none.toml")]) == 1
 
 
+@pytest.mark.parametrize("kind", ["directory", "binary"])
+def test_design_not_a_text_file(normal, tmp_path, kind):
+    path = tmp_path if kind == "directory" else CHECKS / "binary.bin"
+    with pytest.raises(CheckError, match="is a directory|is not a text file"):
+        check(normal, path)
+    assert main([str(normal), str(path)]) == 1
+
+
 def test_missing_gds(tmp_path):
     with pytest.raises(CheckError, match="does not exist"):
         check(tmp_path / "none.gds", DESIGN)
     assert main([str(tmp_path / "none.gds"), str(DESIGN)]) == 1
 
 
-@pytest.mark.parametrize("cut", ["text", "truncated"])
-def test_garbled_gds(normal, tmp_path, cut):
+@pytest.mark.parametrize("cut", ["text", "truncated", "binary", "directory"])
+def test_garbled_gds(normal, tmp_path, capsys, cut):
     path = tmp_path / "garbled.gds"
     if cut == "text":
         path.write_text("[[ring]]\n")
-    else:
+    elif cut == "truncated":
         whole = normal.read_bytes()
         path.write_bytes(whole[:len(whole) // 3])
+    elif cut == "binary":
+        path = CHECKS / "binary.bin"
+    else:
+        path = tmp_path
     with pytest.raises(CheckError, match="GDS|stream"):
         check(path, DESIGN)
     assert main([str(path), str(DESIGN)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith(f"{WHERE}: ") and len(captured.err.splitlines()) == 1
+    assert captured.out == f"{WHERE}: FAIL\n"
 
 
 def test_no_hvi(tmp_path):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# checks/centroid.py  Centroids of matched gate groups in a GDS
+# checks/centroid.py  Centroids of matched groups in a GDS
 # ------------------------------------------------------------------
 import argparse
 import itertools
@@ -14,25 +14,40 @@ import klayout.db as kdb
 from apposedpairs import tech
 
 FRACTION = 0.5         # default tolerance as a share of pitch over fingers
+SLACK = 1e-6           # um, absorbs float rounding of um values
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via",
-         "met2", "via2", "met3", "hvi", "nsdm", "psdm")
-CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3")
+         "met2", "via2", "met3", "via3", "met4", "capm", "hvi", "nsdm", "psdm")
+CONDUCTORS = ("poly", "sd", "tap", "li1", "met1", "met2", "met3", "met4", "capm")
+# via3 over capm lands on the top plate, elsewhere on met3
 CUTS = (
-    ("licon", ("poly", "sd", "tap"), "li1"),
-    ("mcon",  ("li1",),              "met1"),
-    ("via",   ("met1",),             "met2"),
-    ("via2",  ("met2",),             "met3"),
+    ("licon",      ("poly", "sd", "tap"), "li1"),
+    ("mcon",       ("li1",),              "met1"),
+    ("via",        ("met1",),             "met2"),
+    ("via2",       ("met2",),             "met3"),
+    ("via3_metal", ("met3",),             "met4"),
+    ("via3_plate", ("capm",),             "met4"),
 )
 TEXTS = {metal: (f"{metal}.label", f"{metal}.pin") for metal in tech.METALS}
 
 SUPPLY_KINDS = {"VDD": "ntap", "VSS": "ptap"}
 KIND_NAMES = {"ntap": "n-tap", "ptap": "p-tap"}
 
+# member kind: net key, second net key, count key, counted thing and its plural
+MEMBER_KINDS = {
+    "transistor": ("gate", "drain",  "fingers", "gate", "gates"),
+    "capacitor":  ("top",  "bottom", "units",   "unit", "units"),
+}
+
 
 class CheckError(Exception):
     """An input that is missing, garbled or cannot be judged."""
+
+
+def counted(number, kind):
+    singular, plural = MEMBER_KINDS[kind][3:]
+    return f"{number} {singular if number == 1 else plural}"
 
 
 # ------------------------------------------------------------------
@@ -42,19 +57,27 @@ class CheckError(Exception):
 @dataclass(frozen=True)
 class Member:
     name: str
-    gate: str
-    drain: str | None = None
+    kind: str
+    net: str               # gate, or top plate
+    side: str | None       # drain, or bottom plate
+    count: int             # fingers, or capm units
 
     def describe(self):
-        if self.drain:
-            return f"{self.name} (gate {self.gate}, drain {self.drain})"
-        return f"{self.name} (gate {self.gate})"
+        net_key, side_key = MEMBER_KINDS[self.kind][:2]
+        nets = f"{net_key} {self.net}"
+        if self.side:
+            nets += f", {side_key} {self.side}"
+        return f"{self.name} ({nets})"
 
 
 @dataclass(frozen=True)
 class Group:
     name: str
     members: tuple
+
+    @property
+    def kind(self):
+        return self.members[0].kind
 
 
 @dataclass(frozen=True)
@@ -64,6 +87,9 @@ class Ring:
     gates: tuple
     kind: str
 
+    def describe(self):
+        return f"ring of {self.group} on {self.supply}"
+
 
 @dataclass(frozen=True)
 class Design:
@@ -71,6 +97,9 @@ class Design:
     cell: str | None
     groups: tuple
     rings: tuple
+
+    def group(self, name):
+        return next(group for group in self.groups if group.name == name)
 
 
 def _text(path, where, entry, key, required=True):
@@ -90,22 +119,39 @@ def _keys(path, where, entry, allowed):
         raise CheckError(f"design {path}: {where} has unknown keys: {', '.join(sorted(extra))}")
 
 
+def _member(path, where, entry):
+    every = {"name"} | {key for keys in MEMBER_KINDS.values() for key in keys[:3]}
+    _keys(path, where, entry, every)
+    kinds = [kind for kind, keys in MEMBER_KINDS.items() if keys[0] in entry]
+    if len(kinds) > 1:
+        raise CheckError(f"design {path}: {where} has both gate and top, "
+                         "but a member is either a transistor or a capacitor")
+    kind = kinds[0] if kinds else "transistor"
+    net_key, side_key, count_key = MEMBER_KINDS[kind][:3]
+    _keys(path, where, entry, {"name", net_key, side_key, count_key})
+    name = _text(path, where, entry, "name")
+    net = _text(path, where, entry, net_key)
+    side = _text(path, where, entry, side_key, required=False)
+    count = entry.get(count_key)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise CheckError(f"design {path}: {where} needs {count_key} as a whole number "
+                         "of at least 1")
+    return Member(name, kind, net, side, count)
+
+
 def _group(path, index, entry):
     _keys(path, f"group {index + 1}", entry, {"name", "members"})
     name = _text(path, f"group {index + 1}", entry, "name")
     members = entry.get("members")
     if not isinstance(members, list) or len(members) < 2:
         raise CheckError(f"design {path}: group {name} needs at least two members")
-    parsed = []
-    for number, member in enumerate(members):
-        where = f"member {number + 1} of group {name}"
-        _keys(path, where, member, {"name", "gate", "drain"})
-        parsed.append(Member(_text(path, where, member, "name"),
-                             _text(path, where, member, "gate"),
-                             _text(path, where, member, "drain", required=False)))
+    parsed = [_member(path, f"member {number + 1} of group {name}", member)
+              for number, member in enumerate(members)]
     names = [member.name for member in parsed]
     if len(set(names)) != len(names):
         raise CheckError(f"design {path}: group {name} repeats a member name")
+    if len({member.kind for member in parsed}) > 1:
+        raise CheckError(f"design {path}: group {name} mixes transistors and capacitors")
     return Group(name, tuple(parsed))
 
 
@@ -113,10 +159,16 @@ def _ring(path, index, entry, groups):
     where = f"ring {index + 1}"
     _keys(path, where, entry, {"group", "supply", "gates", "kind"})
     group = _text(path, where, entry, "group")
+    if group not in groups:
+        raise CheckError(f"design {path}: ring of {group} names a group that the file "
+                         "does not define")
+    if groups[group].kind != "transistor":
+        raise CheckError(f"design {path}: ring of {group} is around capacitors, "
+                         "but a ring check needs transistor gates")
     supply = _text(path, where, entry, "supply")
     gates = entry.get("gates")
-    if gates is None and group in groups:
-        gates = sorted({member.gate for member in groups[group].members})
+    if gates is None:
+        gates = sorted({member.net for member in groups[group].members})
     if (not isinstance(gates, list) or not gates
             or any(not isinstance(net, str) or not net.strip() for net in gates)):
         raise CheckError(f"design {path}: ring of {group} needs gates as a list of net names")
@@ -129,12 +181,17 @@ def _ring(path, index, entry, groups):
 
 def read_design(path):
     """Groups and rings of a design file, checked for shape."""
+    path = Path(path)
+    if path.is_dir():
+        raise CheckError(f"design {path} is a directory, not a design file")
     try:
-        text = Path(path).read_text()
+        text = path.read_text()
     except FileNotFoundError:
         raise CheckError(f"design {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CheckError(f"design {path} cannot be read: {error}") from None
+    except UnicodeDecodeError:
+        raise CheckError(f"design {path} is not a text file") from None
+    except OSError as error:
+        raise CheckError(f"design {path} cannot be read: {error.strerror}") from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -158,7 +215,7 @@ def read_design(path):
 
 
 # ------------------------------------------------------------------
-# Layout, nets and gates
+# Layout, nets, gates and capacitor units
 # ------------------------------------------------------------------
 
 @dataclass
@@ -170,6 +227,16 @@ class Gate:
     gate: str | None
     diffusion: tuple       # net names of the touching source and drain regions
     strips: tuple          # indices of those regions
+
+
+@dataclass
+class Unit:
+    polygon: kdb.Polygon   # capm
+    area: float            # dbu^2
+    x: float               # area centroid, dbu
+    y: float
+    top: str | None
+    bottom: str | None
 
 
 def moments(polygon):
@@ -221,7 +288,10 @@ class Extraction:
             number, datatype = tech.LAYERS[name]
             self.regions[name] = self.l2n.make_layer(self.layout.layer(number, datatype), name)
         self.regions["sd"] = self.regions["diff"] - self.regions["poly"]
-        self.l2n.register(self.regions["sd"], "sd")
+        self.regions["via3_plate"] = self.regions["via3"] & self.regions["capm"]
+        self.regions["via3_metal"] = self.regions["via3"] - self.regions["capm"]
+        for name in ("sd", "via3_plate", "via3_metal"):
+            self.l2n.register(self.regions[name], name)
 
         for name in CONDUCTORS:
             self.l2n.connect(self.regions[name])
@@ -233,6 +303,11 @@ class Extraction:
 
         self.names = self._names(texts)
         self._gates = None
+        self._units = None
+
+    @property
+    def cell(self):
+        return self.top.name
 
     def _texts(self):
         found = []
@@ -301,20 +376,53 @@ class Extraction:
         self._gates = gates
         return gates
 
+    @property
+    def units(self):
+        """MiM units: each capm shape, with its top plate net and the met3 net under it."""
+        if self._units is not None:
+            return self._units
+        capm = self.regions["capm"].merged()
+        if capm.is_empty():
+            raise CheckError(f"{self.path}: cell {self.top.name} has no capm "
+                             f"{tech.LAYERS['capm']}, so it has no MiM unit")
+        units = []
+        for polygon in capm.each():
+            area, x, y = moments(polygon)
+            point = interior(polygon)
+            units.append(Unit(polygon, area, x, y, self.net_name("capm", point),
+                              self.net_name("met3", point)))
+        self._units = units
+        return units
+
 
 def _read_gds(path):
     path = Path(path)
-    if not path.is_file():
+    if path.is_dir():
+        raise CheckError(f"GDS {path} is a directory, not a GDS file")
+    if not path.exists():
         raise CheckError(f"GDS {path} does not exist")
-    with path.open("rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise CheckError(f"{path} is not a GDS stream")
+    if not path.is_file():
+        raise CheckError(f"GDS {path} is not a regular file")
+    try:
+        with path.open("rb") as stream:
+            header = stream.read(4)
+    except OSError as error:
+        raise CheckError(f"GDS {path} cannot be read: {error.strerror}") from None
+    if header != GDS_HEADER:
+        raise CheckError(f"{path} is not a GDS stream")
     layout = kdb.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise CheckError(f"GDS {path} cannot be read: {error}") from None
+        raise CheckError(f"GDS {path} cannot be read: {_first_line(error)}") from None
     return layout
+
+
+def _first_line(error):
+    """klayout's reason alone, without the file name and method it appends."""
+    text = str(error).strip()
+    text = text.split(", in file:")[0].split(" in Layout.read")[0].strip()
+    return text.splitlines()[0] if text else type(error).__name__
 
 
 def _top_cell(layout, path, name):
@@ -338,7 +446,7 @@ def _top_cell(layout, path, name):
 @dataclass
 class Centroid:
     member: Member
-    fingers: int
+    found: int             # gates or units in the layout
     area: float            # um^2
     x: float               # um
     y: float
@@ -347,10 +455,11 @@ class Centroid:
 @dataclass
 class GroupResult:
     group: Group
+    cell: str | None = None
     centroids: list = field(default_factory=list)
     tolerance: float | None = None     # um
     pitch: float | None = None         # um
-    fingers: int | None = None
+    count: int | None = None           # largest member count of the design
     worst: tuple | None = None         # member, member, dx, dy in um
     failures: list = field(default_factory=list)
 
@@ -361,14 +470,19 @@ class GroupResult:
 
 def member_gates(gates, member):
     return [gate for gate in gates
-            if gate.gate == member.gate and (member.drain is None or member.drain in gate.diffusion)]
+            if gate.gate == member.net and (member.side is None or member.side in gate.diffusion)]
 
 
-def centroid(gates):
-    """Area-weighted centroid of gates: area and (x, y), in dbu."""
-    area = sum(gate.area for gate in gates)
-    return (area, sum(gate.area * gate.x for gate in gates) / area,
-            sum(gate.area * gate.y for gate in gates) / area)
+def member_units(units, member):
+    return [unit for unit in units
+            if unit.top == member.net and (member.side is None or unit.bottom == member.side)]
+
+
+def centroid(items):
+    """Area-weighted centroid of gates or units: area and (x, y), in dbu."""
+    area = sum(item.area for item in items)
+    return (area, sum(item.area * item.x for item in items) / area,
+            sum(item.area * item.y for item in items) / area)
 
 
 def pitch(all_gates, gates):
@@ -384,43 +498,73 @@ def pitch(all_gates, gates):
     return min(distances) if distances else None
 
 
-def judge(extraction, group, tolerance=None):
-    """Centroids of one group's members and their worst pair."""
-    result = GroupResult(group)
-    found = {}
-    for member in group.members:
-        gates = member_gates(extraction.gates, member)
-        if not gates:
-            result.failures.append(f"group {group.name}: member {member.describe()} has no gate")
-        found[member] = gates
-    if result.failures:
-        return result
+def unit_pitch(all_units, units):
+    """Least centre distance (dbu) from a unit to any other capm unit."""
+    distances = [math.hypot(other.x - unit.x, other.y - unit.y)
+                 for unit in units for other in all_units if other is not unit]
+    distances = [distance for distance in distances if distance > 0]
+    return min(distances) if distances else None
 
+
+def judge(extraction, group, tolerance=None):
+    """Counts and centroids of one group's members, and their worst pair."""
+    result = GroupResult(group, extraction.cell)
+    kind = group.kind
+    if kind == "capacitor":
+        everything = extraction.units
+        found = {member: member_units(everything, member) for member in group.members}
+    else:
+        everything = extraction.gates
+        found = {member: member_gates(everything, member) for member in group.members}
+
+    # counts against the design
+    for member in group.members:
+        number = len(found[member])
+        if number != member.count:
+            have = f"has {counted(number, kind)}" if number else f"has no {MEMBER_KINDS[kind][3]}"
+            result.failures.append(f"group {group.name}: member {member.describe()} {have}, "
+                                   f"the design gives {member.count}")
     for first, second in itertools.combinations(group.members, 2):
-        shared = {id(gate) for gate in found[first]} & {id(gate) for gate in found[second]}
+        shared = {id(item) for item in found[first]} & {id(item) for item in found[second]}
         if shared:
-            result.failures.append(f"group {group.name}: {len(shared)} gates belong to both "
-                                   f"{first.name} and {second.name}")
-    if result.failures:
-        return result
+            result.failures.append(f"group {group.name}: {counted(len(shared), kind)} belong "
+                                   f"to both {first.name} and {second.name}")
 
     um = extraction.dbu
     for member in group.members:
-        area, x, y = centroid(found[member])
-        result.centroids.append(Centroid(member, len(found[member]), area * um * um, x * um, y * um))
-
-    result.fingers = max(len(gates) for gates in found.values())
-    spacing = pitch(extraction.gates, [gate for gates in found.values() for gate in gates])
-    if spacing is not None:
-        result.pitch = spacing * um
-    if tolerance is not None:
-        result.tolerance = tolerance
-    elif result.pitch is not None:
-        result.tolerance = FRACTION * result.pitch / result.fingers
-    else:
-        result.failures.append(f"group {group.name}: no two gates share a diffusion, so there is "
-                               "no pitch for a default tolerance; give --tolerance")
+        if found[member]:
+            area, x, y = centroid(found[member])
+            result.centroids.append(Centroid(member, len(found[member]), area * um * um,
+                                             x * um, y * um))
+    if result.failures:
         return result
+
+    # tolerance, bounded by one pitch over the count
+    result.count = max(member.count for member in group.members)
+    held = [item for items in found.values() for item in items]
+    if kind == "capacitor":
+        spacing = unit_pitch(everything, held)
+        apart = "no two units are apart"
+    else:
+        spacing = pitch(everything, held)
+        apart = "no two gates share a diffusion"
+    singular = MEMBER_KINDS[kind][3]
+    if spacing is None:
+        result.failures.append(f"group {group.name}: {apart}, so there is no pitch to set or "
+                               "bound the tolerance")
+        return result
+    result.pitch = spacing * um
+    limit = result.pitch / result.count
+    if tolerance is None:
+        result.tolerance = FRACTION * limit
+    else:
+        result.tolerance = tolerance
+        if tolerance >= limit - SLACK:
+            result.failures.append(
+                f"group {group.name}: tolerance {tolerance:.4f} um is not below one pitch over "
+                f"the {singular} count, {result.pitch:.4f} um / {result.count} = {limit:.4f} um "
+                "(the tolerance is in um)")
+            return result
 
     offsets = []
     for first, second in itertools.combinations(result.centroids, 2):
@@ -429,10 +573,8 @@ def judge(extraction, group, tolerance=None):
     offsets.sort(key=lambda offset: -offset[0])
     result.worst = offsets[0][1:]
 
-    # a nanometre of slack absorbs float rounding of um values
-    slack = 1e-6
     for size, first, second, dx, dy in offsets:
-        if size > result.tolerance + slack:
+        if size > result.tolerance + SLACK:
             result.failures.append(
                 f"group {group.name}: members {first} and {second} are offset by "
                 f"{dx:+.4f} um in x and {dy:+.4f} um in y, beyond the tolerance of "
@@ -440,10 +582,18 @@ def judge(extraction, group, tolerance=None):
     return result
 
 
+def check_tolerance(tolerance):
+    if tolerance is None:
+        return
+    if not math.isfinite(tolerance):
+        raise CheckError(f"tolerance {tolerance} um is not a finite number")
+    if not tolerance > 0:
+        raise CheckError(f"tolerance {tolerance} um must be positive")
+
+
 def check(gds, design, tolerance=None):
     """Judge every [[group]] of a design file against a GDS."""
-    if tolerance is not None and not tolerance > 0:
-        raise CheckError(f"tolerance {tolerance} um must be positive")
+    check_tolerance(tolerance)
     plan = read_design(design)
     if not plan.groups:
         raise CheckError(f"design {design} has no [[group]]")
@@ -455,43 +605,79 @@ def check(gds, design, tolerance=None):
 # Command line
 # ------------------------------------------------------------------
 
+def subject(cell, labels, empty):
+    """The cell and the groups or rings that a printed line is about."""
+    return f"cell {cell}, {', '.join(labels) if labels else empty}"
+
+
+def subject_of(gds, design, labels_of):
+    """Cell and labels for the lines of a run that stopped, as far as the inputs tell."""
+    try:
+        plan = read_design(design)
+        cell, labels = plan.cell, labels_of(plan)
+    except CheckError:
+        cell, labels = None, []
+    if cell is None:
+        try:
+            layout = _read_gds(gds)
+            tops = [top.name for top in layout.top_cells()]
+            cell = tops[0] if len(tops) == 1 else None
+        except CheckError:
+            pass
+    return cell or Path(gds).stem, labels
+
+
 def report(result):
-    lines = [f"group {result.group.name}"]
+    kind = result.group.kind
+    lines = []
     if result.tolerance is not None:
-        basis = ""
-        if result.pitch is not None:
-            basis = f" (pitch {result.pitch:.4f} um, {result.fingers} fingers)"
-        lines.append(f"  tolerance {result.tolerance:.4f} um{basis}")
+        lines.append(f"tolerance {result.tolerance:.4f} um, pitch {result.pitch:.4f} um "
+                     f"over {counted(result.count, kind)}")
     for item in result.centroids:
-        lines.append(f"  {item.member.name:<8} {item.fingers:>4} gates  "
-                     f"x {item.x:10.4f}  y {item.y:10.4f} um")
+        expected = counted(item.member.count, kind)
+        lines.append(f"{item.member.name:<9} {item.found:>3} of {expected:<9}"
+                     f"  x {item.x:10.4f}  y {item.y:10.4f} um")
     if result.worst:
         first, second, dx, dy = result.worst
-        lines.append(f"  worst    {first}-{second}  dx {dx:+.4f}  dy {dy:+.4f} um")
+        lines.append(f"worst     {first}-{second}  dx {dx:+.4f}  dy {dy:+.4f} um")
     return lines
 
 
+def read_tolerance(text):
+    if text is None:
+        return None
+    try:
+        return float(text)
+    except ValueError:
+        raise CheckError(f"tolerance {text!r} is not a number of um") from None
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the gate centroids of matched groups.")
+    parser = argparse.ArgumentParser(description="Compare the centroids of matched groups.")
     parser.add_argument("gds")
     parser.add_argument("design")
-    parser.add_argument("--tolerance", type=float, metavar="UM",
-                        help="largest offset in x or y, um (default: half a pitch over the fingers)")
+    parser.add_argument("--tolerance", metavar="UM",
+                        help="largest offset in x or y, um (default: half a pitch over the "
+                             "fingers; it must stay below one pitch over the fingers)")
     args = parser.parse_args(argv)
     try:
-        results = check(args.gds, args.design, args.tolerance)
+        results = check(args.gds, args.design, read_tolerance(args.tolerance))
     except CheckError as error:
-        print(f"centroid: {error}", file=sys.stderr)
-        print("centroid: FAIL")
+        where = subject(*subject_of(args.gds, args.design,
+                                    lambda plan: [f"group {group.name}" for group in plan.groups]),
+                        "no group read")
+        print(f"centroid: {where}: {error}", file=sys.stderr)
+        print(f"centroid: {where}: FAIL")
         return 1
 
     for result in results:
-        print("\n".join(report(result)))
-    failures = [failure for result in results for failure in result.failures]
-    for failure in failures:
-        print(f"centroid: {failure}")
-    print("centroid: FAIL" if failures else "centroid: PASS")
-    return 1 if failures else 0
+        where = f"centroid: cell {result.cell}, "
+        for line in report(result):
+            print(f"{where}group {result.group.name}: {line}")
+        for failure in result.failures:
+            print(f"{where}{failure}")
+        print(f"{where}group {result.group.name}: {'PASS' if result.passed else 'FAIL'}")
+    return 0 if all(result.passed for result in results) else 1
 
 
 if __name__ == "__main__":

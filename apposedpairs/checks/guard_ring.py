@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from apposedpairs.checks.centroid import KIND_NAMES, CheckError, Extraction, interior, read_design
+from apposedpairs.checks.centroid import (KIND_NAMES, CheckError, Extraction, counted, interior,
+                                          member_gates, read_design, subject, subject_of)
 
 
 def with_article(kind):
@@ -42,7 +43,9 @@ class Enclosure:
 @dataclass
 class RingResult:
     ring: object
+    cell: str | None = None
     gates: int = 0
+    nets: tuple = ()
     enclosures: list = field(default_factory=list)
     chosen: Enclosure | None = None
     failures: list = field(default_factory=list)
@@ -90,20 +93,35 @@ def open_straps(extraction, tap, group):
     return found
 
 
-def judge(extraction, ring):
-    result = RingResult(ring)
-    gates = [gate for gate in extraction.gates if gate.gate in ring.gates]
-    result.gates = len(gates)
-    missing = [net for net in ring.gates if not any(gate.gate == net for gate in gates)]
+def judge(extraction, ring, group):
+    """The innermost fitting ring around every gate of a group and of the ring's gate nets."""
+    result = RingResult(ring, extraction.cell)
+    where = ring.describe()
+    enclosed = {}
+    for member in group.members:
+        found = member_gates(extraction.gates, member)
+        if not found:
+            result.failures.append(f"{where}: member {member.describe()} has no gate")
+        enclosed.update((id(gate), gate) for gate in found)
+    missing = []
+    for net in ring.gates:
+        found = [gate for gate in extraction.gates if gate.gate == net]
+        if not found:
+            missing.append(net)
+        enclosed.update((id(gate), gate) for gate in found)
     if missing:
-        result.failures.append(f"ring of {ring.group}: no gate on {', '.join(missing)}")
+        result.failures.append(f"{where}: no gate on {', '.join(missing)}")
+    if result.failures:
         return result
+    gates = list(enclosed.values())
+    result.gates = len(gates)
+    result.nets = tuple(sorted({gate.gate for gate in gates}))
 
     um = extraction.dbu
-    group = kdb.Region([gate.polygon for gate in gates])
+    held = kdb.Region([gate.polygon for gate in gates])
     taps = list(extraction.region("tap").merged().each())
     for polygon in taps:
-        hole = enclosing_hole(polygon, group)
+        hole = enclosing_hole(polygon, held)
         if hole is None:
             continue
         tap = kdb.Region(polygon)
@@ -113,14 +131,15 @@ def judge(extraction, ring):
             hole.area() * um * um,
             extraction.net_name("tap", interior(polygon)),
             tap_kind(extraction, tap),
-            open_straps(extraction, tap, group)))
+            open_straps(extraction, tap, held)))
     result.enclosures.sort(key=lambda enclosure: enclosure.hole_area)
 
     if not result.enclosures:
-        around = group.bbox()
+        around = held.bbox()
         gap = any(around.inside(polygon.bbox()) for polygon in taps)
-        result.failures.append(f"ring of {ring.group}: no closed tap ring encloses its "
-                               f"{len(gates)} gates" + (", the tap around it is open" if gap else ""))
+        result.failures.append(f"{where}: no closed tap ring encloses its "
+                               f"{counted(len(gates), 'transistor')}"
+                               + (", the tap around it is open" if gap else ""))
         return result
 
     for enclosure in result.enclosures:
@@ -128,7 +147,7 @@ def judge(extraction, ring):
             result.chosen = enclosure
             return result
     for enclosure in result.enclosures:
-        result.failures.append(f"ring of {ring.group}: the tap ring at {enclosure.describe()} "
+        result.failures.append(f"{where}: the tap ring at {enclosure.describe()} "
                                f"encloses it, but {' and '.join(enclosure.problems(ring))}")
     return result
 
@@ -139,7 +158,7 @@ def check(gds, design):
     if not plan.rings:
         raise CheckError(f"design {design} has no [[ring]]")
     extraction = Extraction(gds, plan.cell)
-    return [judge(extraction, ring) for ring in plan.rings]
+    return [judge(extraction, ring, plan.group(ring.group)) for ring in plan.rings]
 
 
 # ------------------------------------------------------------------
@@ -154,20 +173,23 @@ def main(argv=None):
     try:
         results = check(args.gds, args.design)
     except CheckError as error:
-        print(f"guard_ring: {error}", file=sys.stderr)
-        print("guard_ring: FAIL")
+        where = subject(*subject_of(args.gds, args.design,
+                                    lambda plan: [ring.describe() for ring in plan.rings]),
+                        "no ring read")
+        print(f"guard_ring: {where}: {error}", file=sys.stderr)
+        print(f"guard_ring: {where}: FAIL")
         return 1
 
     for result in results:
         ring = result.ring
+        where = f"guard_ring: cell {result.cell}, {ring.describe()}"
         if result.chosen:
-            print(f"ring of {ring.group}: {result.gates} gates on {', '.join(ring.gates)} inside the "
-                  f"{KIND_NAMES[ring.kind]} ring on {ring.supply} at {result.chosen.describe()}")
+            print(f"{where}: {result.gates} gates on {', '.join(result.nets)} inside the "
+                  f"{KIND_NAMES[ring.kind]} ring at {result.chosen.describe()}")
         for failure in result.failures:
-            print(f"guard_ring: {failure}")
-    failed = any(not result.passed for result in results)
-    print("guard_ring: FAIL" if failed else "guard_ring: PASS")
-    return 1 if failed else 0
+            print(f"guard_ring: cell {result.cell}, {failure}")
+        print(f"{where}: {'PASS' if result.passed else 'FAIL'}")
+    return 0 if all(result.passed for result in results) else 1
 
 
 if __name__ == "__main__":

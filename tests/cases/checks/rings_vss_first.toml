@@ -1,15 +1,18 @@
 # ------------------------------------------------------------------
-# pair.design.toml  Matched members and ring of the input pairs
+# rings_vss_first.toml  Two rings around one pair, VSS listed first
 # ------------------------------------------------------------------
 
 [[group]]
 name    = "input_pair"
 members = [
-    {name = "A", gate = "INP", drain = "DA"},
-    {name = "B", gate = "INN", drain = "DB"},
+    {name = "A", gate = "INP", drain = "DA", fingers = 8},
+    {name = "B", gate = "INN", drain = "DB", fingers = 8},
 ]
 
 [[ring]]
 group  = "input_pair"
+supply = "VSS"
+
+[[ring]]
+group  = "input_pair"
 supply = "VDD"
-gates  = ["INP", "INN"]
