@@ -2,7 +2,9 @@
 # tests/test_opamp_sizing.py  Op-amp sizing, budgets and passives
 # ------------------------------------------------------------------
 import math
+import re
 import tomllib
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -318,6 +320,50 @@ def test_main_writes_the_views(tmp_path, monkeypatch, capsys):
 def test_main_without_tables(tmp_path, capsys):
     assert opamp.main(["--tables", str(tmp_path / "none"), "--out", str(tmp_path / "out")]) == 1
     assert "opamp sizing:" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+SMALL = Path(__file__).resolve().parent / "cases" / "gmid_small.csv"
+
+
+def table_folder(folder, edit=None):
+    """The small gm/ID table under every device and corner name, with edit(fields)
+    applied to each row of the nfet table at tt."""
+    lines = SMALL.read_text().splitlines()
+    for device in sorted(gmid.tech.DEVICES):
+        for corner in gmid.CORNERS:
+            named = f"device {device}, corner {corner},"
+            text = [line.replace(f"device {NFET}, corner {TT},", named)
+                    .replace(f"{NFET},{TT},", f"{device},{corner},") for line in lines]
+            if edit and (device, corner) == (NFET, TT):
+                text = text[:3] + [line for line in (edit(row.split(",")) for row in text[3:])
+                                   if line is not None]
+            (folder / gmid.table_name(device, corner)).write_text("\n".join(text) + "\n")
+    return folder
+
+
+def scale(column, factor):
+    def edit(fields):
+        fields[column] = f"{float(fields[column]) * factor:.7g}"
+        return ",".join(fields)
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda fields: ",".join(fields) if fields[3] != "1" else None,
+     "lacks 146 of the 292 points of its plan for nfet_g5v0d10v5 at tt_27_3v3"),
+    (lambda fields: ",".join(fields) if fields[2] != "2" or float(fields[4]) <= 1.5 else None,
+     r"l = 2 um, vds = 0\.6, 1 V, vgs 1\.55 to 3\.6 V"),
+    (scale(9, 1e6), r"line 4: cgg_w = 1\.69471e-09 F/um is outside"),
+    (scale(10, 0), "cdd_w = 0 F/um is outside"),
+])
+def test_main_refuses_a_broken_table(tmp_path, capsys, edit, message):
+    folder = table_folder(tmp_path, edit)
+    assert opamp.main(["--tables", str(folder), "--out", str(tmp_path / "out")]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith(f"opamp sizing: gm/ID table {folder / 'nfet_g5v0d10v5_tt_27_3v3.csv'}")
+    assert len(err.splitlines()) == 1
+    assert re.search(message, err)
     assert not (tmp_path / "out").exists()
 
 

@@ -9,7 +9,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,6 +46,63 @@ SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 NGSPICE_ERROR = re.compile(r"\berror\b|\baborted\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 1e-9
 
+# Every table carries the plan that wrote it, and is read against it.
+# Rows keep VGS to 6 decimals, so a row is on the grid within 1 uV.
+PLAN_FORM = "# plan: device D, corner C, l L1 L2 .. um, vds V1 V2 .. V, vgs 0 to MAX V by STEP V"
+PLAN_LINE = re.compile(r"# plan: device (\S+), corner (\S+), l ([^,]+) um, vds ([^,]+) V, "
+                       r"vgs 0 to (\S+) V by (\S+) V")
+GRID_TOLERANCE = 1e-6
+GAPS_SHOWN     = 6
+SPANS_SHOWN    = 3
+
+# ------------------------------------------------------------------
+# Plausible values
+# ------------------------------------------------------------------
+# Every measured value of a table must lie in a window set by the device
+# physics, so a column in the wrong unit or a column of zeros is refused.
+# Kit figures are from the SKY130 ngspice device models (nhv_model of
+# nfet_g5v0d10v5, phv_model of pfet_g5v0d10v5, and the fet corner
+# parameters).  Lengths in um, capacitances in F a um of width.
+
+THERMAL      = 8.617333e-5                                  # k/q, V/K
+EPSILON_OX   = 3.9 * 8.8541878e-18                          # F/um, SiO2
+COX          = EPSILON_OX / 11.6e-3                         # F/um2, 2.98 fF/um2
+VSAT         = 1e11                                         # um/s, electrons in silicon
+OVERLAP_HIGH = (0.2754679 + 0.0449025) * 11.6 / 11.1 * 1e-15  # F/um, 0.335 fF/um
+OVERLAP_LOW  = 0.194171 * 11.6 / 12.1 * 1e-15                 # F/um, 0.186 fF/um
+JUNCTION     = 0.147314 * 0.7871 / 0.73802 * 1e-15            # F/um, 0.157 fF/um
+CGG_FLOOR    = 0.2                                          # of COX l
+DEGRADED     = 0.5                                          # of the ideal linear region
+VA_PER_L     = 150.0                                        # V/um of channel length
+
+# COX is from toxe 11.6 nm of nhv (phv has 11.75 nm).  VSAT is the electron
+# saturation velocity in silicon, 1e7 cm/s, so Cox vsat VGS bounds the
+# current a um of width.  OVERLAP_HIGH is cgso + cgsl of nhv in fF/um on
+# the 11.1 nm oxide of the ff corner (sw_tox_hv_corner), and OVERLAP_LOW
+# is cgdo of phv on the 12.1 nm oxide of ss.  The deck gives the drain no
+# area or perimeter, so its only junction is the gate-edge sidewall, and
+# JUNCTION is cjswgs of phv in fF/um at zero bias, scaled by the ss bottom
+# junction of 0.7871 fF/um2 against the nominal 0.7380 fF/um2.
+#
+# CGG_FLOOR: the widest depletion under ndep = 1.7e17 cm-3 (both models) is
+# 81 nm, 1.28 fF/um2, which in series with COX leaves 0.30 COX.  At
+# L = 0.5 um only 74 percent of the drawn length is active (dlc 66 nm a
+# side), hence 0.2.
+#
+# DEGRADED: at the top of the sweep gm/ID falls to 1 / (VGS - VT) under
+# velocity saturation and in the linear region, where gm/gds also falls to
+# VDS / (VGS - VT - VDS).  Both are above their value with VT = 0, and
+# mobility degradation and the source resistance lower them by less than
+# half.
+#
+# VA_PER_L: gm/gds is gm/ID times the Early voltage.  Channel-length
+# modulation and DIBL give tens of V a um of length.  The built tables
+# reach 78 V/um (nfet_g5v0d10v5 at ss_m40_3v0, L = 1 um, weak inversion),
+# and the bound is twice that.
+
+UNITS = {"id_w": " A/um", "gm_id": " /V", "gm_gds": "", "vdsat": " V",
+         "cgg_w": " F/um", "cdd_w": " F/um"}
+
 
 class SweepError(RuntimeError):
     """An ngspice run that failed or gave no usable data."""
@@ -74,6 +131,91 @@ class Run:
     @property
     def points(self):
         return round(VGS_MAX / self.vgs_step) + 1
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The grid of one table: one device at one corner, every length by every VDS by VGS."""
+    device: str
+    corner: str
+    lengths: tuple = LENGTHS
+    vds: tuple = VDS
+    vgs_step: float = VGS_STEP
+    vgs_max: float = VGS_MAX
+
+    @property
+    def steps(self):
+        return round(self.vgs_max / self.vgs_step)
+
+    @property
+    def points(self):
+        return len(self.lengths) * len(self.vds) * (self.steps + 1)
+
+    def runs(self):
+        return [Run(self.device, self.corner, l, tuple(self.vds), self.vgs_step)
+                for l in self.lengths]
+
+    def line(self):
+        return (f"# plan: device {self.device}, corner {self.corner}, l {spaced(self.lengths)} um, "
+                f"vds {spaced(self.vds)} V, vgs 0 to {self.vgs_max:g} V by {self.vgs_step:g} V")
+
+    def vgs(self, step):
+        return round(step * self.vgs_step, 6)
+
+    def place(self, row):
+        """Grid indices (length, vds, vgs step) of a row; ValueError when it is off the grid."""
+        length = nearest(self.lengths, row["l"])
+        if length is None:
+            raise ValueError(f"l = {row['l']:g} um is not in its plan ({spaced(self.lengths)} um)")
+        vds = nearest(self.vds, row["vds"])
+        if vds is None:
+            raise ValueError(f"vds = {row['vds']:g} V is not in its plan ({spaced(self.vds)} V)")
+        step = round(row["vgs"] / self.vgs_step)
+        if not 0 <= step <= self.steps or abs(row["vgs"] - step * self.vgs_step) > GRID_TOLERANCE:
+            raise ValueError(f"vgs = {row['vgs']:g} V is not on its plan's grid, 0 to "
+                             f"{self.vgs_max:g} V by {self.vgs_step:g} V")
+        return length, vds, step
+
+
+def spaced(values, separator=" "):
+    return separator.join(f"{value:g}" for value in values)
+
+
+def nearest(values, value):
+    for index, candidate in enumerate(values):
+        if abs(candidate - value) <= GRID_TOLERANCE:
+            return index
+    return None
+
+
+def plan_values(text, name):
+    """Positive numbers of one field of a plan line, none repeated."""
+    values = [finite(field) for field in text.split()]
+    if not values or any(value is None or value <= 0 for value in values):
+        raise ValueError(f"gives {name} as {text.strip()!r}, not positive numbers")
+    if len({round(value, 6) for value in values}) != len(values):
+        raise ValueError(f"repeats a value of {name} ({text.strip()})")
+    return tuple(values)
+
+
+def parse_plan(text):
+    """The Plan of a table's plan line; ValueError naming the fault when garbled."""
+    match = PLAN_LINE.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"is not of the form '{PLAN_FORM}'")
+    device, corner = match[1], match[2]
+    if device not in tech.DEVICES:
+        raise ValueError(f"names the unknown device {device!r}")
+    if corner not in CORNERS:
+        raise ValueError(f"names the unknown corner {corner!r}")
+    lengths = plan_values(match[3], "l")
+    vds = plan_values(match[4], "vds")
+    vgs_max, = plan_values(match[5], "the vgs maximum")
+    vgs_step, = plan_values(match[6], "the vgs step")
+    steps = vgs_max / vgs_step
+    if abs(steps - round(steps)) > 1e-6 * steps:
+        raise ValueError(f"has a vgs step of {vgs_step:g} V, which does not divide {vgs_max:g} V")
+    return Plan(device, corner, lengths, vds, vgs_step, vgs_max)
 
 
 def library():
@@ -228,29 +370,57 @@ def table_rows(run, vds, columns):
     return rows
 
 
-def sweep(runs, folder, workers=None):
-    """Run every deck, one ngspice process a run, and return all rows in run order."""
+def worker_count(workers):
+    if workers is None:
+        return os.cpu_count() or 1
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise SweepError(f"workers = {workers!r} must be a whole number of at least 1")
+    return workers
+
+
+def sweep(runs, folder, workers=None, progress=None):
+    """Run every deck, one ngspice process a run, and return all rows in run order.
+
+    progress, if given, is called as progress(done, total, run) as each run
+    finishes.  A failure cancels the runs not yet started; the first failed
+    run in plan order is the one raised, whichever finished first.
+    """
     library_path = library()
     folder = Path(folder)
-    workers = workers or os.cpu_count() or 1
-    rows = []
+    workers = worker_count(workers)
+    runs = list(runs)
+    results = [[] for _ in runs]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(execute, run, folder / run.name, library_path) for run in runs]
+        futures = {pool.submit(execute, run, folder / run.name, library_path): index
+                   for index, run in enumerate(runs)}
         try:
-            for future in futures:
-                rows += future.result()
-        except BaseException:
+            for done, future in enumerate(as_completed(futures), start=1):
+                if future.exception() is not None:
+                    break
+                index = futures[future]
+                results[index] = future.result()
+                if progress:
+                    progress(done, len(runs), runs[index])
+        finally:
             for future in futures:
                 future.cancel()
-            raise
-    return rows
+    for future in futures:
+        if not future.cancelled() and future.exception() is not None:
+            raise future.exception()
+    return [row for rows in results for row in rows]
+
+
+def plans(devices=None, corners=None, lengths=LENGTHS, vds=VDS, vgs_step=VGS_STEP):
+    """One Plan a table, devices by corners."""
+    devices = devices or sorted(tech.DEVICES)
+    corners = corners or list(CORNERS)
+    return [Plan(device, corner, tuple(lengths), tuple(vds), vgs_step)
+            for device in devices for corner in corners]
 
 
 def plan(devices=None, corners=None, lengths=LENGTHS, vds=VDS, vgs_step=VGS_STEP):
-    devices = devices or sorted(tech.DEVICES)
-    corners = corners or list(CORNERS)
-    return [Run(device, corner, l, tuple(vds), vgs_step)
-            for device in devices for corner in corners for l in lengths]
+    return [run for table in plans(devices, corners, lengths, vds, vgs_step)
+            for run in table.runs()]
 
 
 # ------------------------------------------------------------------
@@ -263,11 +433,12 @@ def format_value(value):
     return f"{value:.7g}"
 
 
-def write_table(path, rows, source):
+def write_table(path, rows, source, table_plan):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as stream:
         stream.write(f"# generated by {source}; do not edit\n")
+        stream.write(table_plan.line() + "\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
@@ -278,17 +449,19 @@ def table_name(device, corner):
     return f"{device}_{corner}.csv"
 
 
-def build(out, workers=None):
+def build(out, workers=None, progress=None):
     """Sweep every device and corner; no table is written when a run fails."""
     out = Path(out)
-    rows = sweep(plan(), out / "runs", workers)
+    tables = plans()
+    rows = sweep([run for table in tables for run in table.runs()], out / "runs", workers,
+                 progress)
     written = []
-    for device in sorted(tech.DEVICES):
-        for corner in CORNERS:
-            path = out / table_name(device, corner)
-            chosen = [row for row in rows if row["device"] == device and row["corner"] == corner]
-            write_table(path, chosen, "python -m apposedpairs.sizing.gmid")
-            written.append(path)
+    for table in tables:
+        path = out / table_name(table.device, table.corner)
+        chosen = [row for row in rows
+                  if row["device"] == table.device and row["corner"] == table.corner]
+        write_table(path, chosen, "python -m apposedpairs.sizing.gmid", table)
+        written.append(path)
     return written
 
 
@@ -405,61 +578,206 @@ class Tables:
         return list(lower.rows)
 
 
-def read_table(path, rows, seen, sweep=None):
-    """Rows of one table file, which must all be of sweep (device, corner) when given."""
-    with path.open(newline="") as stream:
-        lines = [(number, line) for number, line in enumerate(stream, start=1)
-                 if line.strip() and not line.startswith("#")]
-    if not lines:
+# ------------------------------------------------------------------
+# Table reading
+# ------------------------------------------------------------------
+
+def windows(row, table_plan):
+    """Plausible (low, high, figure) of each measured column of one row; a low of 0 is open."""
+    celsius = CORNERS[table_plan.corner][1]
+    thermal = THERMAL * (celsius + 273.15)
+    vgs, l = table_plan.vgs_max, row["l"]
+    return {
+        "id_w":   (0.0, COX * VSAT * vgs, f"Cox vsat VGS at VGS = {vgs:g} V"),
+        "gm_id":  (DEGRADED / vgs, 1 / thermal,
+                   f"1/(2 VGS) at VGS = {vgs:g} V to q/kT at {celsius} C"),
+        "gm_gds": (DEGRADED * row["vds"] / vgs, row["gm_id"] * VA_PER_L * l,
+                   f"VDS/(2 VGS) to gm_id times {VA_PER_L:g} V/um of l, "
+                   f"VDS = {row['vds']:g} V, gm_id = {row['gm_id']:.4g} /V, l = {l:g} um"),
+        "vdsat":  (thermal, vgs, f"kT/q at {celsius} C to VGS = {vgs:g} V"),
+        "cgg_w":  (CGG_FLOOR * COX * l, COX * l + 2 * OVERLAP_HIGH,
+                   f"a depleted gate to Cox l and both overlaps at l = {l:g} um"),
+        "cdd_w":  (OVERLAP_LOW, COX * l + OVERLAP_HIGH + JUNCTION,
+                   f"the drain overlap to Cox l, overlap and junction at l = {l:g} um"),
+    }
+
+
+def implausible(row, table_plan, columns=UNITS):
+    """Message for the first measured value of columns outside its window, or None."""
+    spans = windows(row, table_plan)
+    for column in columns:
+        low, high, figure = spans[column]
+        value = row[column]
+        inside = (value > low if low == 0 else value >= low) and value <= high
+        if not inside:
+            unit = UNITS[column]
+            span = "above 0" if low == 0 else f"{low:.4g}{unit}"
+            return (f"{column} = {value:.6g}{unit} is outside {span} to {high:.4g}{unit} "
+                    f"({figure})")
+    return None
+
+
+def check_values(path, table_plan, numbered):
+    """Every (line number, row) of a table in its windows, column by column.
+
+    The gm_gds window scales with gm_id, so a gm_id column too small would
+    otherwise be reported as gm_gds in the first weak-inversion row.
+    """
+    for column in UNITS:
+        for number, row in numbered:
+            fault = implausible(row, table_plan, (column,))
+            if fault:
+                raise TableError(f"gm/ID table {path} line {number}: {fault}")
+
+
+def spans_missing(steps, last):
+    """(first, last) runs of the steps 0 to last that are not in the sorted steps."""
+    spans, expected = [], 0
+    for step in steps + [last + 1]:
+        if step > expected:
+            spans.append((expected, step - 1))
+        expected = step + 1
+    return spans
+
+
+def describe_spans(spans, table_plan):
+    parts = [f"{table_plan.vgs(first):g} V" if first == last else
+             f"{table_plan.vgs(first):g} to {table_plan.vgs(last):g} V"
+             for first, last in spans[:SPANS_SHOWN]]
+    if len(spans) > SPANS_SHOWN:
+        parts.append(f"{len(spans) - SPANS_SHOWN} more spans")
+    return ", ".join(parts)
+
+
+def check_grid(path, table_plan, found):
+    """Every point of the plan must be among found, the grid indices of the rows read."""
+    present = {}
+    for length, vds, step in found:
+        present.setdefault((length, vds), []).append(step)
+    gaps, count = [], 0
+    for length, l in enumerate(table_plan.lengths):
+        alike = {}
+        for index, vds in enumerate(table_plan.vds):
+            steps = sorted(present.get((length, index), []))
+            count += table_plan.steps + 1 - len(steps)
+            spans = spans_missing(steps, table_plan.steps)
+            if spans:
+                alike.setdefault(tuple(spans), []).append(vds)
+        for spans, values in alike.items():
+            gaps.append(f"l = {l:g} um, vds = {spaced(values, ', ')} V, "
+                        f"vgs {describe_spans(list(spans), table_plan)}")
+    if gaps:
+        shown = "; ".join(gaps[:GAPS_SHOWN])
+        if len(gaps) > GAPS_SHOWN:
+            shown += f"; and {len(gaps) - GAPS_SHOWN} more sweeps"
+        raise TableError(f"gm/ID table {path} lacks {count} of the {table_plan.points} points "
+                         f"of its plan for {table_plan.device} at {table_plan.corner}: {shown}")
+
+
+def table_lines(path):
+    """Numbered non-blank lines of a table file."""
+    if not path.is_file():
+        raise TableError(f"gm/ID table {path} is not a file")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError:
+        raise TableError(f"gm/ID table {path} is not a text file") from None
+    except OSError as error:
+        raise TableError(f"gm/ID table {path} cannot be read: {error.strerror}") from None
+    if "\0" in text:
+        raise TableError(f"gm/ID table {path} is not a text file")
+    return [(number, line) for number, line in enumerate(text.splitlines(), start=1)
+            if line.strip()]
+
+
+def table_plan_of(path, lines, sweep):
+    """The Plan of the one plan line of a table."""
+    found = [(number, line) for number, line in lines if line.startswith("# plan")]
+    if not found:
+        raise TableError(f"gm/ID table {path} has no plan line ('{PLAN_FORM}'); "
+                         "make tables writes the tables with one")
+    if len(found) > 1:
+        raise TableError(f"gm/ID table {path} has {len(found)} plan lines, at lines "
+                         f"{', '.join(str(number) for number, _ in found)}")
+    number, line = found[0]
+    try:
+        table_plan = parse_plan(line)
+    except ValueError as error:
+        raise TableError(f"gm/ID table {path} line {number}: the plan line {error}") from None
+    if sweep and (table_plan.device, table_plan.corner) != sweep:
+        raise TableError(f"gm/ID table {path} line {number}: the plan holds {table_plan.device} "
+                         f"at {table_plan.corner}, not {sweep[0]} at {sweep[1]}")
+    return table_plan
+
+
+def read_table(path, sweep=None):
+    """Rows of one table file, read against its plan line, which must be of sweep when given."""
+    path = Path(path)
+    lines = table_lines(path)
+    data = [(number, line) for number, line in lines if not line.startswith("#")]
+    if not data:
         raise TableError(f"gm/ID table {path} is empty")
-    reader = csv.reader([line for _, line in lines])
-    header = next(reader)
+    table_plan = table_plan_of(path, lines, sweep)
+    try:
+        fields_list = list(csv.reader([line for _, line in data]))
+    except csv.Error as error:
+        raise TableError(f"gm/ID table {path} is not CSV: {error}") from None
+    header = fields_list[0]
     missing = [column for column in COLUMNS if column not in header]
     if missing:
         raise TableError(f"gm/ID table {path} lacks columns: {', '.join(missing)}")
     position = {column: header.index(column) for column in COLUMNS}
-    for (number, _), fields in zip(lines[1:], reader):
+    numbered, found = [], set()
+    for (number, _), fields in zip(data[1:], fields_list[1:]):
+        where = f"gm/ID table {path} line {number}"
         if len(fields) != len(header):
-            raise TableError(f"gm/ID table {path} line {number} has {len(fields)} fields "
-                             f"of {len(header)}")
+            raise TableError(f"{where} has {len(fields)} fields of {len(header)}")
         row = {"device": fields[position["device"]], "corner": fields[position["corner"]]}
         if row["device"] not in tech.DEVICES:
-            raise TableError(f"gm/ID table {path} line {number}: unknown device {row['device']!r}")
+            raise TableError(f"{where}: unknown device {row['device']!r}")
         if row["corner"] not in CORNERS:
-            raise TableError(f"gm/ID table {path} line {number}: unknown corner {row['corner']!r}")
-        if sweep and (row["device"], row["corner"]) != sweep:
-            raise TableError(f"gm/ID table {path} line {number} holds {row['device']} at "
-                             f"{row['corner']}, not {sweep[0]} at {sweep[1]}")
+            raise TableError(f"{where}: unknown corner {row['corner']!r}")
+        if (row["device"], row["corner"]) != (table_plan.device, table_plan.corner):
+            raise TableError(f"{where} holds {row['device']} at {row['corner']}, not "
+                             f"{table_plan.device} at {table_plan.corner} of its plan")
         for column in NUMBER_COLUMNS:
             text = fields[position[column]]
             row[column] = finite(text)
             if row[column] is None:
-                raise TableError(f"gm/ID table {path} line {number}: {column} = {text!r} "
-                                 "is not a number")
-        key = tuple(row[column] for column in ("device", "corner", "l", "vds", "vgs"))
-        if key in seen:
-            raise TableError(f"gm/ID table {path} line {number} repeats the point {key}")
-        seen.add(key)
-        rows.append(row)
+                raise TableError(f"{where}: {column} = {text!r} is not a number")
+        try:
+            point = table_plan.place(row)
+        except ValueError as error:
+            raise TableError(f"{where}: {error}") from None
+        if point in found:
+            raise TableError(f"{where} repeats the point l = {row['l']:g} um, "
+                             f"vds = {row['vds']:g} V, vgs = {row['vgs']:g} V")
+        found.add(point)
+        numbered.append((number, row))
+    check_values(path, table_plan, numbered)
+    check_grid(path, table_plan, found)
+    return [row for _, row in numbered]
 
 
 def load(folder):
     """Every table of a folder written by build(), or a single table file."""
     folder = Path(folder)
-    if folder.is_file():
-        files = {folder: None}
-    elif folder.is_dir():
+    if folder.is_dir():
         files = {folder / table_name(device, corner): (device, corner)
                  for device in sorted(tech.DEVICES) for corner in CORNERS}
-        missing = [path.name for path in files if not path.is_file()]
+        missing = [path.name for path in files if not path.exists()]
         if missing:
             raise TableError(f"gm/ID table folder {folder} lacks {', '.join(missing)} "
                              "(make tables writes them)")
+    elif folder.is_file():
+        files = {folder: None}
+    elif folder.exists():
+        raise TableError(f"gm/ID tables {folder} are neither a table file nor a folder")
     else:
         raise TableError(f"gm/ID tables {folder} do not exist")
-    rows, seen = [], set()
+    rows = []
     for path, sweep in files.items():
-        read_table(path, rows, seen, sweep)
+        rows += read_table(path, sweep)
     tables = Tables(rows)
     for key, curve in tables.curves.items():
         if len(curve.branch) < 2:
@@ -471,14 +789,35 @@ def load(folder):
 # Command line
 # ------------------------------------------------------------------
 
+def report(done, total, run):
+    print(f"gmid: {done} of {total} runs done ({run.name})", flush=True)
+
+
+def workers_option(text):
+    """The --workers value, or None when it is not a whole number of at least 1."""
+    try:
+        value = int(text)
+    except ValueError:
+        return None
+    return value if value >= 1 else None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep the thick-oxide devices into gm/ID tables.")
     parser.add_argument("--out", default="build/gmid")
-    parser.add_argument("--workers", type=int, default=None)
+    parser.add_argument("--workers", default=None,
+                        help="ngspice runs at once, a whole number of at least 1")
     args = parser.parse_args(argv)
+    workers = None
+    if args.workers is not None:
+        workers = workers_option(args.workers)
+        if workers is None:
+            print(f"gmid: --workers must be a whole number of at least 1, not {args.workers!r}",
+                  file=sys.stderr)
+            return 2
     try:
-        written = build(args.out, args.workers)
-    except SweepError as error:
+        written = build(args.out, workers, report)
+    except (SweepError, OSError) as error:
         print(f"gmid: {error}", file=sys.stderr)
         return 1
     print(f"gmid: {len(written)} tables in {args.out}")

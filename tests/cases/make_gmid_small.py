@@ -13,19 +13,16 @@ if str(ROOT) not in sys.path:
 
 from apposedpairs.sizing import gmid  # noqa: E402
 
-DEVICE = "nfet_g5v0d10v5"
-CORNER = "tt_27_3v3"
-LENGTHS = (1.0, 2.0)
-VDS = (0.6, 1.0)
-VGS_STEP = 0.05
+PLAN = gmid.Plan("nfet_g5v0d10v5", "tt_27_3v3", lengths=(1.0, 2.0), vds=(0.6, 1.0),
+                 vgs_step=0.05)
 TABLE = HERE / "gmid_small.csv"
 
 
 def main():
-    runs = gmid.plan([DEVICE], [CORNER], LENGTHS, VDS, VGS_STEP)
     with tempfile.TemporaryDirectory() as folder:
-        rows = gmid.sweep(runs, folder)
-    gmid.write_table(TABLE, rows, "tests/cases/make_gmid_small.py")
+        rows = gmid.sweep(PLAN.runs(), folder)
+    gmid.write_table(TABLE, rows, "tests/cases/make_gmid_small.py", PLAN)
+    gmid.read_table(TABLE)
     print(f"make_gmid_small: {len(rows)} rows in {TABLE}")
 
 
