@@ -5,6 +5,7 @@ import statistics
 from pathlib import Path
 
 import pytest
+from conftest import CASES
 
 from apposedpairs.checks import hand_model
 from apposedpairs.checks.hand_model import ComparisonError
@@ -164,7 +165,7 @@ def small_sizing():
     return Sizing(devices=devices, figures=figures)
 
 
-def fake_results(jobs, phase_low=0.3):
+def fake_results(jobs, phase_low=0.3, progress=None):
     results = []
     for deck, folder in jobs:
         name = Path(folder).name
@@ -181,8 +182,9 @@ def fake_results(jobs, phase_low=0.3):
 
 @pytest.fixture
 def fake_spice(monkeypatch):
-    corners = {TT: {"name": TT, "params": {"vcm": 1.0}}, FAST: {"name": FAST}}
-    monkeypatch.setattr(spice, "corners", lambda: corners)
+    corners = {TT: {"name": TT, "process": "tt", "temp": 27, "params": {"vcm": 1.0}},
+               FAST: {"name": FAST, "process": "ff", "temp": 125, "res": "low"}}
+    monkeypatch.setattr(spice, "corners", lambda path=spice.LIMITS: corners)
     monkeypatch.setattr(spice, "header", lambda corner, seed=None: f"* header {corner['name']} {seed}")
 
 
@@ -197,13 +199,13 @@ def test_simulate_collects_figures(tmp_path, fake_spice, monkeypatch):
 
 
 def test_simulate_wrong_probe_sense(tmp_path, fake_spice, monkeypatch):
-    monkeypatch.setattr(spice, "run_many", lambda jobs: fake_results(jobs, phase_low=180.0))
+    monkeypatch.setattr(spice, "run_many", lambda jobs, progress=None: fake_results(jobs, phase_low=180.0))
     with pytest.raises(ComparisonError, match="wrong sense"):
         hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
 
 
 def test_simulate_missing_measurement(tmp_path, fake_spice, monkeypatch):
-    def results(jobs):
+    def results(jobs, progress=None):
         found = fake_results(jobs)
         del found[0]["ugb_mhz"]
         return found
@@ -211,3 +213,112 @@ def test_simulate_missing_measurement(tmp_path, fake_spice, monkeypatch):
     monkeypatch.setattr(spice, "run_many", results)
     with pytest.raises(spice.SpiceError, match=f"loop at {TT} printed no ugb_mhz"):
         hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
+
+
+def test_simulate_counts_runs(tmp_path, fake_spice, monkeypatch, capsys):
+    def results(jobs, progress=None):
+        for done, (_, folder) in enumerate(jobs, 1):
+            progress(done, len(jobs), Path(folder).name)
+        return fake_results(jobs)
+
+    monkeypatch.setattr(spice, "run_many", results)
+    hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == f"hand model: 1 of 8 runs done (loop_{TT})"
+    assert lines[-1] == "hand model: 8 of 8 runs done (offset_4)"
+
+
+@pytest.mark.parametrize("samples", [1, 0, -3])
+def test_simulate_too_few_samples(tmp_path, fake_spice, monkeypatch, samples):
+    monkeypatch.setattr(spice, "run_many", fake_results)
+    with pytest.raises(ComparisonError, match="at least 2 samples"):
+        hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=samples)
+
+
+def test_simulate_two_samples(tmp_path, fake_spice, monkeypatch):
+    monkeypatch.setattr(spice, "run_many", fake_results)
+    simulated = hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=2)
+    assert simulated["offset_mv"] == pytest.approx(statistics.stdev(OFFSETS[:2]))
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def no_sizing(monkeypatch):
+    """The sizing must not be reached when an input is refused first."""
+    def refuse(*args):
+        raise AssertionError("the sizing was reached")
+    monkeypatch.setattr(opamp, "size", refuse)
+
+
+def run_main(capsys, *args):
+    code = hand_model.main(list(args))
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+@pytest.mark.parametrize("case, message", [
+    ("corners_no_tt.toml", f"has no corner {TT}"),
+    ("corners_no_ff.toml", f"has no corner {FAST}"),
+    ("corners_res_hi.toml", "res = 'hi'"),
+    ("corners_temp_27c.toml", "temp = '27C', not a temperature"),
+    ("corners_vdd_3300.toml", "vdd = 3300 V"),
+    ("corners_binary.toml", "is not text"),
+    ("corners_garbled.toml", "is not valid TOML"),
+    ("corners_none.toml", "does not exist"),
+])
+def test_main_refuses_the_limits_file(capsys, no_sizing, case, message):
+    code, out, err = run_main(capsys, "--limits", str(CASES / case), "--out", "/nonexistent")
+    assert code == 1
+    assert err.startswith("hand model: ") and message in err and case in err
+    assert len(err.splitlines()) == 1 and "Traceback" not in err
+
+
+def test_main_limits_file_is_a_directory(tmp_path, capsys, no_sizing):
+    code, out, err = run_main(capsys, "--limits", str(tmp_path))
+    assert code == 1
+    assert err == f"hand model: limits file {tmp_path} is a directory\n"
+
+
+@pytest.mark.parametrize("samples", ["1", "0", "-1"])
+def test_main_too_few_samples(capsys, no_sizing, samples):
+    code, out, err = run_main(capsys, "--samples", samples, "--limits", str(CASES / "corners_good.toml"))
+    assert code == 1
+    assert err == f"hand model: --samples = {int(samples)}; the offset sigma needs at least 2 samples\n"
+
+
+@pytest.mark.parametrize("field, value", [("process", '"ss"'), ("temp", "85"), ("res", '"high"')])
+def test_main_corner_unlike_the_sizing(tmp_path, capsys, no_sizing, field, value):
+    text = (CASES / "corners_good.toml").read_text()
+    start = text.index('name    = "ff_125_3v6"')
+    line = next(line for line in text[start:].splitlines() if line.startswith(field))
+    changed = text[:start] + text[start:].replace(line, f"{field:7s} = {value}", 1)
+    if field == "res":
+        changed = changed[:start] + changed[start:].replace('cap     = "low"', 'cap     = "high"', 1)
+    limits = tmp_path / "limits.toml"
+    limits.write_text(changed)
+    code, out, err = run_main(capsys, "--limits", str(limits))
+    assert code == 1
+    assert f"corner {FAST} of {limits} gives" in err and "the sizing assumes ff, 125 and low" in err
+
+
+def test_main_without_ngspice(tmp_path, capsys, monkeypatch):
+    from apposedpairs.sizing import gmid
+    monkeypatch.setattr(gmid, "NGSPICE", str(tmp_path / "bin" / "ngspice"))
+    monkeypatch.setattr(gmid, "load", lambda folder: None)
+    monkeypatch.setattr(opamp, "size", lambda tables: small_sizing())
+    monkeypatch.setattr(opamp, "netlist", lambda sizing: SCHEMATIC.read_text())
+    code, out, err = run_main(capsys, "--limits", str(CASES / "corners_good.toml"),
+                              "--out", str(tmp_path / "out"), "--samples", "2")
+    assert code == 1
+    assert err == f"hand model: {tmp_path / 'bin' / 'ngspice'} is not installed\n"
+
+
+
+def test_main_binary_tables(capsys):
+    case = CASES / "corners_binary.toml"
+    code, out, err = run_main(capsys, "--tables", str(case), "--limits", str(CASES / "corners_good.toml"))
+    assert code == 1
+    assert err.startswith("hand model: ") and str(case) in err and len(err.splitlines()) == 1

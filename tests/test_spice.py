@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 import pytest
+from conftest import CASES
 
 from apposedpairs.sizing import gmid, spice
 from apposedpairs.sizing.spice import SpiceError
@@ -70,6 +71,103 @@ def test_corners_garbled(tmp_path):
 def test_corner_without_name(tmp_path):
     with pytest.raises(SpiceError):
         spice.corners(write(tmp_path / "limits.toml", '[[corner]]\nprocess = "tt"\n'))
+
+
+def test_corners_directory(tmp_path):
+    with pytest.raises(SpiceError, match="is a directory"):
+        spice.corners(tmp_path)
+
+
+def test_corners_binary():
+    with pytest.raises(SpiceError, match="corners_binary.toml is not text"):
+        spice.corners(CASES / "corners_binary.toml")
+
+
+@pytest.mark.parametrize("vdd, passed", [(5.0, True), (5.001, False), (1e-3, True), (0, False),
+                                         (-3.3, False), (3300, False)])
+def test_corner_supply_edges(tmp_path, vdd, passed):
+    path = write(tmp_path / "limits.toml", LIMITS.replace("vdd     = 3.3", f"vdd     = {vdd}"))
+    if passed:
+        assert spice.corners(path)["tt_27_3v3"]["vdd"] == vdd
+    else:
+        with pytest.raises(SpiceError, match=f"tt_27_3v3 of {path} gives vdd = {vdd:g} V; .* at most 5 V"):
+            spice.corners(path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ('vdd     = "3.3"', "vdd = '3.3', not a number of volts"),
+    ("vdd     = true", "vdd = True, not a number of volts"),
+    ("vdd     = nan", "vdd = nan, not a number of volts"),
+    ('temp    = "27C"', "temp = '27C', not a temperature in C"),
+    ("temp    = -273.15", "temp = -273.15, not a temperature in C"),
+    ("temp    = inf", "temp = inf, not a temperature in C"),
+    ('process = 3', "process = 3, not a model section name"),
+    ('params  = 2', "params = 2, not a table"),
+    ('params  = {cl = "2p", vcm = [1.0]}', r"the parameter vcm = \[1.0\]"),
+    ('params  = {cl = "", vcm = 1.0}', "the parameter cl = ''"),
+])
+def test_corner_garbled_value(tmp_path, line, message):
+    key = line.split()[0]
+    old = next(entry for entry in LIMITS.splitlines() if entry.startswith(key))
+    path = write(tmp_path / "limits.toml", LIMITS.replace(old, line, 1))
+    with pytest.raises(SpiceError, match=f"corner tt_27_3v3 of {path} gives {message}"):
+        spice.corners(path)
+
+
+@pytest.mark.parametrize("res, cap", [("hi", "high"), ("high", "typ"), ("typ", "typ"), ("low", "")])
+def test_corner_passive_names(tmp_path, res, cap):
+    text = LIMITS.replace('res     = "high"', f'res     = "{res}"').replace('cap     = "high"', f'cap     = "{cap}"')
+    with pytest.raises(SpiceError, match="the kit's corners are high and low"):
+        spice.corners(write(tmp_path / "limits.toml", text))
+
+
+@pytest.mark.parametrize("res, cap", [("high", "low"), ("low", "high"), ("low", "low")])
+def test_corner_passive_pairs(tmp_path, res, cap):
+    text = LIMITS.replace('res     = "high"', f'res     = "{res}"').replace('cap     = "high"', f'cap     = "{cap}"')
+    found = spice.corners(write(tmp_path / "limits.toml", text))["ss_m40_3v0"]
+    assert (found["res"], found["cap"]) == (res, cap)
+
+
+@pytest.mark.parametrize("text", ['corner = 3\n', 'corner = [1, 2]\n', '[[corner]]\nname = "a b"\n'
+                                  'process = "tt"\nvdd = 3.3\ntemp = 27\n'])
+def test_corners_not_tables(tmp_path, text):
+    with pytest.raises(SpiceError, match=str(tmp_path / "limits.toml")):
+        spice.corners(write(tmp_path / "limits.toml", text))
+
+
+SPEC = """
+[[spec]]
+name   = "iq"
+figure = "dc.iq_ua"
+max    = 500
+unit   = "uA"
+"""
+
+
+def test_spec_row(tmp_path):
+    row = spice.spec("iq", write(tmp_path / "limits.toml", LIMITS + SPEC))
+    assert (row["max"], row["unit"]) == (500, "uA")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "has no spec row iq"),
+    (SPEC + SPEC, "repeats the spec row iq"),
+    (SPEC.replace("max    = 500", ""), "gives neither min nor max"),
+    (SPEC.replace("max    = 500", 'max    = "500"'), "gives max = '500', not a number"),
+    (SPEC.replace('unit   = "uA"', ""), "gives no unit"),
+    ("spec = 3\n", "gives spec as a value"),
+])
+def test_spec_row_refused(tmp_path, text, message):
+    text = text + LIMITS if text.startswith("spec") else LIMITS + text
+    with pytest.raises(SpiceError, match=message):
+        spice.spec("iq", write(tmp_path / "limits.toml", text))
+
+
+def test_locked_specification_reads():
+    corners = spice.corners()
+    assert len(corners) == 19
+    assert all(0 < corner["vdd"] <= spice.VDD_MAX for corner in corners.values())
+    assert spice.spec("iq")["max"] == 500
 
 
 # ------------------------------------------------------------------
@@ -196,6 +294,43 @@ def test_run_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(gmid, "NGSPICE", str(tmp_path / "bin" / "ngspice"))
     with pytest.raises(SpiceError, match="is not installed"):
         spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_ngspice_not_executable(tmp_path, monkeypatch):
+    script = tmp_path / "ngspice"
+    script.write_text("#!/bin/sh\n")
+    script.chmod(0o644)
+    monkeypatch.setattr(gmid, "NGSPICE", str(script))
+    with pytest.raises(SpiceError, match=f"cannot start {script}: Permission denied"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_time_out(tmp_path, fake_ngspice, monkeypatch):
+    fake_ngspice("exec sleep 10")
+    monkeypatch.setattr(spice, "TIMEOUT", 0.5)
+    with pytest.raises(SpiceError, match="did not finish within 0.5 s"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_folder_is_a_file(tmp_path, fake_ngspice):
+    fake_ngspice("cat deck.sp")
+    (tmp_path / "run").write_text("")
+    with pytest.raises(SpiceError, match="cannot write the run folder"):
+        spice.run("* deck\n", tmp_path / "run")
+
+
+def test_run_binary_output(tmp_path, fake_ngspice):
+    fake_ngspice("printf 'x = 1.5\\n\\377\\376\\n'")
+    assert spice.run("* deck\n", tmp_path / "run") == {"x": 1.5}
+
+
+def test_run_many_counts(tmp_path, fake_ngspice):
+    fake_ngspice("cat deck.sp")
+    jobs = [(f"index = {index}\n", tmp_path / f"run_{index}") for index in range(4)]
+    seen = []
+    spice.run_many(jobs, workers=2, progress=lambda done, total, name: seen.append((done, total, name)))
+    assert [(done, total) for done, total, _ in seen] == [(1, 4), (2, 4), (3, 4), (4, 4)]
+    assert sorted(name for _, _, name in seen) == [f"run_{index}" for index in range(4)]
 
 
 def test_run_many_keeps_order(tmp_path, fake_ngspice):

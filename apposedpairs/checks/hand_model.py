@@ -142,8 +142,35 @@ def _second_pole_netlist(text, rc):
     return text
 
 
-def simulate(sizing, netlist_text, out, samples=SAMPLES):
-    corners = spice.corners()
+def check_corners(corners, path):
+    """The hand model's corners must be in the limits file as the sizing assumes them."""
+    for name in CORNERS:
+        if name not in corners:
+            raise ComparisonError(f"limits file {path} has no corner {name}, at which the hand "
+                                  "model is compared")
+        corner = corners[name]
+        process, temp = gmid.CORNERS[name]
+        res = opamp.CORNER_RES[name][0]
+        found = (corner["process"], corner["temp"], corner.get("res", "typ"))
+        if found != (process, temp, res):
+            raise ComparisonError(f"corner {name} of {path} gives process {found[0]}, temp {found[1]:g} "
+                                  f"and res {found[2]}; the sizing assumes {process}, {temp:g} and {res}")
+
+
+def check_samples(samples):
+    if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
+        raise ComparisonError(f"--samples = {samples!r}; the offset sigma needs at least 2 samples")
+    return samples
+
+
+def progress(done, total, name):
+    print(f"hand model: {done} of {total} runs done ({name})", flush=True)
+
+
+def simulate(sizing, netlist_text, out, samples=SAMPLES, limits=spice.LIMITS):
+    check_samples(samples)
+    corners = spice.corners(limits)
+    check_corners(corners, limits)
     devices = sizing.devices
     fill = {"pfet": PFET_PARAMETER, "core_fingers": devices["MB1"].fingers,
             "pair_fingers": devices["M3"].fingers}
@@ -163,7 +190,7 @@ def simulate(sizing, netlist_text, out, samples=SAMPLES):
         jobs.append((OFFSET.format(header=spice.header(typical, seed), netlist=netlist_text, vcm=vcm),
                      out / f"offset_{seed}"))
         labels.append(("offset", seed))
-    results = spice.run_many(jobs)
+    results = spice.run_many(jobs, progress=progress)
 
     simulated, offsets = {}, []
     for (kind, key), figures in zip(labels, results):
@@ -208,17 +235,26 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--out", default="build/hand_model")
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--limits", default=str(spice.LIMITS))
     args = parser.parse_args(argv)
     try:
+        check_samples(args.samples)
+        check_corners(spice.corners(args.limits), args.limits)
         sizing = opamp.size(gmid.load(args.tables))
-        simulated = simulate(sizing, opamp.netlist(sizing), Path(args.out).resolve(), args.samples)
+        simulated = simulate(sizing, opamp.netlist(sizing), Path(args.out).resolve(), args.samples,
+                             args.limits)
         table = rows(opamp.hand_figures(sizing), simulated)
     except (ComparisonError, spice.SpiceError, opamp.SizingError, gmid.TableError,
             gmid.SweepError, resistor.ModelError) as error:
         print(f"hand model: {error}", file=sys.stderr)
         return 1
     text = report(table)
-    Path(args.out, "report.txt").write_text(text + "\n")
+    try:
+        Path(args.out, "report.txt").write_text(text + "\n")
+    except OSError as error:
+        print(f"hand model: cannot write {Path(args.out, 'report.txt')}: {error.strerror}",
+              file=sys.stderr)
+        return 1
     print(text)
     failed = [row.figure for row in table if not row.passed]
     if failed:

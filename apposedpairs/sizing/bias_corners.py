@@ -44,8 +44,11 @@ def with_temperature(netlist, corner):
     return text
 
 
-def sweep(sizing, netlist, out):
-    corners = spice.corners()
+def progress(done, total, name):
+    print(f"bias corners: {done} of {total} runs done ({name})", flush=True)
+
+
+def sweep(sizing, netlist, out, corners):
     fill = {"pfet": "msky130_fd_pr__pfet_g5v0d10v5", "core_fingers": sizing.devices["MB1"].fingers}
     jobs = []
     for name, corner in corners.items():
@@ -53,7 +56,7 @@ def sweep(sizing, netlist, out):
         jobs.append((DECK.format(header=head, netlist=netlist, **fill), out / f"model_{name}"))
         jobs.append((DECK.format(header=head, netlist=with_temperature(netlist, corner), **fill),
                      out / f"rt_{name}"))
-    results = spice.run_many(jobs)
+    results = spice.run_many(jobs, progress=progress)
     table = []
     for index, name in enumerate(corners):
         modeled, real = results[2 * index], results[2 * index + 1]
@@ -64,7 +67,44 @@ def sweep(sizing, netlist, out):
     return table
 
 
-def document(table, command):
+# ------------------------------------------------------------------
+# Limit
+# ------------------------------------------------------------------
+
+class LimitError(ValueError):
+    """A corner over the supply current limit, or a figure that cannot be judged."""
+
+
+def supply_limit(path=spice.LIMITS):
+    """The max of the specification's iq row, in uA."""
+    row = spice.spec("iq", path)
+    if row["unit"] != "uA":
+        raise spice.SpiceError(f"spec row iq of {path} is in {row['unit']}, not uA")
+    if "max" not in row or row["max"] <= 0:
+        raise spice.SpiceError(f"spec row iq of {path} gives no positive max")
+    return row["max"]
+
+
+def check(table, limit):
+    """Every current positive and every supply current, with and without R(T), within limit."""
+    if not any(row[0] == opamp.TT for row in table):
+        raise LimitError(f"no corner {opamp.TT}, whose supply current the report quotes")
+    columns = ("core current", "supply current", "core current with R(T)", "supply current with R(T)")
+    over = []
+    for row in table:
+        for column, value in zip(columns, row[1:5]):
+            if not value > 0:
+                raise LimitError(f"{column} at {row[0]} is {value:g} uA, not a positive current")
+            if column.startswith("supply") and value > limit:
+                over.append((value, row[0], column))
+    if over:
+        value, name, column = max(over)
+        others = f" ({len(over)} figures over)" if len(over) > 1 else ""
+        raise LimitError(f"{column} at {name} is {value:.3f} uA, over the iq limit of "
+                         f"{limit:g} uA{others}")
+
+
+def document(table, command, limit):
     worst = max(table, key=lambda row: row[4])
     sink = min(table, key=lambda row: row[5])
     mirror = min(table, key=lambda row: row[6])
@@ -109,7 +149,7 @@ def document(table, command):
         "==========",
         "",
         f"The supply current is {typical[2]:.1f} uA at tt_27_3v3. The largest supply current with",
-        f"R(T) applied is {worst[4]:.1f} uA at {worst[0]}, against the limit of 500 uA. The sink",
+        f"R(T) applied is {worst[4]:.1f} uA at {worst[0]}, against the limit of {limit:g} uA. The sink",
         f"keeps at least {sink[5]:.3f} V ({sink[0]}) and the mirror load at least {mirror[6]:.3f} V",
         f"({mirror[0]}).",
         "",
@@ -122,18 +162,35 @@ def main(argv=None):
     parser.add_argument("--tables", default="build/gmid")
     parser.add_argument("--runs", default="build/bias_corners")
     parser.add_argument("--out", default="build/bias_corners.rst")
+    parser.add_argument("--limits", default=str(spice.LIMITS))
     args = parser.parse_args(argv)
     try:
+        corners = spice.corners(args.limits)
+        limit = supply_limit(args.limits)
+        if opamp.TT not in corners:
+            raise spice.SpiceError(f"limits file {args.limits} has no corner {opamp.TT}, "
+                                   "whose supply current the report quotes")
         sizing = opamp.size(gmid.load(args.tables))
-        table = sweep(sizing, opamp.netlist(sizing), Path(args.runs).resolve())
+        table = sweep(sizing, opamp.netlist(sizing), Path(args.runs).resolve(), corners)
     except (spice.SpiceError, opamp.SizingError, gmid.TableError, gmid.SweepError,
             resistor.ModelError) as error:
         print(f"bias corners: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(document(table, "python3 -m apposedpairs.sizing.bias_corners"))
+
     for row in table:
         print(f"{row[0]:20s} core {row[1]:7.3f} uA  supply {row[2]:6.1f} uA  "
               f"with R(T) {row[3]:7.3f} uA  {row[4]:6.1f} uA  sink {row[5]:.3f} V  mirror {row[6]:.3f} V")
+    try:
+        check(table, limit)
+    except LimitError as error:
+        print(f"bias corners: {error}; no report written", file=sys.stderr)
+        return 1
+
+    try:
+        Path(args.out).write_text(document(table, "python3 -m apposedpairs.sizing.bias_corners", limit))
+    except OSError as error:
+        print(f"bias corners: cannot write {args.out}: {error.strerror}", file=sys.stderr)
+        return 1
     return 0
 
 

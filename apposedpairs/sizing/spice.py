@@ -1,42 +1,115 @@
 # ------------------------------------------------------------------
 # sizing/spice.py  ngspice runs at the locked corners
 # ------------------------------------------------------------------
+import math
 import os
 import re
 import subprocess
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from apposedpairs.sizing import gmid
 
 LIMITS = Path("signoff/opamp.limits.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+PARAMETER = re.compile(r"^[A-Za-z]\w*$")
+
+# The g5v0d10v5 devices take 5 V from gate to source and 10.5 V from drain
+# to source (XSCHEM Device symbols for the Google-Skywater SKY130 Process
+# Design Kit, Device list).  A gate of the op-amp can swing the whole
+# supply, so the gate rating bounds vdd.
+VDD_MAX = 5.0
+
+# The kit pairs res and cap corners as high or low (its rescap models);
+# a corner that gives neither runs both typical.
+PASSIVE_CORNERS = ("high", "low")
 
 # Newton from all-zero can settle where the res_xhigh_po body has a
 # negative resistance, far outside the rails; gear, a large shunt and the
 # junction on the Rbias node keep the operating point on the powered one.
 OPTIONS = ".option method=gear rshunt=1e12"
 
+# seconds a single ngspice run may take before it counts as failed
+TIMEOUT = 600
+
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or printed no usable figure."""
 
 
-def corners(path=LIMITS):
+# ------------------------------------------------------------------
+# Limits file
+# ------------------------------------------------------------------
+
+def limits(path=LIMITS):
+    """The limits file as a table."""
+    path = Path(path)
     try:
-        table = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SpiceError(f"limits file {path} does not exist") from None
+    except IsADirectoryError:
+        raise SpiceError(f"limits file {path} is a directory") from None
+    except UnicodeDecodeError:
+        raise SpiceError(f"limits file {path} is not text") from None
+    except OSError as error:
+        raise SpiceError(f"limits file {path} cannot be read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise SpiceError(f"limits file {path} is not valid TOML: {error}") from None
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _check_corner(entry, path):
+    if not isinstance(entry, dict):
+        raise SpiceError(f"limits file {path} has a corner that is not a table")
+    missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+    if missing:
+        raise SpiceError(f"a corner of {path} lacks {', '.join(missing)}")
+    name = entry["name"]
+    if not isinstance(name, str) or not PARAMETER.match(name):
+        raise SpiceError(f"limits file {path} names a corner {name!r}, not a plain word")
+    where = f"corner {name} of {path}"
+    if not isinstance(entry["process"], str) or not PARAMETER.match(entry["process"]):
+        raise SpiceError(f"{where} gives process = {entry['process']!r}, not a model section name")
+
+    vdd = entry["vdd"]
+    if not _number(vdd):
+        raise SpiceError(f"{where} gives vdd = {vdd!r}, not a number of volts")
+    if not 0 < vdd <= VDD_MAX:
+        raise SpiceError(f"{where} gives vdd = {vdd:g} V; the g5v0d10v5 devices take a supply "
+                         f"above 0 V and at most {VDD_MAX:g} V")
+    temp = entry["temp"]
+    if not _number(temp) or temp <= -273.15:
+        raise SpiceError(f"{where} gives temp = {temp!r}, not a temperature in C")
+
+    if ("res" in entry) != ("cap" in entry):
+        raise SpiceError(f"corner {name} of {path} gives res and cap apart")
+    for key in ("res", "cap"):
+        if key in entry and entry[key] not in PASSIVE_CORNERS:
+            raise SpiceError(f"{where} gives {key} = {entry[key]!r}; the kit's corners are "
+                             f"{' and '.join(PASSIVE_CORNERS)}, typical when res and cap are left out")
+
+    params = entry.get("params", {})
+    if not isinstance(params, dict):
+        raise SpiceError(f"{where} gives params = {params!r}, not a table")
+    for key, value in params.items():
+        if not PARAMETER.match(key) or not (_number(value) or isinstance(value, str) and value.strip()):
+            raise SpiceError(f"{where} gives the parameter {key} = {value!r}, "
+                             "not a number or a SPICE value")
+
+
+def corners(path=LIMITS):
+    table = limits(path)
+    entries = table.get("corner", [])
+    if not isinstance(entries, list):
+        raise SpiceError(f"limits file {path} gives corner as a value, not as [[corner]] tables")
     found = {}
-    for entry in table.get("corner", []):
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
-        if missing:
-            raise SpiceError(f"a corner of {path} lacks {', '.join(missing)}")
-        if ("res" in entry) != ("cap" in entry):
-            raise SpiceError(f"corner {entry['name']} of {path} gives res and cap apart")
+    for entry in entries:
+        _check_corner(entry, path)
         if entry["name"] in found:
             raise SpiceError(f"limits file {path} repeats corner {entry['name']}")
         found[entry["name"]] = entry
@@ -44,6 +117,32 @@ def corners(path=LIMITS):
         raise SpiceError(f"limits file {path} names no corner")
     return found
 
+
+def spec(name, path=LIMITS):
+    """The [[spec]] row of a name, with at least one finite bound."""
+    rows = limits(path).get("spec", [])
+    if not isinstance(rows, list):
+        raise SpiceError(f"limits file {path} gives spec as a value, not as [[spec]] tables")
+    chosen = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+    if not chosen:
+        raise SpiceError(f"limits file {path} has no spec row {name}")
+    if len(chosen) > 1:
+        raise SpiceError(f"limits file {path} repeats the spec row {name}")
+    row = chosen[0]
+    bounds = [key for key in ("min", "max") if key in row]
+    if not bounds:
+        raise SpiceError(f"spec row {name} of {path} gives neither min nor max")
+    for key in bounds:
+        if not _number(row[key]):
+            raise SpiceError(f"spec row {name} of {path} gives {key} = {row[key]!r}, not a number")
+    if not isinstance(row.get("unit"), str):
+        raise SpiceError(f"spec row {name} of {path} gives no unit")
+    return row
+
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
 
 def _section(library, name):
     text = library.read_text()
@@ -85,15 +184,22 @@ def header(corner, seed=None):
 def run(deck, folder):
     """Run one deck in its own folder; return the figures it printed."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(gmid.SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(gmid.SPICEINIT)
+        (folder / "deck.sp").write_text(deck)
+    except OSError as error:
+        raise SpiceError(f"cannot write the run folder {folder}: {error.strerror}") from None
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         result = subprocess.run([gmid.NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True)
+                                capture_output=True, text=True, errors="replace", timeout=TIMEOUT)
     except FileNotFoundError:
         raise SpiceError(f"{gmid.NGSPICE} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice run in {folder} did not finish within {TIMEOUT:g} s") from None
+    except OSError as error:
+        raise SpiceError(f"cannot start {gmid.NGSPICE}: {error.strerror}") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     # a failed gmin or source stepping is followed by the next method, so
@@ -117,11 +223,29 @@ def run(deck, folder):
     return figures
 
 
-def run_many(jobs, workers=None):
-    """Run (deck, folder) pairs, one ngspice thread each; results in order."""
+def run_many(jobs, workers=None, progress=None):
+    """Run (deck, folder) pairs, one ngspice thread each; results in order.
+
+    progress, if given, is called in this thread as progress(done, total,
+    folder name) when each run finishes.  The first failure cancels the
+    runs not yet started.
+    """
+    jobs = list(jobs)
     workers = workers or os.cpu_count() or 1
+    results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+        futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
+        try:
+            for done, future in enumerate(as_completed(futures), 1):
+                index = futures[future]
+                results[index] = future.result()
+                if progress:
+                    progress(done, len(jobs), Path(jobs[index][1]).name)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
 
 
 def need(figures, names, where):
