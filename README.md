@@ -10,16 +10,30 @@ op-amp and then a brown-out monitor, both placed beside noisy 3.3 V logic.
 
 ## 1. Set-up on a fresh machine
 
-Two commands do all of it, from the repository's root:
+The tools of section 5 and the process kit must be on the machine first. The kit is found
+through `PDK_ROOT`, which must name the folder that holds `sky130A`; the models are read from
+`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, and `signoff` finds the kit's DRC,
+LVS and extraction set-up under the same folder.
 
-| Command | What it does |
-|---|---|
-| `make` | builds the gm/ID tables, sizes the op-amp, checks the committed views and the bias corner report, draws every layout and netlist into `build/`, and runs `signoff run` on every configuration in `signoff/` |
-| `make test` | runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice, which needs the gm/ID tables |
+Two commands then do all of it, from the repository's root, in this order:
 
-Both install the Python packages of `requirements.txt` first. `.ci/run` runs `make test`, the
-build and every sign-off, fails when a configuration ends in anything but `SIGNOFF PASS` or
-`SIGNOFF OPEN`, and prints the open items.
+| Command | What it does | Time on 2 cores |
+|---|---|---|
+| `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | about 4 min on a fresh clone, 1 min once the tables exist |
+| `make` | sizes the op-amp, checks the committed views and the bias corner report, draws every layout and netlist into `build/`, runs the own layout checks, and runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) | about 4 min |
+
+The times are those of the CI time budget (doc/ci_budget.rst), measured under `taskset -c 0,1`.
+`make` fails when a configuration ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
+`.ci/run` runs `make test`, the same steps as `make`, and prints the open items.
+
+Each long step prints a line as it goes: the gm/ID sweep and the hand model one line as each
+ngspice run finishes, the bias corner report one line as each corner's run finishes, and
+`signoff run` one line as each of its checks (lock, DRC, LVS, extraction, benches, faults)
+finishes. `signoff` prints no line for each corner within its bench check, which takes about
+half of its run.
+
+`make clean` removes `build/` whole, including the gm/ID tables, so the next `make test` sweeps
+them again.
 
 ## 2. Sign-off
 
@@ -33,53 +47,77 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 |---|---|
 | `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays and two MiM capacitor arrays, with the finger_shift and ring_open faults |
 
+The op-amp's and the monitor's configurations are not written yet; their rows stand in
+`signoff/pending`.
+
+The results of a run land in `build/signoff/NAME/`, which `signoff` empties first. Its
+`report.json` holds the verdict, every figure and every check with its items, `spec/table.md`
+and `spec/values.csv` hold the bench figures against their limits, and each tool's script,
+command line and log lie beside them. `make` also keeps the printed run in
+`build/NAME.signoff.txt`.
+
 ## 3. Sizing
 
 The op-amp is sized as code. `make tables` sweeps both thick-oxide devices in ngspice into
-gm/ID tables (`build/gmid`), and `make sizing` turns them into the size table and the
-schematic netlist, which are committed beside their generator in `apposedpairs/sizing` and
-held equal to the rebuilt ones by `make views`. `make hand-model`, which `make test` runs,
-compares the hand model (gm1, p2, UGB, phase margin, bias current, offset) with ngspice at
-tt_27_3v3 and ff_125_3v6, and `make bias-corners` rebuilds the bias corner report in `doc` and
-fails when it differs from the committed one.
+gm/ID tables (`build/gmid`, one file for each device and corner, each holding the plan that
+wrote it); a missing or older table starts the sweep again. The table reader refuses a table
+whose grid is incomplete against its plan or whose values lie outside the physical windows of
+each column. `make sizing` turns the tables into the size table and the schematic netlist,
+which are committed beside their generator in `apposedpairs/sizing` and held equal to the
+rebuilt ones by `make views`. `make hand-model`, which `make test` runs, compares the hand model
+(gm1, p2, UGB, phase margin, bias current, offset) with ngspice at tt_27_3v3 and ff_125_3v6
+(`build/hand_model`). `make bias-corners` rebuilds the bias corner report in `doc`, fails when
+it differs from the committed one, and fails when the supply current at any corner exceeds the
+specification's iq limit. Both read the corners from `signoff/opamp.limits.toml`, or from the
+file given with `--limits`.
 
 ## 4. Layout checks
 
-`make checks` runs the project's own layout checks on the built GDS. The centroid check
-groups the gates of each matched group named in a design file by their nets and fails when
-two members' centroids differ by more than half a pitch over the finger count. The
-guard-ring check fails when no closed tap ring on the right supply, strapped in li1 and met1,
-encloses the named group.
+`make checks` runs the project's own layout checks on the built GDS. Each checked cell has a
+design file, `cells/CELL.design.toml`, that names its matched groups (members by gate and
+drain net with their finger counts, or capacitors by plate nets with their unit counts) and
+its rings. The centroid check fails when a member's gate or unit count differs from the design
+file, or when two members' area-weighted centroids differ by more than half a pitch over the
+count; a tolerance given with `--tolerance` must be in um and below one pitch over the count.
+The guard-ring check fails when no closed tap ring on the right supply, strapped in li1 and
+met1, encloses the named group's gates, and refuses a ring of a group that the file does not
+define. Every line either check prints names the cell and the group.
+
+`make layouts` draws the cell table of `cells/primitives.toml` into `build/gds` and
+`build/netlist`, after removing the GDS and netlists of an earlier build, so a check or a
+sign-off never reads a layout that the current table did not make. An empty table, a size
+past the kit's limits or the technology module's bounds, and a value that is not a finite
+number are refused with a message naming the cell.
 
 ## 5. Tools
 
-The following tools are used where the machine has them; a missing one stops `make` and CI
-with its name.
+The tools below must be on `PATH`; a missing one stops `make` and CI with its name. On the
+project's machines they come with the machine image, which installs them in `/usr/local/bin`
+and `signoff` in `/opt/signoff`. Debian's own packages of ngspice (44) and netgen (1.5.133)
+are older, and the project has not been run with them.
 
 | Tool | Use |
 |---|---|
 | signoff | sign-off of every configuration |
-| ngspice 45 | benches and, later, the gm/ID sweeps |
+| ngspice 45 | benches and the gm/ID sweeps |
 | Magic 8.3 | extraction and DRC (called by signoff) |
-| netgen | LVS (called by signoff) |
+| Netgen 1.5 | LVS (called by signoff) |
 | KLayout 0.30 and its Python module `klayout` | drawing, GDS output, the kit's DRC deck |
-| Python 3.11 with Jinja2 and pytest | build and tests |
-
-The models come from `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`.
+| Python 3.11 with Jinja2 and pytest | build and tests (`requirements.txt`, installed by `make`) |
 
 ## 6. Layout
 
 | Path | Content |
 |---|---|
-| `apposedpairs/tech` | layers, rule values with the kit's rule names, 5 nm grid |
+| `apposedpairs/tech` | layers, rule values with the kit's rule names, upper bounds on sizes and counts, 5 nm grid |
 | `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair, interdigitated arrays and current mirrors, poly-resistor and MiM capacitor arrays |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
-| `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic |
+| `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic, bias corner report |
 | `apposedpairs/checks` | hand model against ngspice, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
-| `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read |
+| `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read, one file a cell |
 | `benches` | ngspice decks |
 | `signoff` | configurations, locked limits, open items |
-| `tests` | pytest, with own inputs in `tests/cases` |
+| `tests` | pytest, with own inputs in `tests/cases` and fault patches in `tests/faults` |
 | `doc` | design review table, op-amp sizing, bias corner report, reference study, CI budget |
