@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from apposedpairs import netlist, tech
+from apposedpairs import files, netlist, tech
 from apposedpairs.primitives.common_centroid import common_centroid_pair
 from apposedpairs.primitives.drawing import Drawing
 from apposedpairs.primitives.guard_ring import ring_around
@@ -105,21 +105,6 @@ def capacitor_netlist(entry):
                                  entry.get("dummy_net", "VSS"))
 
 
-def _text(path):
-    try:
-        data = Path(path).read_bytes()
-    except FileNotFoundError:
-        raise tech.RuleError(f"cell table {path} does not exist") from None
-    except IsADirectoryError:
-        raise tech.RuleError(f"cell table {path} is a directory, not a file") from None
-    except OSError as error:
-        raise tech.RuleError(f"cell table {path} cannot be read: {error.strerror}") from None
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError:
-        raise tech.RuleError(f"cell table {path} is not UTF-8 text") from None
-
-
 def _check_entry(kind, entry):
     label = f"{kind} entry {entry.get('name')!r}"
     extra = set(entry) - KINDS[kind]
@@ -152,7 +137,7 @@ def _check_entry(kind, entry):
 
 def read_table(path):
     try:
-        table = tomllib.loads(_text(path))
+        table = tomllib.loads(files.read_text(path, "cell table", tech.RuleError))
     except tomllib.TOMLDecodeError as error:
         raise tech.RuleError(f"cell table {path} is not valid TOML: {error}") from None
     unknown = set(table) - set(KINDS)

@@ -201,7 +201,7 @@ def test_check_without_typical():
     ("corners_no_tt.toml", f"limits file {{}} has no corner {TT}, whose supply current the report quotes"),
     ("corners_no_iq.toml", "limits file {} has no spec row iq"),
     ("corners_iq_ma.toml", "spec row iq of {} is in mA, not uA"),
-    ("corners_binary.toml", "limits file {} is not text"),
+    ("corners_binary.toml", "limits file {} is not a text file"),
     ("corners_garbled.toml", "limits file {} is not valid TOML"),
     ("corners_none.toml", "limits file {} does not exist"),
 ])

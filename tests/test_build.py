@@ -28,7 +28,7 @@ BAD = [
     ("build_empty.toml",     "build_empty.toml holds no cells"),
     ("build_comments.toml",  "build_comments.toml holds no cells"),
     ("build_no_entries.toml", "build_no_entries.toml holds no cells"),
-    ("build_binary.bin",     "build_binary.bin is not UTF-8 text"),
+    ("build_binary.bin",     "build_binary.bin is not a text file"),
     ("build_single_table.toml", "mos must be an array of tables, each under [[mos]]"),
     ("build_width_in_nm.toml", "mos entry 'nfet_w2_l1_nf2': w = 2000 um is above 100.0 um"),
     ("build_nan_width.toml", "mos entry 'nfet_nan_w': w = nan is not a number of um"),
@@ -151,7 +151,7 @@ def test_bad_table_raises_rule_error(tmp_path, table, message):
 def test_directory_refused(tmp_path, capsys):
     out = tmp_path / "out"
     assert build.main([str(CASES), "--out", str(out)]) == 1
-    assert capsys.readouterr().err == f"build: cell table {CASES} is a directory, not a file\n"
+    assert capsys.readouterr().err == f"build: cell table {CASES} is a directory\n"
     assert not out.exists()
 
 

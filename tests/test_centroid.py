@@ -602,7 +602,7 @@ GROUPS = [
     ('group = "g"\n', "array of tables"),
     ('[[groups]]\nname = "g"\n', "unknown keys: groups"),
     ('[[group\nname = "g"\n', "is not valid TOML"),
-    ("\x00\x01 garbage", "is not valid TOML"),
+    ("\x00\x01 garbage", "is not a text file"),
     ("group = [1, 2]\n", "group 1 is not a table"),
     (f'[[group]]\nname = "g"\nmembers = [3, {MEMBERS}]\n', "member 1 of group g is not a table"),
 ]
@@ -631,7 +631,7 @@ def test_missing_design(tmp_path):
 def test_design_not_a_text_file(tmp_path, capsys, kind):
     gds = fingers_gds(tmp_path / "rows.gds", abba())
     path = tmp_path if kind == "directory" else BINARY
-    message = "is a directory, not a design file" if kind == "directory" else "is not a text file"
+    message = "is a directory" if kind == "directory" else "is not a text file"
     with pytest.raises(CheckError, match=message):
         check(gds, path)
     assert main([str(gds), str(path)]) == 1

@@ -616,7 +616,7 @@ def test_folder_in_place_of_a_table(tmp_path):
     full_folder(tmp_path)
     (tmp_path / "nfet_g5v0d10v5_ff_125_3v6.csv").unlink()
     (tmp_path / "nfet_g5v0d10v5_ff_125_3v6.csv").mkdir()
-    with pytest.raises(gmid.TableError, match="nfet_g5v0d10v5_ff_125_3v6.csv is not a file"):
+    with pytest.raises(gmid.TableError, match="nfet_g5v0d10v5_ff_125_3v6.csv is a directory"):
         gmid.load(tmp_path)
 
 

@@ -265,7 +265,7 @@ def run_main(capsys, *args):
     ("corners_res_hi.toml", "res = 'hi'"),
     ("corners_temp_27c.toml", "temp = '27C', not a temperature"),
     ("corners_vdd_3300.toml", "vdd = 3300 V"),
-    ("corners_binary.toml", "is not text"),
+    ("corners_binary.toml", "is not a text file"),
     ("corners_garbled.toml", "is not valid TOML"),
     ("corners_none.toml", "does not exist"),
 ])

@@ -79,7 +79,7 @@ def test_corners_directory(tmp_path):
 
 
 def test_corners_binary():
-    with pytest.raises(SpiceError, match="corners_binary.toml is not text"):
+    with pytest.raises(SpiceError, match="corners_binary.toml is not a text file"):
         spice.corners(CASES / "corners_binary.toml")
 
 

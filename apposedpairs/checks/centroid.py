@@ -11,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from apposedpairs import tech
+from apposedpairs import files, tech
 
 FRACTION = 0.5         # default tolerance as a share of pitch over fingers
 SLACK = 1e-6           # um, absorbs float rounding of um values
@@ -181,17 +181,7 @@ def _ring(path, index, entry, groups):
 
 def read_design(path):
     """Groups and rings of a design file, checked for shape."""
-    path = Path(path)
-    if path.is_dir():
-        raise CheckError(f"design {path} is a directory, not a design file")
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise CheckError(f"design {path} does not exist") from None
-    except UnicodeDecodeError:
-        raise CheckError(f"design {path} is not a text file") from None
-    except OSError as error:
-        raise CheckError(f"design {path} cannot be read: {error.strerror}") from None
+    text = files.read_text(path, "design", CheckError)
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

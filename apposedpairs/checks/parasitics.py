@@ -5,7 +5,8 @@ import argparse
 import os
 import re
 import sys
-from pathlib import Path
+
+from apposedpairs import files
 
 CARD = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -100,19 +101,6 @@ def figures(text, cell, first, second, first_gate, second_gate):
     }
 
 
-def read_netlist(path):
-    if path.is_dir():
-        raise ParasiticError(f"netlist {path} is a directory")
-    if not path.is_file():
-        raise ParasiticError(f"netlist {path} does not exist")
-    try:
-        return path.read_text()
-    except UnicodeDecodeError:
-        raise ParasiticError(f"netlist {path} is not a text file") from None
-    except OSError as error:
-        raise ParasiticError(f"netlist {path} cannot be read: {error.strerror}") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Capacitance balance of the two sides of a pair.",
                                      allow_abbrev=False)
@@ -124,7 +112,8 @@ def main(argv=None):
     try:
         if not args.netlist:
             raise ParasiticError("no netlist given and SIGNOFF_NETLIST is not set")
-        result = figures(read_netlist(Path(args.netlist)), args.cell, *args.nets, *args.gates)
+        text = files.read_text(args.netlist, "netlist", ParasiticError)
+        result = figures(text, args.cell, *args.nets, *args.gates)
     except ParasiticError as error:
         print(f"parasitics: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from apposedpairs import tech
+from apposedpairs import files, tech
 
 # ------------------------------------------------------------------
 # Sweep plan
@@ -676,16 +676,7 @@ def check_grid(path, table_plan, found):
 
 def table_lines(path):
     """Numbered non-blank lines of a table file."""
-    if not path.is_file():
-        raise TableError(f"gm/ID table {path} is not a file")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise TableError(f"gm/ID table {path} is not a text file") from None
-    except OSError as error:
-        raise TableError(f"gm/ID table {path} cannot be read: {error.strerror}") from None
-    if "\0" in text:
-        raise TableError(f"gm/ID table {path} is not a text file")
+    text = files.read_text(path, "gm/ID table", TableError)
     return [(number, line) for number, line in enumerate(text.splitlines(), start=1)
             if line.strip()]
 

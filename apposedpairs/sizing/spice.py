@@ -9,6 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
+from apposedpairs import files
 from apposedpairs.sizing import gmid
 
 LIMITS = Path("signoff/opamp.limits.toml")
@@ -44,17 +45,9 @@ class SpiceError(RuntimeError):
 
 def limits(path=LIMITS):
     """The limits file as a table."""
-    path = Path(path)
+    text = files.read_text(path, "limits file", SpiceError)
     try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SpiceError(f"limits file {path} does not exist") from None
-    except IsADirectoryError:
-        raise SpiceError(f"limits file {path} is a directory") from None
-    except UnicodeDecodeError:
-        raise SpiceError(f"limits file {path} is not text") from None
-    except OSError as error:
-        raise SpiceError(f"limits file {path} cannot be read: {error.strerror}") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SpiceError(f"limits file {path} is not valid TOML: {error}") from None
 
