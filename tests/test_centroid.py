@@ -493,14 +493,29 @@ def smaller_units(source, path, top, shrink):
     return path
 
 
-@pytest.mark.xfail(strict=True, reason="the check compares unit counts and centroids, not unit "
-                   "areas, so A units shrunk alike on every side keep both and pass")
 def test_capacitor_smaller_units(capacitors, tmp_path):
     gds = smaller_units(capacitors["normal"], tmp_path / "small.gds", "AT", 500)
     result = only(check(gds, CAPACITORS))
     a, b = result.centroids
     assert a.area == pytest.approx(4 * 4.0 * 4.0) and b.area == pytest.approx(4 * 25.0)
     assert not result.passed
+    assert any("unit areas differ, 16.0000 um2 in A and 25.0000 um2 in B" in failure
+               for failure in result.failures)
+
+
+def test_capacitor_smaller_units_other_member(capacitors, tmp_path):
+    gds = smaller_units(capacitors["normal"], tmp_path / "small.gds", "BT", 500)
+    result = only(check(gds, CAPACITORS))
+    assert any("unit areas differ, 16.0000 um2 in B and 25.0000 um2 in A" in failure
+               for failure in result.failures)
+
+
+@pytest.mark.parametrize("shrink, passed", [(1, True), (5, False)])
+def test_capacitor_area_spread_edge(capacitors, tmp_path, shrink, passed):
+    # a 5 um unit shrunk 1 nm a side loses 0.08 percent, 5 nm a side 0.4 percent
+    gds = smaller_units(capacitors["normal"], tmp_path / "small.gds", "AT", shrink)
+    result = only(check(gds, CAPACITORS))
+    assert result.passed is passed
 
 
 @pytest.mark.parametrize("limit, refused", [(1.8, True), (1.7999, False)])

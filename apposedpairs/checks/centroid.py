@@ -15,6 +15,7 @@ from apposedpairs import files, tech
 
 FRACTION = 0.5         # default tolerance as a share of pitch over fingers
 SLACK = 1e-6           # um, absorbs float rounding of um values
+AREA_SPREAD = 0.001    # largest relative difference of two gates or units of a group
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 DRAWN = ("nwell", "diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via",
@@ -519,6 +520,16 @@ def judge(extraction, group, tolerance=None):
         if shared:
             result.failures.append(f"group {group.name}: {counted(len(shared), kind)} belong "
                                    f"to both {first.name} and {second.name}")
+
+    # every gate or unit of a group alike
+    sized = [(item.area, member.name) for member in group.members for item in found[member]]
+    if sized:
+        (least, small), (most, large) = min(sized), max(sized)
+        if most > least * (1 + AREA_SPREAD):
+            square = extraction.dbu ** 2
+            result.failures.append(f"group {group.name}: {MEMBER_KINDS[kind][3]} areas differ, "
+                                   f"{least * square:.4f} um2 in {small} and "
+                                   f"{most * square:.4f} um2 in {large}")
 
     um = extraction.dbu
     for member in group.members:
