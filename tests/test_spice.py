@@ -86,7 +86,9 @@ def test_corners_binary():
 @pytest.mark.parametrize("vdd, passed", [(5.0, True), (5.001, False), (1e-3, True), (0, False),
                                          (-3.3, False), (3300, False)])
 def test_corner_supply_edges(tmp_path, vdd, passed):
-    path = write(tmp_path / "limits.toml", LIMITS.replace("vdd     = 3.3", f"vdd     = {vdd}"))
+    # the common mode is set to zero so that only the supply is judged
+    text = LIMITS.replace("vdd     = 3.3", f"vdd     = {vdd}").replace("vcm = 1.0}", "vcm = 0.0}", 1)
+    path = write(tmp_path / "limits.toml", text)
     if passed:
         assert spice.corners(path)["tt_27_3v3"]["vdd"] == vdd
     else:
@@ -112,6 +114,19 @@ def test_corner_garbled_value(tmp_path, line, message):
     path = write(tmp_path / "limits.toml", LIMITS.replace(old, line, 1))
     with pytest.raises(SpiceError, match=f"corner tt_27_3v3 of {path} gives {message}"):
         spice.corners(path)
+
+
+@pytest.mark.parametrize("vcm, refused", [(-0.001, True), (0, False), (3.3, False), (3.301, True),
+                                          (100, True)])
+def test_corner_common_mode_within_supply(tmp_path, vcm, refused):
+    old = 'params  = {cl = "2p", vcm = 1.0}'
+    path = write(tmp_path / "limits.toml", LIMITS.replace(old, f'params  = {{cl = "2p", vcm = {vcm}}}', 1))
+    if refused:
+        with pytest.raises(SpiceError, match=f"corner tt_27_3v3 of {path} gives vcm = {vcm:g} V, "
+                                             "outside its supply of 0 to 3.3 V"):
+            spice.corners(path)
+    else:
+        assert spice.corners(path)["tt_27_3v3"]["params"]["vcm"] == vcm
 
 
 @pytest.mark.parametrize("res, cap", [("hi", "high"), ("high", "typ"), ("typ", "typ"), ("low", "")])

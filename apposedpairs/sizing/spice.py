@@ -93,6 +93,9 @@ def _check_corner(entry, path):
         if not PARAMETER.match(key) or not (_number(value) or isinstance(value, str) and value.strip()):
             raise SpiceError(f"{where} gives the parameter {key} = {value!r}, "
                              "not a number or a SPICE value")
+    vcm = params.get("vcm")
+    if _number(vcm) and not 0 <= vcm <= vdd:
+        raise SpiceError(f"{where} gives vcm = {vcm:g} V, outside its supply of 0 to {vdd:g} V")
 
 
 def corners(path=LIMITS):
