@@ -372,7 +372,7 @@ def table_rows(run, vds, columns):
 
 def worker_count(workers):
     if workers is None:
-        return os.cpu_count() or 1
+        return len(os.sched_getaffinity(0))
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise SweepError(f"workers = {workers!r} must be a whole number of at least 1")
     return workers

@@ -227,7 +227,7 @@ def run_many(jobs, workers=None, progress=None):
     runs not yet started.
     """
     jobs = list(jobs)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run, *job): index for index, job in enumerate(jobs)}
