@@ -95,8 +95,9 @@ The findings of the first review are listed below in its order.
        patched copy with ``signoff run signoff/primitives.toml --only drc,lvs``), and the
        centroid check fails with an offset of 1.14 um against its tolerance of 0.071 um, which
        is half a pitch over the 16 fingers a side. The ring_open fault cuts a gap in the
-       pair's ring and the guard-ring check fails. Both checks run on every built pair and
-       array in CI (``make checks``).
+       pair's ring and the guard-ring check fails. In CI (``make checks``) the centroid check
+       runs on every built pair, array and mirror and on the matched MiM pair, and the
+       guard-ring check on every pair, array and mirror.
    * - 9
      - A wildcard pending row such as ``primitives:spec:*`` hides a met row that regresses.
      - medium
@@ -265,3 +266,30 @@ by the own layout checks.
        multiple of four.
      - ``make checks`` on the sink array; the op-amp layout is not built yet:
        ``apposedpairs:layout:opamp``.
+
+6. Findings of the input repairs
+================================
+
+The project's own tools were fed bad input on a clean clone: empty and shortened cell tables,
+sizes in the wrong unit, cut and garbled gm/ID tables, corners outside the devices' rating,
+open gates and garbled files. Each case that passed became a test in the project's suite. The
+own checks still miss the cases below, each written as a test that is expected to fail and is
+counted as such by pytest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Case that still passes
+     - Test
+   * - 1
+     - A gm/ID table whose current density is too small by any factor, because ``id_w`` has
+       no physical floor above zero.
+     - ``test_current_too_small`` in the gm/ID tests.
+   * - 2
+     - A single table value doubled while staying inside its column's window, and ``gm_gds``
+       ten times too large in the pfet rows whose Early voltage is below 15 V/um. A whole
+       column off by a unit is refused.
+     - ``test_one_value_doubled`` in the gm/ID tests (one off-state ``cgg_w`` doubled).
+

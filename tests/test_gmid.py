@@ -587,6 +587,20 @@ def test_current_too_small(tmp_path, factor):
         gmid.load(scaled(tmp_path, "id_w", factor))
 
 
+@pytest.mark.xfail(strict=True, reason="the windows judge each value alone, so one value doubled "
+                                       "inside its column's window passes")
+def test_one_value_doubled(tmp_path):
+    names = small_rows()[1].split(",")
+    column = names.index("cgg_w")
+
+    def change(index, fields):
+        # the off-state row at l = 1 um, 1.69 fF/um against a ceiling of 3.65 fF/um
+        if fields[2] == "1" and fields[3] == "1" and fields[4] == "0":
+            fields[column] = f"{float(fields[column]) * 2:.7g}"
+    with pytest.raises(gmid.TableError, match="cgg_w"):
+        gmid.load(small_copy(tmp_path, change=change))
+
+
 # ------------------------------------------------------------------
 # Inputs that are not tables
 # ------------------------------------------------------------------
