@@ -73,9 +73,12 @@ run signoff/primitives.toml``). The cost of a primitive bench run was measured w
 ============
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1``
-on the commit that last changed this file. It installed nothing new, ran 620 tests and the
-hand-model comparison, built the tables, the sizing and the bias corner report, ran the
-centroid and guard-ring checks on every pair and array, and signed off
-``signoff/primitives.toml`` whole in 5 min 34 s. That is 14 percent of the 40 minutes.
-The op-amp's estimate in the architecture (about 11 decks at 19 corners, 40 samples and about
-6 fault reruns) is counted here when its benches exist.
+on the commit "Pending: signoff prints no progress within its bench check", whose code and
+benches are those of the commit that last changed this file. It installed nothing new, ran 1040
+tests (3 more are expected to fail and did) and the hand-model comparison, built the tables,
+the sizing and the bias corner report, ran the centroid check on every pair, array and mirror
+and on the matched MiM pair and the guard-ring check on every pair, array and mirror, and
+signed off ``signoff/primitives.toml`` whole in 5 min 55 s. The sign-off's bench check took
+128 s of it. That is 15 percent of the 40 minutes. The op-amp's estimate in the architecture
+(about 11 decks at 19 corners, 40 samples and about 6 fault reruns) is counted here when its
+benches exist.
