@@ -73,8 +73,9 @@ run signoff/primitives.toml``). The cost of a primitive bench run was measured w
 ============
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1``
-on the commit "Pending: signoff prints no progress within its bench check", whose code and
-benches are those of the commit that last changed this file. It installed nothing new, ran 1040
+on the commit "Pending: signoff prints no progress within its bench check". The commits
+after it up to the one that last changed this file add four tests of the gm/ID table rebuild
+rules and this text, and change no code or bench. It installed nothing new, ran 1040
 tests (3 more are expected to fail and did) and the hand-model comparison, built the tables,
 the sizing and the bias corner report, ran the centroid check on every pair, array and mirror
 and on the matched MiM pair and the guard-ring check on every pair, array and mirror, and
