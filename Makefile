@@ -8,9 +8,9 @@ CELLS   := cells/primitives.toml
 TABLES  := $(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5,\
                $(foreach corner,tt_27_3v3 ss_m40_3v0 ff_125_3v6,build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all deps tools tables sizing views hand-model bias-corners layouts checks signoff test clean
+.PHONY: all deps tools tables sizing views hand-model bias-corners allowance layouts checks signoff test clean
 
-all: sizing views bias-corners checks signoff
+all: sizing views bias-corners allowance checks signoff
 
 # ------------------------------------------------------------------
 # Sizing: gm/ID tables, op-amp sizes and schematic, own checks
@@ -36,6 +36,11 @@ hand-model: tables
 bias-corners: tables
 	$(PYTHON) -m apposedpairs.sizing.bias_corners --tables build/gmid --out build/bias_corners.rst
 	cmp build/bias_corners.rst doc/bias_corners.rst
+
+# loop gain with the wiring allowance and R(T), a design check of the phase budget
+allowance: tables
+	$(PYTHON) -m apposedpairs.checks.allowance --tables build/gmid --runs build/allowance --out build/allowance.rst
+	cmp build/allowance.rst doc/allowance.rst
 
 # ------------------------------------------------------------------
 # Layouts and schematics of the primitives

@@ -14,6 +14,7 @@ from apposedpairs.sizing.opamp import FAST, SLOW, TT, Device, Sizing
 
 SCHEMATIC = Path(opamp.__file__).parent / "opamp.spice"
 SIZES = Path(opamp.__file__).parent / "opamp.sizes.toml"
+CORE_FINGERS = tomllib.loads(SIZES.read_text())["devices"]["MB1"]["fingers"]
 DOCUMENT = ROOT / "doc" / "bias_corners.rst"
 GOOD = CASES / "corners_good.toml"
 COMMAND = "python3 -m apposedpairs.sizing.bias_corners"
@@ -37,7 +38,7 @@ def document_rows(path=DOCUMENT):
 # ------------------------------------------------------------------
 
 def small_sizing():
-    return Sizing(devices={"MB1": Device(opamp.PFET, 6.0, 2.0, 3)})
+    return Sizing(devices={"MB1": Device(opamp.PFET, 6.0, 2.0, CORE_FINGERS)})
 
 
 def row(name, iq_rt, iq=None, ib=1.5, vds=0.4, vsd=0.5):
@@ -97,12 +98,6 @@ def test_report_text_unchanged(tmp_path, capsys, stubbed):
     """The committed table through document() gives the committed report."""
     for figures in document_rows():
         stubbed[figures[0]] = figures
-
-    # The table rounds both sinks at -40 C to 0.283 V; the run behind it had
-    # fs_m40_3v0 the lower, which the summary names.
-    name, ib, iq, ib_rt, iq_rt, vds, vsd = stubbed["fs_m40_3v0"]
-    assert vds == stubbed["ss_m40_3v0"][5]
-    stubbed["fs_m40_3v0"] = (name, ib, iq, ib_rt, iq_rt, vds - 1e-4, vsd)
 
     code, out, err, report = run_main(capsys, tmp_path, spice.LIMITS)
     assert (code, err) == (0, "")
@@ -272,11 +267,11 @@ def test_runs_folder_is_a_file(tmp_path, capsys, committed_sizing):
 # In weak inversion the m = 4 core sets I Rbias = n UT ln(m).  MB1 and MB2
 # sit in moderate inversion, so n is taken as 1 / (UT gm/ID) from the tt
 # gm/ID table of pfet_g5v0d10v5 at L = 2 um and VDS = 1 V, at the densities
-# of the committed size table (IB over 18 um and over 72 um), and averaged.
+# of the committed size table (IB over 36 um and over 144 um), and averaged.
 # The average in place of the integral over ln I and the table's VDS in
 # place of the core's own leave about 3 percent, so 5 percent is allowed.
-GM_ID_MB1 = 14.84      # /V
-GM_ID_MB2 = 18.34      # /V
+GM_ID_MB1 = 16.86      # /V
+GM_ID_MB2 = 19.41      # /V
 CORE_TOLERANCE = 0.05
 
 
@@ -300,7 +295,7 @@ def test_hand_core_current_against_the_report():
 def test_typical_corner_in_ngspice(tmp_path, capsys):
     """One corner through ngspice on the committed schematic gives the report's row."""
     corners = {TT: spice.corners()[TT]}
-    sizing = Sizing(devices={"MB1": Device(opamp.PFET, 6.0, 2.0, 3)})
+    sizing = Sizing(devices={"MB1": Device(opamp.PFET, 6.0, 2.0, CORE_FINGERS)})
     table = bias_corners.sweep(sizing, SCHEMATIC.read_text(), tmp_path, corners)
     lines = sorted(capsys.readouterr().out.splitlines())
     assert [line[:31] for line in lines] == ["bias corners: 1 of 2 runs done ", "bias corners: 2 of 2 runs done "]

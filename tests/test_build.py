@@ -38,6 +38,8 @@ BAD = [
     ("build_number_pattern.toml", "pair entry 'pair_w2_l1': pattern = 4 is not a list of strings"),
     ("build_number_diode.toml", "array entry 'mirror_n': diode = 1 is not a string"),
     ("build_true_dummies.toml", "mos entry 'nfet_w1_l0p5_nf2': dummies = True is not a whole number"),
+    ("build_xres_width.toml", "resistor entry 'rbias_w1': w = 1.0 um is not a fixed width of res_xhigh_po "
+                              "(the kit models res_xhigh_po at 0.35, 0.69, 1.41, 2.85, 5.73 um only)"),
 ]
 
 
@@ -97,6 +99,16 @@ def test_labels_in_gds(tmp_path):
     for entry in ENTRIES["pair"]:
         assert labels(tmp_path / "gds" / f"{entry['name']}.gds") == \
             (entry["name"], {"INP", "INN", "DA", "DB", "S", "VDD"})
+
+
+def test_resistors_at_fixed_widths(tmp_path):
+    assert build.main([str(CASES / "build_xres_fixed.toml"), "--out", str(tmp_path)]) == 0
+    for name, model, count in (("rbias_4s", "sky130_fd_pr__res_xhigh_po_1p41 l=9.32", 4),
+                               ("r_narrow_2p", "sky130_fd_pr__res_xhigh_po_0p35 l=2", 2)):
+        text = (tmp_path / "netlist" / f"{name}.spice").read_text()
+        lines = [line for line in text.splitlines() if line.startswith("XR")]
+        assert len(lines) == count and all(line.endswith(f" VSS {model}") for line in lines)
+        assert labels(tmp_path / "gds" / f"{name}.gds") == (name, {"P", "N", "VSS"})
 
 
 def test_mos_cell_in_ring():

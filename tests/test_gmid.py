@@ -2,6 +2,7 @@
 # tests/test_gmid.py  gm/ID sweeps, table files and lookups
 # ------------------------------------------------------------------
 import csv
+import math
 import time
 
 import pytest
@@ -65,6 +66,74 @@ def test_lookup_between_swept_points(tables):
     found = tables.at(NFET, TT, 2.0, 0.6, gm_id)
     assert found["vgs"] == near(1.0125, floor=1e-9)
     assert found["id_w"] == near(upper["id_w"] + 0.25 * (lower["id_w"] - upper["id_w"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("l, vds", [(1.0, 0.6), (1.0, 1.0), (2.0, 0.6), (2.0, 1.0)])
+def test_lookup_on_every_row_of_the_branch(tables, l, vds):
+    for row in tables.curves[(NFET, TT, l, vds)].branch:
+        found = tables.at(NFET, TT, l, vds, row["gm_id"])
+        assert found == {name: row[name] for name in gmid.LOOKUP_COLUMNS}
+        assert all(type(value) is float for value in found.values())
+
+
+@pytest.mark.parametrize("l, vds", [(1.0, 0.6), (2.0, 1.0)])
+def test_lookup_midway_between_rows(tables, l, vds):
+    branch = tables.curves[(NFET, TT, l, vds)].branch
+    for upper, lower in zip(branch, branch[1:]):
+        found = tables.at(NFET, TT, l, vds, (upper["gm_id"] + lower["gm_id"]) / 2)
+        for name in gmid.LOOKUP_COLUMNS:
+            assert found[name] == near((upper[name] + lower[name]) / 2, rel=1e-10)
+
+
+@pytest.mark.parametrize("l, gm_id", [(1.0, 5), (1.0, 12), (2.0, 9)])
+def test_lookup_midway_between_sweeps(tables, l, gm_id):
+    low = tables.at(NFET, TT, l, 0.6, gm_id)
+    high = tables.at(NFET, TT, l, 1.0, gm_id)
+    found = tables.at(NFET, TT, l, 0.8, gm_id)
+    for name in gmid.LOOKUP_COLUMNS:
+        assert found[name] == near((low[name] + high[name]) / 2, rel=1e-10)
+    assert found["gm_gds"] != near(low["gm_gds"], rel=1e-3)
+
+
+@pytest.mark.parametrize("vds, swept", [(0.6 + 5e-10, 0.6), (0.6 - 5e-10, 0.6),
+                                        (1.0 + 5e-10, 1.0), (1.0 - 5e-10, 1.0)])
+def test_vds_within_tolerance_of_a_sweep(tables, vds, swept):
+    assert tables.at(NFET, TT, 1.0, vds, 10) == tables.at(NFET, TT, 1.0, swept, 10)
+
+
+def test_vds_just_off_a_sweep_is_interpolated(tables):
+    found = tables.at(NFET, TT, 1.0, 0.6 + 2e-9, 10)
+    low, high = tables.at(NFET, TT, 1.0, 0.6, 10), tables.at(NFET, TT, 1.0, 1.0, 10)
+    weight = 2e-9 / 0.4
+    for name in gmid.LOOKUP_COLUMNS:
+        assert found[name] == near(low[name] + weight * (high[name] - low[name]), rel=1e-12)
+
+
+@pytest.mark.parametrize("vds", [0.6 - 2e-9, 1.0 + 2e-9])
+def test_vds_just_past_the_span(tables, vds):
+    with pytest.raises(ValueError, match=rf"vds = {vds:g} V is outside the swept span 0\.6 to 1 V"):
+        tables.at(NFET, TT, 1.0, vds, 10)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((1.0, math.nan), r"^nfet_g5v0d10v5 at tt_27_3v3, l = 1 um, vds = 1 V: gm_id = nan /V is outside"),
+    ((1.0, math.inf), r"gm_id = inf /V is outside the table's range"),
+    ((0.8, math.nan), r"vds = 0\.8 V: gm_id = nan /V is outside the table's range"),
+    ((math.nan, 10),  r"^vds = nan V is outside the swept span"),
+    ((1.0, "10"),     r"^nfet_g5v0d10v5 at tt_27_3v3, l = 1 um, vds = 1 V: gm_id = '10' is not a number"),
+    ((1.0, True),     r"gm_id = True is not a number"),
+    (("1", 10),       r"^vds = '1' is not a number"),
+    ((None, 10),      r"^vds = None is not a number"),
+])
+def test_lookup_of_a_garbled_point(tables, arguments, message):
+    with pytest.raises(gmid.TableError, match=message):
+        tables.at(NFET, TT, 1.0, *arguments)
+
+
+@pytest.mark.parametrize("l", ["1", None, math.nan])
+def test_lookup_of_a_garbled_length(tables, l):
+    with pytest.raises(gmid.TableError, match=rf"^l = {l!r} "):
+        tables.at(NFET, TT, l, 1.0, 10)
 
 
 @pytest.mark.parametrize("l, low, high", [(1.0, 0.8e-6, 1.6e-6), (2.0, 0.3e-6, 0.8e-6)])

@@ -170,8 +170,14 @@ def fake_results(jobs, phase_low=0.3, progress=None):
     for deck, folder in jobs:
         name = Path(folder).name
         if name.startswith("loop_"):
+            assert "Cwire_" not in deck
             results.append({"ib_ua": 1.51, "gm1_us": 120.0, "phase_low": phase_low,
                             "ugb_mhz": 25.0, "pm_deg": 70.0})
+        elif name.startswith("wired_"):
+            # the allowance and plain resistors at the corner's R(T)
+            assert "Cwire_fa fa VSS 8e-14" in deck and "\nRRc o1 cm " in deck
+            results.append({"ib_ua": 1.40, "gm1_us": 110.0, "phase_low": phase_low,
+                            "ugb_mhz": 27.0, "pm_deg": 63.0})
         elif name.startswith("p2_"):
             assert "RRc o1 cm" in deck
             results.append({"phase_low": 0.0, "p2_mhz": 44.0})
@@ -195,12 +201,40 @@ def test_simulate_collects_figures(tmp_path, fake_spice, monkeypatch):
     for corner in (TT, FAST):
         assert simulated[f"{corner}.p2_mhz"] == 44.0
         assert simulated[f"{corner}.pm_deg"] == 70.0
+        assert simulated[f"{corner}.ugb_wired_mhz"] == 27.0
+        assert simulated[f"{corner}.pm_wired_deg"] == 63.0
     assert simulated["offset_mv"] == pytest.approx(statistics.stdev(OFFSETS))
 
 
 def test_simulate_wrong_probe_sense(tmp_path, fake_spice, monkeypatch):
     monkeypatch.setattr(spice, "run_many", lambda jobs, progress=None: fake_results(jobs, phase_low=180.0))
     with pytest.raises(ComparisonError, match="wrong sense"):
+        hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
+
+
+def test_simulate_wired_wrong_probe_sense(tmp_path, fake_spice, monkeypatch):
+    def results(jobs, progress=None):
+        found = fake_results(jobs)
+        for (_, folder), figures in zip(jobs, found):
+            if Path(folder).name == f"wired_{FAST}":
+                figures["phase_low"] = -179.0
+        return found
+
+    monkeypatch.setattr(spice, "run_many", results)
+    with pytest.raises(ComparisonError, match=f"loop at {FAST} with the allowance .* wrong sense"):
+        hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
+
+
+def test_simulate_wired_missing_measurement(tmp_path, fake_spice, monkeypatch):
+    def results(jobs, progress=None):
+        found = fake_results(jobs)
+        for (_, folder), figures in zip(jobs, found):
+            if Path(folder).name == f"wired_{TT}":
+                del figures["pm_deg"]
+        return found
+
+    monkeypatch.setattr(spice, "run_many", results)
+    with pytest.raises(spice.SpiceError, match=f"loop at {TT} with the allowance printed no pm_deg"):
         hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
 
 
@@ -224,8 +258,8 @@ def test_simulate_counts_runs(tmp_path, fake_spice, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run_many", results)
     hand_model.simulate(small_sizing(), SCHEMATIC.read_text(), tmp_path, samples=4)
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == f"hand model: 1 of 8 runs done (loop_{TT})"
-    assert lines[-1] == "hand model: 8 of 8 runs done (offset_4)"
+    assert lines[0] == f"hand model: 1 of 10 runs done (loop_{TT})"
+    assert lines[-1] == "hand model: 10 of 10 runs done (offset_4)"
 
 
 @pytest.mark.parametrize("samples", [1, 0, -3])

@@ -161,10 +161,91 @@ def test_crossover_single_pole():
         pytest.approx(1.15470e8, rel=1e-4)
 
 
+# Just past the top of the search: a zero sets the gain at 100 gm1/Cc to
+# (1/100) hypot(1, 100 gm1/(Cc zero)), which is 1 at this zero.
+EDGE_ZERO = 100 * 1e8 / math.sqrt(9999)
+
+
+@pytest.mark.parametrize("zero, crosses", [(EDGE_ZERO * (1 + 1e-6), True),
+                                           (EDGE_ZERO * (1 - 1e-6), False)])
+def test_crossover_at_the_top_of_the_search(zero, crosses):
+    far = 1e15
+    arguments = (100e-6, 1e-12, far, zero, far, far, far, 2 * far)
+    if crosses:
+        assert 1e8 < macro.crossover(*arguments) <= 1e10
+    else:
+        with pytest.raises(ValueError, match="does not cross unity within two decades"):
+            macro.crossover(*arguments)
+
+
+def test_crossover_below_the_search():
+    far = 1e15
+    with pytest.raises(ValueError, match="does not cross unity within two decades"):
+        macro.crossover(100e-6, 1e-12, 1e2, math.inf, far, far, far, 2 * far)
+
+
 def test_default_rc_cancels_p2():
     model = macro.design_model(gm1=157e-6, gm2=0.9e-3, cc=1e-12, c1=0.15e-12, c2=2e-12,
                                gm_fold=1e-3, c_fold=0.2e-12, gm4=150e-6, c_mirror=0.3e-12)
     assert model.losses.p2 + model.losses.zero == pytest.approx(0, abs=1e-9)
+
+
+# ------------------------------------------------------------------
+# Root search
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [(0, 2), (2, 0)])
+def test_root_of_two(low, high):
+    assert macro.root(lambda x: x * x - 2, low, high) == pytest.approx(math.sqrt(2), rel=1e-12)
+
+
+@pytest.mark.parametrize("target", [2e-3, 1.0, 7.5e2])
+@pytest.mark.parametrize("low, high", [(1e-3, 1e3), (1e3, 1e-3)])
+def test_root_over_six_decades(target, low, high):
+    # the relative error holds at the bottom decade as well as the top
+    found = macro.root(lambda x: target / x - 1, low, high, geometric=True)
+    assert found == pytest.approx(target, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("geometric", [False, True])
+@pytest.mark.parametrize("low, high", [(1e-9, 50e-6), (50e-6, 1e-9)])
+def test_root_on_a_bound(geometric, low, high):
+    # exactly, as exp(log(1e-9)) is not 1e-9
+    for bound in (low, high):
+        assert macro.root(lambda x: (x / bound) ** 2 - 1, low, high, geometric) == bound
+
+
+@pytest.mark.parametrize("function, message", [
+    (lambda x: x * x + 1,     "does not change sign between 0 and 2"),
+    (lambda x: x - 2.000001,  "does not change sign between 0 and 2"),
+    (lambda x: x + 1e-9,      "does not change sign between 0 and 2"),
+])
+def test_root_without_a_sign_change(function, message):
+    with pytest.raises(ValueError, match=message):
+        macro.root(function, 0, 2)
+
+
+def line(x):
+    return x - 1
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: macro.root(line, math.nan, 2),                  r"^low = nan is not a finite"),
+    (lambda: macro.root(line, 0, "2"),                       r"^high = '2' is not a finite"),
+    (lambda: macro.root(line, 0, math.inf),                  r"^high = inf is not a finite"),
+    (lambda: macro.root(line, 0, 2, geometric=True),         r"^low = 0\.0 must be positive"),
+    (lambda: macro.root(line, 1e-3, -2, geometric=True),     r"^high = -2\.0 must be positive"),
+    (lambda: macro.root(lambda x: math.nan, 0, 2),           r"^the function is nan at x = 0,"),
+    (lambda: macro.root(lambda x: None, 0, 2),               r"^the function is None at x = 0,"),
+    (lambda: macro.root(lambda x: "1" if x == 2 else x, 0, 2), r"^the function is '1' at x = 2,"),
+    (lambda: macro.root(lambda x: math.nan if 0.5 < x < 1.5 else x - 1, 0, 2),
+     r"^the function is nan at x = "),
+    (lambda: macro.root(lambda x: 1.0 if x > 0.3 else -1.0, -1e300, 1e300),
+     r"^no root found between -1e\+300 and 1e\+300 within 200 iterations"),
+])
+def test_root_refuses(call, message):
+    with pytest.raises(ValueError, match=message):
+        call()
 
 
 # ------------------------------------------------------------------

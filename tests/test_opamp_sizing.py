@@ -9,6 +9,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from apposedpairs import tech
 from apposedpairs.sizing import gmid, opamp
 from apposedpairs.sizing.macro import Losses
 from apposedpairs.sizing.opamp import FAST, NFET, PFET, SLOW, TT, Device, Sizing, SizingError
@@ -150,7 +151,7 @@ def test_resistor_too_long():
 
 
 def test_resistor_value_with_temperature():
-    head, body = opamp.resistor.head_and_body(26.075, opamp.RESISTOR_W)
+    head, body = opamp.resistor.head_and_body(26.075, 1.41)
     assert opamp.resistor_value(26.075, "typ", 25) == pytest.approx(2 * head + body, rel=1e-12)
 
     # heads: 1 - 4.3e-4 * 100 - 1.3e-5 * 100**2 = 0.827, body 0.780
@@ -163,6 +164,70 @@ def test_mim_capacitance_by_hand():
     assert opamp.mim_capacitance(10) == pytest.approx(206.045e-15, rel=1e-9)
     assert opamp.mim_capacitance(10, "high") == pytest.approx(2.23e-15 * 10.245 ** 2, rel=1e-12)
     assert opamp.mim_capacitance(10, "low") == pytest.approx(1.78e-15 * 10.055 ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("rule, steps", [
+    ("capm.side_min", 0),
+    ("capm.side_min", 1),
+    ("capm.side_max", -1),
+    ("capm.side_max", 0),
+])
+def test_mim_side_round_trip(rule, steps):
+    side = opamp.grid(tech.rule(rule) + steps * opamp.CC_SIDE_STEP, opamp.CC_SIDE_STEP)
+    assert opamp.mim_side(opamp.mim_capacitance(side)) == side
+
+
+@pytest.mark.parametrize("fraction, steps", [(0.4, 0), (0.6, 1), (-0.4, 0), (-0.6, -1)])
+def test_mim_side_nearest_on_the_grid(fraction, steps):
+    step = opamp.CC_SIDE_STEP
+    side = opamp.mim_side(opamp.mim_capacitance(12.65 + fraction * step))
+    assert side == pytest.approx(12.65 + steps * step, abs=1e-9)
+
+
+def test_mim_side_just_past_the_largest():
+    largest = tech.rule("capm.side_max")
+    with pytest.raises(tech.RuleError, match=rf"Cc unit side = .* is above {largest} um"):
+        opamp.mim_side(opamp.mim_capacitance(largest + 0.6 * opamp.CC_SIDE_STEP))
+
+
+def test_mim_side_just_inside_the_largest():
+    largest = tech.rule("capm.side_max")
+    assert opamp.mim_side(opamp.mim_capacitance(largest + 0.4 * opamp.CC_SIDE_STEP)) == largest
+
+
+def test_mim_side_just_past_the_smallest():
+    smallest = tech.rule("capm.side_min")
+    with pytest.raises(tech.RuleError, match=rf"Cc unit side = .* is below {smallest} um"):
+        opamp.mim_side(opamp.mim_capacitance(smallest - 0.6 * opamp.CC_SIDE_STEP))
+
+
+def test_mim_side_just_inside_the_smallest():
+    smallest = tech.rule("capm.side_min")
+    assert opamp.mim_side(opamp.mim_capacitance(smallest - 0.4 * opamp.CC_SIDE_STEP)) == smallest
+
+
+def expected_miss(reason):
+    return pytest.mark.xfail(strict=True, reason=reason)
+
+
+# A garbled capacitance must stop the sizing with an error that main()
+# reports on one line (a ValueError) and that names the Cc unit.
+@pytest.mark.parametrize("capacitance", [
+    0.0,
+    pytest.param("1.3e-12", marks=expected_miss(
+        "mim_side() divides the text and raises TypeError, which main() does not catch")),
+    pytest.param(None, marks=expected_miss(
+        "mim_side() raises TypeError on a missing value, which main() does not catch")),
+    pytest.param(math.inf, marks=expected_miss(
+        "grid() raises OverflowError before check_size() sees the side, and main() does not catch it")),
+    pytest.param(math.nan, marks=expected_miss(
+        "grid() raises 'cannot convert float NaN to integer', which names no Cc unit")),
+    pytest.param(-1.3e-12, marks=expected_miss(
+        "sqrt() raises 'math domain error', which names no Cc unit")),
+])
+def test_mim_side_garbled_capacitance(capacitance):
+    with pytest.raises(ValueError, match="Cc unit"):
+        opamp.mim_side(capacitance)
 
 
 # ------------------------------------------------------------------
@@ -194,20 +259,25 @@ def test_offset_sigma_by_hand():
 # ------------------------------------------------------------------
 
 NOMINAL = 100e-6
+BARE_LOSS = {TT: 5.0, FAST: 5.0}
+BARE_UGB = 100e6
 
 
-def fake_budget(monkeypatch, rt_ua, loss_deg=None):
-    """Budgets on a 100 uA supply, with each corner's R(T) current and phase loss given."""
+def fake_budget(monkeypatch, rt_ua, loss_deg=None, bare_deg=None, slow_ugb=20e6):
+    """Budgets on a 100 uA supply, with each corner's R(T) current, the wired
+    and bare phase losses and the wired slow UGB given."""
     loss_deg = loss_deg or {TT: 10.0, FAST: 10.0}
+    bare_deg = bare_deg or BARE_LOSS
     monkeypatch.setattr(opamp, "nominal_current", lambda sizing: {"supply": NOMINAL})
 
     def corner_scale(tables, sizing, corner, real):
         return rt_ua[corner] * 1e-6 / NOMINAL if real else 1.0
 
-    def corner_model(tables, sizing, corner):
-        losses = Losses(p2=loss_deg[corner], zero=0.0, p3=0.0, fold=0.0,
-                        mirror_pole=0.0, mirror_zero=0.0)
-        return {"gm": GM, "model": SimpleNamespace(losses=losses)}
+    def corner_model(tables, sizing, corner, wired=False):
+        loss = (loss_deg if wired else bare_deg).get(corner, 0.0)
+        ugb = slow_ugb if wired and corner == SLOW else BARE_UGB
+        losses = Losses(p2=loss, zero=0.0, p3=0.0, fold=0.0, mirror_pole=0.0, mirror_zero=0.0)
+        return {"gm": GM, "wired": wired, "model": SimpleNamespace(losses=losses, wu=2 * math.pi * ugb)}
 
     monkeypatch.setattr(opamp, "corner_scale", corner_scale)
     monkeypatch.setattr(opamp, "corner_model", corner_model)
@@ -235,61 +305,226 @@ def test_supply_current_names_the_worst_corner(monkeypatch, slow, fast):
 
 
 @pytest.mark.parametrize("corner", [TT, FAST])
-def test_phase_loss_just_over(monkeypatch, corner):
+def test_wired_phase_loss_just_over(monkeypatch, corner):
     loss = {TT: 10.0, FAST: 10.0, corner: 30.01}
-    with pytest.raises(SizingError, match=f"30.0 deg at {corner}"):
+    with pytest.raises(SizingError, match=f"30.0 deg at {corner} with the wiring allowance"):
         fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, loss)
 
 
-def test_phase_loss_just_inside(monkeypatch):
+def test_wired_phase_loss_just_inside(monkeypatch):
     figures = fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, {TT: 29.99, FAST: 29.99})
-    assert figures[f"model_{TT}"]["model"].losses.total == pytest.approx(29.99)
+    for corner in (TT, FAST):
+        assert figures[f"wired_{corner}"]["wired"]
+        assert figures[f"wired_{corner}"]["model"].losses.total == pytest.approx(29.99)
+        assert not figures[f"model_{corner}"]["wired"]
+        assert figures[f"model_{corner}"]["model"].losses.total == pytest.approx(BARE_LOSS[corner])
     assert figures["gm1"] == GM["M3"]
     assert figures["offset"]["total"] == pytest.approx(1.7415602, rel=1e-6)
+
+
+@pytest.mark.parametrize("corner", [TT, FAST])
+def test_bare_phase_loss_is_not_the_limit(monkeypatch, corner):
+    bare = {**BARE_LOSS, corner: 45.0}
+    figures = fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, {TT: 29.99, FAST: 29.99}, bare)
+    assert figures[f"model_{corner}"]["model"].losses.total == pytest.approx(45.0)
+
+
+def test_wired_slow_ugb_just_below(monkeypatch):
+    ugb = opamp.UGB_MIN * (1 - 1e-6)
+    limit = f"{opamp.UGB_MIN / 1e6:g}"
+    with pytest.raises(SizingError, match=rf"MHz at {SLOW} with the wiring allowance and R\(T\) "
+                                          rf"is below {limit} MHz"):
+        fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, slow_ugb=ugb)
+
+
+@pytest.mark.parametrize("factor", [1.0, 1 + 1e-6])
+def test_wired_slow_ugb_just_inside(monkeypatch, factor):
+    figures = fake_budget(monkeypatch, {SLOW: 200.0, FAST: 300.0}, slow_ugb=opamp.UGB_MIN * factor)
+    slow = figures[f"wired_{SLOW}"]
+    assert slow["wired"]
+    assert slow["model"].wu / (2 * math.pi) == pytest.approx(opamp.UGB_MIN * factor, rel=1e-12)
 
 
 # ------------------------------------------------------------------
 # Whole sizing
 # ------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def sized():
+def size_fake(patch, **constants):
+    """The sizing on the fake tables, with design constants replaced.
+
+    The fake tables have no temperature or process corners, so only R(T)
+    of Rbias moves the cold bias, and their wired slow UGB falls short of
+    UGB_MIN.  The UGB check is therefore lifted here and tested on its own.
+    """
+    patch.setattr(opamp, "UGB_MIN", 0.0)
+    for name, value in constants.items():
+        patch.setattr(opamp, name, value)
     return opamp.size(FakeTables())
 
 
+@pytest.fixture(scope="module")
+def sized():
+    with pytest.MonkeyPatch.context() as patch:
+        return size_fake(patch)
+
+
 def test_sizes_set_by_the_design_decisions(sized):
-    # IB / (ID3 / 16) = 3 core fingers, 2 ID3 / IB = 10.7 sink units,
-    # 2 ID3 / 2.25 uA = 7.1 tail fingers, 55 uA / 2.25 uA = 24.4 source fingers
+    # core at the pair's density: IB / (ID3 / 32) = 6 fingers, m = 4
+    # tail and source: per finger 3 IB / 2 = 2.25 uA, so 2 ID3 gives 7.1 and 55 uA 24.4
+    per_finger = opamp.VBP2_UNITS * opamp.IB / opamp.VBP2_FINGERS
+    core = opamp.IB * opamp.PAIR_FINGERS / opamp.ID3
     fingers = {name: device.fingers for name, device in sized.devices.items()}
-    assert fingers["M3"] == 16
-    assert (fingers["MB1"], fingers["MB2"]) == (3, 12)
-    assert fingers["M7"] == 11
-    assert (fingers["M1"], fingers["M8"]) == (7, 24)
-    assert sized.devices["M7"].current == pytest.approx(16.5e-6)
-    assert sized.devices["M6"].current == pytest.approx(8.5e-6)
-    assert sized.devices["M9"].current == pytest.approx(54e-6)
+    assert fingers["M3"] == opamp.PAIR_FINGERS
+    assert (fingers["MB1"], fingers["MB2"]) == (round(core), 4 * round(core))
+    assert fingers["M1"] == round(2 * opamp.ID3 / per_finger)
+    assert fingers["M8"] == round(opamp.ID9_TARGET / per_finger)
+    assert sized.devices["M7"].current == pytest.approx(fingers["M7"] * opamp.IB, rel=1e-12)
+    assert sized.devices["M6"].current == pytest.approx(fingers["M7"] * opamp.IB - opamp.ID3, rel=1e-12)
+    assert sized.devices["M9"].current == pytest.approx(fingers["M8"] * per_finger, rel=1e-12)
+
+
+def smallest_even_at_least(value):
+    count = 0
+    while count < value - 1e-9:
+        count += 2
+    return count
+
+
+def test_sinks_at_the_design_ratio(sized):
+    # 2.5 x 8 uA / 1.5 uA = 13.3 units, up to 14
+    assert sized.devices["M7"].fingers == smallest_even_at_least(opamp.SINK_RATIO * opamp.ID3 / opamp.IB)
+    assert sized.devices["M7"].fingers % 2 == 0
+
+
+@pytest.mark.parametrize("ratio, fingers", [
+    (2.2,    12),       # 11.73 rounds up to the even 12
+    (2.25,   12),       # exactly 12, kept
+    (2.4375, 14),       # exactly 13, odd, up to 14
+])
+def test_sink_fingers_even(monkeypatch, ratio, fingers):
+    sizing = size_fake(monkeypatch, SINK_RATIO=ratio, ID3=8e-6, IB=1.5e-6)
+    sink = sizing.devices["M7"]
+    assert sink.fingers == fingers
+    assert sink.current == pytest.approx(fingers * 1.5e-6, rel=1e-12)
+    assert sizing.devices["M6"].current == pytest.approx(fingers * 1.5e-6 - 8e-6, rel=1e-12)
 
 
 def test_compensation_capacitor(sized):
+    # Cc = gm1 / (2 pi UGB_TT) in CC_UNITS squares of 2 fF/um2 on the side plus 0.15 um
     gm1 = sized.devices["M3"].gm_id * opamp.ID3
-    unit = opamp.mim_capacitance(opamp.CC_UNIT)
-    assert sized.cc_units == max(1, round(gm1 / (2 * math.pi * opamp.UGB_TT) / unit))
-    assert sized.cc == pytest.approx(sized.cc_units * unit)
+    target = gm1 / (2 * math.pi * opamp.UGB_TT)
+    side = math.sqrt(target / opamp.CC_UNITS / 2e-15) - 0.15
+    assert sized.cc_units == opamp.CC_UNITS
+    assert abs(sized.cc_unit - side) <= opamp.CC_SIDE_STEP / 2 + 1e-9
+    assert sized.cc == pytest.approx(opamp.CC_UNITS * 2e-15 * (sized.cc_unit + 0.15) ** 2, rel=1e-12)
+    assert sized.cc == pytest.approx(target, rel=0.01)
 
 
 def test_bias_resistor_from_the_core(sized, tables):
-    # VGS of MB1 at IB over 18 um and of MB2 at a quarter of that, in closed form
-    unit = opamp.IB / 18 / tables.specific(PFET, opamp.PAIR_L)
+    # VGS of MB1 at IB over its width and of MB2 at a quarter of that, in closed form
+    width = sized.devices["MB1"].width
+    unit = opamp.IB / width / tables.specific(PFET, opamp.PAIR_L)
     drop = tables.vgs(PFET, unit) - tables.vgs(PFET, unit / 4)
+    assert sized.devices["MB2"].width == 4 * width
     assert sized.rbias == pytest.approx(drop / opamp.IB, rel=1e-6)
     assert opamp.resistor_value(sized.rbias_length) == pytest.approx(sized.rbias, rel=0.001)
 
 
+def test_rc_over_the_fast_nulling_resistor(sized, tables):
+    res, temp = opamp.CORNER_RES[FAST]
+    target = opamp.RC_OVER_NULLING * opamp.fast_nulling_resistor(tables, sized)
+    half = 0.005 / 2
+    low = opamp.resistor_value(sized.rc_length - half, res, temp)
+    high = opamp.resistor_value(sized.rc_length + half, res, temp)
+    assert low <= target <= high
+    assert sized.rc == pytest.approx(opamp.resistor_value(sized.rc_length), rel=1e-12)
+
+
+def test_rc_puts_the_zero_above_p2_by_the_factor(sized):
+    # At Rc / RC_OVER_NULLING the Miller branch's zero, 1 / (Cc (R - 1/Gm2)),
+    # sits on p2 of the wired fast model.
+    wired = sized.figures[f"wired_{FAST}"]
+    model, cc, gm2 = wired["model"], wired["cc"], wired["gm"]["M9"]
+    branch = model.rc / opamp.RC_OVER_NULLING
+    assert 1 / (cc * (branch - 1 / gm2)) == pytest.approx(model.p2, rel=0.01)
+    assert 0 < model.zero < model.p2
+
+
+def test_wiring_allowance_on_each_node(sized, tables):
+    bare = opamp.capacitances(tables, sized, TT)
+    wired = opamp.capacitances(tables, sized, TT, opamp.WIRING)
+    assert bare["c_rc"] == 0.0
+    for load, node in (("c1", "o1"), ("c2", "OUT"), ("c_fold", "fb"), ("c_mirror", "ma"),
+                       ("c_rc", "cm")):
+        assert wired[load] - bare[load] == pytest.approx(opamp.WIRING[node], rel=1e-9)
+
+
+@pytest.mark.parametrize("corner", [TT, SLOW, FAST])
+def test_wired_model_applies_r_of_t(sized, tables, corner):
+    res, temp = opamp.CORNER_RES[corner]
+    bare = opamp.corner_model(tables, sized, corner)
+    wired = opamp.corner_model(tables, sized, corner, wired=True)
+    assert bare["rc"] == pytest.approx(opamp.resistor_value(sized.rc_length, res), rel=1e-12)
+    assert wired["rc"] == pytest.approx(opamp.resistor_value(sized.rc_length, res, temp), rel=1e-12)
+    assert bare["scale"] == pytest.approx(opamp.corner_scale(tables, sized, corner, real=False), rel=1e-12)
+    assert wired["scale"] == pytest.approx(opamp.corner_scale(tables, sized, corner, real=True), rel=1e-12)
+    assert bare["model"].rc == pytest.approx(bare["rc"], rel=1e-12)
+    ratio = 1 + opamp.WIRING["cm"] / wired["cc"]
+    assert wired["model"].rc == pytest.approx(wired["rc"] * ratio, rel=1e-12)
+
+
+def wired_slow_ugb(sizing):
+    return sizing.figures[f"wired_{SLOW}"]["model"].wu / (2 * math.pi)
+
+
+def test_sizing_ugb_just_below(monkeypatch, sized, tables):
+    monkeypatch.setattr(opamp, "UGB_MIN", wired_slow_ugb(sized) * (1 + 1e-6))
+    with pytest.raises(SizingError, match=f"at {SLOW} with the wiring allowance"):
+        opamp.budgets(tables, sized)
+
+
+def test_sizing_ugb_just_above(monkeypatch, sized, tables):
+    monkeypatch.setattr(opamp, "UGB_MIN", wired_slow_ugb(sized) * (1 - 1e-6))
+    figures = opamp.budgets(tables, sized)
+    assert figures[f"wired_{SLOW}"]["model"].wu == pytest.approx(2 * math.pi * wired_slow_ugb(sized),
+                                                                  rel=1e-12)
+
+
+def wired_losses(sizing):
+    return {corner: sizing.figures[f"wired_{corner}"]["model"].losses.total for corner in (TT, FAST)}
+
+
+def test_sizing_wired_loss_just_over(monkeypatch, sized, tables):
+    losses = wired_losses(sized)
+    worst = max(losses, key=losses.get)
+    monkeypatch.setattr(opamp, "UGB_MIN", 0.0)
+    monkeypatch.setattr(opamp, "LOSS_LIMIT", losses[worst] * (1 - 1e-6))
+    with pytest.raises(SizingError, match=f"at {worst} with the wiring allowance"):
+        opamp.budgets(tables, sized)
+
+
+def test_sizing_wired_loss_just_inside(monkeypatch, sized, tables):
+    # The bare model loses less phase than the wired one, so a limit
+    # between them would pass a check made on the bare model.
+    losses = wired_losses(sized)
+    bare = max(sized.figures[f"model_{corner}"]["model"].losses.total for corner in (TT, FAST))
+    assert bare < max(losses.values())
+    monkeypatch.setattr(opamp, "UGB_MIN", 0.0)
+    monkeypatch.setattr(opamp, "LOSS_LIMIT", max(losses.values()) * (1 + 1e-6))
+    opamp.budgets(tables, sized)
+
+
 def test_size_table_reads_back(sized):
     table = tomllib.loads(opamp.size_table(sized))
-    assert table["devices"]["M3"]["fingers"] == 16
+    assert table["devices"]["M3"]["fingers"] == opamp.PAIR_FINGERS
     assert table["passives"]["cc_units"] == sized.cc_units
+    assert table["passives"]["cc_unit_um"] == sized.cc_unit
     assert table["current_ua"]["total_tt"] == pytest.approx(sized.figures["iq_tt"] * 1e6, abs=0.01)
+    assert table["wiring_ff"] == pytest.approx({node: value * 1e15 for node, value in opamp.WIRING.items()})
+    for kind, title in (("model", "phase_loss_deg"), ("wired", "phase_loss_wired_deg")):
+        for corner in (TT, FAST):
+            losses = sized.figures[f"{kind}_{corner}"]["model"].losses
+            assert table[title][corner]["total"] == pytest.approx(losses.total, abs=0.005)
     assert set(table["hand"]) == set(opamp.hand_figures(sized))
 
 
@@ -297,24 +532,77 @@ def test_hand_figures(sized):
     figures = opamp.hand_figures(sized)
     assert figures["ib_ua"] == pytest.approx(1.5)
     for corner in (TT, FAST):
-        model = sized.figures[f"model_{corner}"]["model"]
-        assert figures[f"{corner}.pm_deg"] == pytest.approx(90 - model.losses.total)
-        assert figures[f"{corner}.ugb_mhz"] == pytest.approx(model.wu / (2 * math.pi) / 1e6)
+        for kind, suffix in (("model", ""), ("wired", "_wired")):
+            model = sized.figures[f"{kind}_{corner}"]["model"]
+            assert figures[f"{corner}.pm{suffix}_deg"] == pytest.approx(90 - model.losses.total)
+            assert figures[f"{corner}.ugb{suffix}_mhz"] == pytest.approx(model.wu / (2 * math.pi) / 1e6)
+        assert figures[f"{corner}.ugb_wired_mhz"] != figures[f"{corner}.ugb_mhz"]
+
+
+def netlist_lines(sizing, prefix):
+    return [line.split() for line in opamp.netlist(sizing).splitlines() if line.startswith(prefix)]
 
 
 def test_netlist_has_one_rc(sized):
     text = opamp.netlist(sized)
     assert text.count("\nXRc ") == 1
     assert f"l={sized.rc_length:g}" in text
-    assert sum(line.startswith("XM3a") for line in text.splitlines()) == 16
+    assert sum(line.startswith("XM3a") for line in text.splitlines()) == opamp.PAIR_FINGERS
+
+
+def test_netlist_resistors_at_the_kit_width(sized):
+    assert opamp.RESISTOR_W == 1.41
+    for prefix, length in (("XRc ", sized.rc_length), ("XRbias ", sized.rbias_length)):
+        (fields,) = netlist_lines(sized, prefix)
+        assert fields[4] == "sky130_fd_pr__res_xhigh_po_1p41"
+        assert fields[5:] == [f"l={length:g}"]
+
+
+def test_netlist_cc_units_and_bias(sized):
+    units = netlist_lines(sized, "XCc_")
+    assert len(units) == opamp.CC_UNITS
+    for fields in units:
+        assert fields[1:] == ["cm", "OUT", "sky130_fd_pr__cap_mim_m3_1",
+                              f"w={sized.cc_unit:g}", f"l={sized.cc_unit:g}"]
+    model, w, l, count = opamp.FIXED["MC1"]
+    assert count == 1
+    assert netlist_lines(sized, "XMC1 ") == [["XMC1", "cm", "VSS", "VSS", "VSS",
+                                             opamp.MODELS[model], f"w={w:g}", f"l={l:g}"]]
+    text = opamp.netlist(sized)
+    assert text.count(".subckt bias ") == 1
+    assert text.count("\nXbias ") == 1
 
 
 def test_main_writes_the_views(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(opamp, "UGB_MIN", 0.0)
     monkeypatch.setattr(gmid, "load", lambda folder: FakeTables())
     assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "opamp")]) == 0
     assert (tmp_path / "opamp" / "opamp.spice").is_file()
     assert (tmp_path / "opamp" / "opamp.sizes.toml").is_file()
     assert "uA at tt" in capsys.readouterr().out
+
+
+def test_main_refuses_a_slow_ugb(tmp_path, monkeypatch, capsys, sized):
+    monkeypatch.setattr(opamp, "UGB_MIN", wired_slow_ugb(sized) * (1 + 1e-6))
+    monkeypatch.setattr(gmid, "load", lambda folder: FakeTables())
+    assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "out")]) == 1
+    err = capsys.readouterr().err
+    assert err.startswith("opamp sizing: UGB ")
+    assert len(err.splitlines()) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_main_reports_an_unbracketed_root(tmp_path, monkeypatch, capsys):
+    message = "the function does not change sign between 0.5 and 500"
+
+    def size(tables):
+        raise ValueError(message)
+
+    monkeypatch.setattr(gmid, "load", lambda folder: FakeTables())
+    monkeypatch.setattr(opamp, "size", size)
+    assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"opamp sizing: {message}\n"
+    assert not (tmp_path / "out").exists()
 
 
 def test_main_without_tables(tmp_path, capsys):

@@ -2,15 +2,15 @@
 # tests/test_resistor_array.py  Resistor strips, chains, values and checks
 # ------------------------------------------------------------------
 import math
+import tomllib
 from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
 from apposedpairs import tech
-from apposedpairs.primitives.resistor_array import (MODEL, check, resistance, resistor_array,
-                                                    schematic)
-from conftest import flatten, new_layout
+from apposedpairs.primitives.resistor_array import check, resistance, resistor_array, schematic
+from conftest import ROOT, flatten, new_layout
 
 # Hand figures of the kit's model at the typical corner
 SHEET = 2000.0           # sw_sky130_fd_pr__res_xhigh_po_rs
@@ -18,8 +18,10 @@ LENGTH_OFFSET = 0.0592   # leff = l - 0.0592
 WIDTH_OFFSET = 0.056     # weff = w - 0.056
 HEAD = 188.2             # rhead0 = 188.2 / (weff + 1.41) for w >= 0.69
 
+MODEL_1P41 = "sky130_fd_pr__res_xhigh_po_1p41"
 
-def draw(w=1.0, l=6.505, units=4, connection="series", dummies=1, name="array", **options):
+
+def draw(w=1.41, l=9.32, units=4, connection="series", dummies=1, name="array", **options):
     return resistor_array(new_layout(), w, l, units, connection, dummies, name, **options)
 
 
@@ -104,7 +106,7 @@ def test_strip_count(units, dummies):
     assert flatten(drawing, "poly").merged().count() == units + 2 * dummies
 
 
-@pytest.mark.parametrize("w, l", [(1.0, 6.505), (0.35, 0.51), (2.85, 3.0)])
+@pytest.mark.parametrize("w, l", [(1.41, 9.32), (0.35, 0.51), (0.69, 2.0), (2.85, 3.0)])
 def test_body_is_w_by_l(w, l):
     drawing = draw(w=w, l=l, units=2, dummies=1)
     for body in flatten(drawing, "polyres").merged().each():
@@ -175,7 +177,7 @@ def test_deterministic(tmp_path):
     ({"w": 0.345},          r"w = 0\.345 um is below 0\.35 um \(poly\.1a"),
     ({"l": 0.505},          r"l = 0\.505 um is below 0\.51 um \(poly\.1a"),
     ({"w": 1.003},          r"w = 1\.003 um is off the 5 nm grid \(x\.1b\)"),
-    ({"l": 6.502},          r"l = 6\.502 um is off the 5 nm grid \(x\.1b\)"),
+    ({"l": 9.322},          r"l = 9\.322 um is off the 5 nm grid \(x\.1b\)"),
     ({"w": "1"},            r"w = '1' is not a number of um"),
     ({"l": math.nan},       r"l = nan is not a number of um"),
     ({"w": True},           r"w = True is not a number of um"),
@@ -186,6 +188,14 @@ def test_deterministic(tmp_path):
     ({"connection": None},  r"connection = None is unknown"),
     ({"dummies": -1},       r"dummies = -1 must be a whole number of strips a side"),
     ({"dummies": 1.0},      r"dummies = 1\.0 must be a whole number"),
+    ({"w": 1.4},            r"w = 1\.4 um is not a fixed width of res_xhigh_po \(the kit models "
+                            r"res_xhigh_po at 0\.35, 0\.69, 1\.41, 2\.85, 5\.73 um only\)"),
+    ({"w": 1.42},           r"w = 1\.42 um is not a fixed width of res_xhigh_po"),
+    ({"w": 1.0},            r"w = 1\.0 um is not a fixed width of res_xhigh_po"),
+    ({"w": 1},              r"w = 1 um is not a fixed width of res_xhigh_po"),
+    ({"w": 5.725},          r"w = 5\.725 um is not a fixed width of res_xhigh_po"),
+    ({"w": 0.355},          r"w = 0\.355 um is not a fixed width of res_xhigh_po"),
+    ({"w": None},           r"w = None is not a number of um"),
     ({"w": 5.735},          r"w = 5\.735 um is above 5\.73 um \(wmax of res_xhigh_po_5p73"),
     ({"w": 2000},           r"w = 2000 um is above 5\.73 um"),
     ({"l": 500.005},        r"l = 500\.005 um is above 500\.0 um \(longest body the op-amp sizing"),
@@ -197,7 +207,7 @@ def test_deterministic(tmp_path):
     ({"dummies": True},     r"dummies = True must be a whole number"),
 ])
 def test_bad_sizes(change, message):
-    sizes = {"w": 1.0, "l": 6.505, "units": 4, "connection": "series", "dummies": 1, **change}
+    sizes = {"w": 1.41, "l": 9.32, "units": 4, "connection": "series", "dummies": 1, **change}
     with pytest.raises(tech.RuleError, match=message):
         draw(**sizes)
     if "dummies" not in change:
@@ -219,11 +229,20 @@ def test_largest_sizes_pass():
     assert flatten(drawing, "polyres").bbox().height() == 500_000
 
 
-def test_nothing_drawn_on_refusal():
+@pytest.mark.parametrize("w", [0.3, 1.0])
+def test_nothing_drawn_on_refusal(w):
     layout = new_layout()
     with pytest.raises(tech.RuleError):
-        resistor_array(layout, 0.3, 6.505, 4, "series", 1, "array")
+        resistor_array(layout, w, 9.32, 4, "series", 1, "array")
     assert not layout.has_cell("array")
+
+
+@pytest.mark.parametrize("w", sorted(tech.XRES_MODELS))
+def test_every_fixed_width_drawn(w):
+    check(w, 2.0, 2, "series", 1)
+    drawing = draw(w=w, l=2.0, units=2, dummies=1)
+    widths = {body.bbox().width() for body in flatten(drawing, "polyres").merged().each()}
+    assert widths == {round(w * 1000)}
 
 
 # ------------------------------------------------------------------
@@ -236,29 +255,55 @@ def hand_unit(w, l):
 
 
 def test_value_by_hand():
-    # body 2000 * 6.4458 / 0.944 = 13656.4, head 188.2 / 2.354 = 79.95
-    unit = hand_unit(1.0, 6.505)
-    assert unit == pytest.approx(13816.25, abs=0.01)
-    assert resistance(1.0, 6.505, 4, "series") == pytest.approx(4 * unit, rel=1e-9)
-    assert resistance(1.0, 6.505, 4, "parallel") == pytest.approx(unit / 4, rel=1e-9)
+    # body 2000 * 9.2608 / 1.354 = 13679.17, head 188.2 / 2.764 = 68.09
+    unit = hand_unit(1.41, 9.32)
+    assert unit == pytest.approx(13815.35, abs=0.01)
+    assert resistance(1.41, 9.32, 1, "series") == pytest.approx(unit, rel=0.01)
+    assert resistance(1.41, 9.32, 4, "series") == pytest.approx(4 * unit, rel=0.01)
+    assert resistance(1.41, 9.32, 4, "parallel") == pytest.approx(unit / 4, rel=0.01)
 
 
-def test_instances_near_the_opamp_resistors():
-    # Rbias 55.3 kohm and Rc 8.05 kohm, each one strip in the op-amp sizing
-    assert resistance(1.0, 6.505, 4, "series") == pytest.approx(resistance(1.0, 26.075, 1, "series"),
-                                                                rel=1e-3)
-    assert resistance(1.0, 7.585, 2, "parallel") == pytest.approx(resistance(1.0, 3.785, 1, "series"),
-                                                                  rel=1e-3)
+def test_narrow_strip_crowding_by_hand():
+    # below 0.69 um the model takes 0.0672 * (0.69 - w) more off weff
+    weff = 0.35 - WIDTH_OFFSET - 0.0672 * (0.69 - 0.35)
+    unit = SHEET * (2.0 - LENGTH_OFFSET) / weff + 2 * HEAD / (weff + 1.41)
+    assert resistance(0.35, 2.0, 1, "series") == pytest.approx(unit, rel=0.01)
+
+
+# The sign-off windows are the op-amp sizing's Rbias (55.28 kohm) and
+# Rc (8.054 kohm) with 3 percent either side.
+
+def test_cells_in_their_signoff_windows():
+    cells = tomllib.loads((ROOT / "cells" / "primitives.toml").read_text())["resistor"]
+    specs = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["spec"]
+    windows = {spec["cell"]: (spec["min"], spec["max"]) for spec in specs
+               if spec["name"] in ("rbias_value", "rc_value")}
+    assert sorted(windows) == ["rbias_4s", "rc_2p"]
+    for entry in cells:
+        low, high = windows[entry["name"]]
+        value = resistance(entry["w"], entry["l"], entry["units"], entry["connection"]) / 1e3
+        assert low < value < high, entry["name"]
+
+
+@pytest.mark.parametrize("units, connection, l, value", [
+    (4, "series",   9.32,  55265.0),
+    (2, "parallel", 10.87, 8052.2),
+])
+def test_cell_lengths_nearest_on_the_grid(units, connection, l, value):
+    # values of the cells as drawn at w = 1 um before the fixed widths
+    error = abs(resistance(1.41, l, units, connection) - value)
+    for neighbour in (l - tech.GRID, l + tech.GRID):
+        assert error < abs(resistance(1.41, round(neighbour, 3), units, connection) - value)
 
 
 def test_value_follows_corner():
-    low, typ, high = (resistance(1.0, 6.505, 4, "series", corner) for corner in ("low", "typ", "high"))
+    low, typ, high = (resistance(1.41, 9.32, 4, "series", corner) for corner in ("low", "typ", "high"))
     assert low < typ < high
 
 
 def test_unknown_corner():
     with pytest.raises(ValueError, match="unknown corner 'nokit'"):
-        resistance(1.0, 6.505, 4, "series", "nokit")
+        resistance(1.41, 9.32, 4, "series", "nokit")
 
 
 # ------------------------------------------------------------------
@@ -270,21 +315,28 @@ def devices(text):
 
 
 def test_series_schematic():
-    text = schematic("rbias_4s", 1.0, 6.505, 4, "series")
+    text = schematic("rbias_4s", 1.41, 9.32, 4, "series")
     assert ".subckt rbias_4s P N VSS" in text
     assert text.rstrip().endswith(".ends rbias_4s")
     lines = devices(text)
     assert [line[1:3] for line in lines] == [["P", "chain1"], ["chain1", "chain2"],
                                               ["chain2", "chain3"], ["chain3", "N"]]
-    assert {tuple(line[3:]) for line in lines} == {("VSS", MODEL, "w=1", "l=6.505")}
+    assert {tuple(line[3:]) for line in lines} == {("VSS", MODEL_1P41, "l=9.32")}
 
 
 def test_parallel_schematic():
-    text = schematic("rc_2p", 1.0, 7.585, 2, "parallel", body_net="AVSS")
+    text = schematic("rc_2p", 1.41, 10.87, 2, "parallel", body_net="AVSS")
     assert ".subckt rc_2p P N AVSS" in text
-    assert devices(text) == [["XR1", "P", "N", "AVSS", MODEL, "w=1", "l=7.585"],
-                             ["XR2", "P", "N", "AVSS", MODEL, "w=1", "l=7.585"]]
+    assert devices(text) == [["XR1", "P", "N", "AVSS", MODEL_1P41, "l=10.87"],
+                             ["XR2", "P", "N", "AVSS", MODEL_1P41, "l=10.87"]]
     assert "m=" not in text
+
+
+@pytest.mark.parametrize("w, suffix", [(0.35, "0p35"), (0.69, "0p69"), (1.41, "1p41"),
+                                       (2.85, "2p85"), (5.73, "5p73")])
+def test_schematic_names_the_width_specific_model(w, suffix):
+    for line in devices(schematic("r2", w, 2.0, 2, "series")):
+        assert line[4:] == [f"sky130_fd_pr__res_xhigh_po_{suffix}", "l=2"]
 
 
 def test_one_unit_schematic():

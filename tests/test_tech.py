@@ -2,7 +2,10 @@
 # tests/test_tech.py  Rule table, upper bounds, grid helpers and device lookup
 # ------------------------------------------------------------------
 import math
+import os
+import re
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -123,6 +126,7 @@ def test_op_amp_fits_the_bounds():
     assert max(passives["rc_length_um"], passives["rbias_length_um"]) <= tech.rule("xres.l_max")
     assert passives["cc_unit_um"] <= tech.rule("capm.side_max")
     assert opamp.RESISTOR_W <= tech.rule("xres.w_max")
+    assert tech.xres_model(opamp.RESISTOR_W) in tech.XRES_MODELS.values()
 
 
 def test_sizing_searches_up_to_the_longest_strip():
@@ -139,3 +143,75 @@ def test_test_cells_fit_the_counts():
     assert rbias["units"] <= tech.COUNTS["xres.units_max"][0]
     places = max(len(entry["pattern"]) * len(entry["pattern"][0]) for entry in table["capacitor"])
     assert places <= tech.COUNTS["capm.units_max"][0]
+
+
+# ------------------------------------------------------------------
+# res_xhigh_po fixed widths
+# ------------------------------------------------------------------
+
+FIXED = "the kit models res_xhigh_po at 0.35, 0.69, 1.41, 2.85, 5.73 um only"
+
+
+@pytest.mark.parametrize("w, model", [
+    (0.35, "sky130_fd_pr__res_xhigh_po_0p35"),
+    (0.69, "sky130_fd_pr__res_xhigh_po_0p69"),
+    (1.41, "sky130_fd_pr__res_xhigh_po_1p41"),
+    (2.85, "sky130_fd_pr__res_xhigh_po_2p85"),
+    (5.73, "sky130_fd_pr__res_xhigh_po_5p73"),
+])
+def test_xres_model(w, model):
+    assert tech.xres_model(w) == model
+    assert tech.xres_model(w + 5e-10) == model
+    assert tech.xres_model(w - 5e-10) == model
+
+
+def test_xres_widths_inside_the_rules():
+    widths = sorted(tech.XRES_MODELS)
+    assert widths == [0.35, 0.69, 1.41, 2.85, 5.73]
+    assert widths[0] == tech.rule("xres.w_min") and widths[-1] == tech.rule("xres.w_max")
+    assert all(tech.on_grid(width) for width in widths)
+
+
+def test_xres_models_in_the_kit():
+    # each width-specific subcircuit calls the generic device at its width,
+    # and Magic extracts a strip within 10 nm of that width as it
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
+    library = (kit / "combined" / "rescap" / "sky130_fd_pr__model__res.model.spice").read_text()
+    magic = " ".join((kit / "magic" / "sky130A.tech").read_text().replace("\\\n", " ").split())
+    for width, model in tech.XRES_MODELS.items():
+        body = re.search(rf"^\.subckt {model} r0 r1 sub mult=1 l=1\n(.*?)^\.ends {model}$",
+                         library, re.M | re.S)
+        assert body and body[1].split() == ["x0", "r0", "r1", "sub", "sky130_fd_pr__res_xhigh_po",
+                                            "l=l", f"w={width:g}", "mult=mult"], model
+        window = f"w>{width - 0.01:.2f} w<{width + 0.01:.2f}"
+        assert f"device rsubcircuit {model} uhrpoly xpc nwell,pwell,space/w error {window}" in magic
+
+
+@pytest.mark.parametrize("w", [1.40, 1.42, 1.0, 1, 0.0, -1.41, 1.41 + 2e-9, 1.41 - 2e-9, 141])
+def test_xres_model_refuses_other_widths(w):
+    message = f"w = {w} um is not a fixed width of res_xhigh_po ({FIXED})"
+    with pytest.raises(tech.RuleError, match=f"^{re.escape(message)}$"):
+        tech.xres_model(w)
+
+
+def test_xres_refusal_names_w():
+    with pytest.raises(tech.RuleError) as refusal:
+        tech.xres_model(1.40)
+    assert str(refusal.value) == ("w = 1.4 um is not a fixed width of res_xhigh_po "
+                                  "(the kit models res_xhigh_po at 0.35, 0.69, 1.41, 2.85, 5.73 um only)")
+
+
+@pytest.mark.parametrize("w, shown", [
+    ("1.41",     "'1.41'"),
+    (True,       "True"),
+    (None,       "None"),
+    (math.nan,   "nan"),
+    (math.inf,   "inf"),
+    (-math.inf,  "-inf"),
+    ([1.41],     "[1.41]"),
+])
+def test_xres_model_refuses_garbled(w, shown):
+    with pytest.raises(tech.RuleError, match=rf"^w = {re.escape(shown)} is not a number of um "
+                                              rf"\({re.escape(FIXED)}\)$"):
+        tech.xres_model(w)

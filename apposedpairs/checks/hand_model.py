@@ -3,15 +3,17 @@
 # ------------------------------------------------------------------
 import argparse
 import re
-import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
+from apposedpairs.checks import allowance
 from apposedpairs.sizing import gmid, opamp, resistor, spice
 
 CORNERS = (opamp.TT, opamp.FAST)
-SAMPLES = 20
+SAMPLES = 80
 PFET_PARAMETER = "msky130_fd_pr__pfet_g5v0d10v5"
 
 # figure, tolerance, kind: "rel" as a fraction of the simulated value, "abs" in its unit
@@ -21,6 +23,8 @@ TOLERANCES = {
     "p2_mhz":    (0.30, "rel"),
     "ugb_mhz":   (0.20, "rel"),
     "pm_deg":    (10.0, "abs"),
+    "ugb_wired_mhz": (0.20, "rel"),
+    "pm_wired_deg":  (10.0, "abs"),
     "offset_mv": (0.40, "rel"),
 }
 
@@ -36,7 +40,7 @@ C1 INN 0 1
 CL OUT 0 {{cl}}
 .control
 op
-let ib_ua = @m.x1.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
+let ib_ua = @m.x1.xbias.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
 let gm1_us = @m.x1.xm3a_1.{pfet}[gm] * {pair_fingers} * 1e6
 print ib_ua gm1_us
 ac dec 40 0.1 1g
@@ -181,6 +185,9 @@ def simulate(sizing, netlist_text, out, samples=SAMPLES, limits=spice.LIMITS):
         gm2 = sizing.figures[f"model_{name}"]["gm"]["M9"]
         jobs.append((LOOP.format(header=head, netlist=netlist_text, **fill), out / f"loop_{name}"))
         labels.append(("loop", name))
+        wired = allowance.variant(netlist_text, corner, "wired", opamp.WIRING)
+        jobs.append((LOOP.format(header=head, netlist=wired, **fill), out / f"wired_{name}"))
+        labels.append(("wired", name))
         jobs.append((SECOND_POLE.format(header=head, netlist=_second_pole_netlist(netlist_text, 1 / gm2)),
                      out / f"p2_{name}"))
         labels.append(("p2", name))
@@ -194,11 +201,16 @@ def simulate(sizing, netlist_text, out, samples=SAMPLES, limits=spice.LIMITS):
 
     simulated, offsets = {}, []
     for (kind, key), figures in zip(labels, results):
-        if kind == "loop":
-            spice.need(figures, ("ib_ua", "gm1_us", "phase_low", "ugb_mhz", "pm_deg"), f"loop at {key}")
+        if kind in ("loop", "wired"):
+            where = f"loop at {key}" + (" with the allowance" if kind == "wired" else "")
+            spice.need(figures, ("ib_ua", "gm1_us", "phase_low", "ugb_mhz", "pm_deg"), where)
             if abs(figures["phase_low"]) > 5:
-                raise ComparisonError(f"loop gain at {key} starts at {figures['phase_low']:.1f} deg, "
+                raise ComparisonError(f"{where} starts at {figures['phase_low']:.1f} deg, "
                                       "not near 0; the probe has the wrong sense")
+            if kind == "wired":
+                simulated[f"{key}.ugb_wired_mhz"] = figures["ugb_mhz"]
+                simulated[f"{key}.pm_wired_deg"] = figures["pm_deg"]
+                continue
             if key == opamp.TT:
                 simulated["ib_ua"] = figures["ib_ua"]
             for name in ("gm1_us", "ugb_mhz", "pm_deg"):
@@ -209,7 +221,7 @@ def simulate(sizing, netlist_text, out, samples=SAMPLES, limits=spice.LIMITS):
         else:
             spice.need(figures, ("offset_mv",), f"offset sample {key}")
             offsets.append(figures["offset_mv"])
-    simulated["offset_mv"] = statistics.stdev(offsets)
+    simulated["offset_mv"] = float(numpy.std(offsets, ddof=1))
     return simulated
 
 
@@ -245,7 +257,7 @@ def main(argv=None):
                              args.limits)
         table = rows(opamp.hand_figures(sizing), simulated)
     except (ComparisonError, spice.SpiceError, opamp.SizingError, gmid.TableError,
-            gmid.SweepError, resistor.ModelError) as error:
+            gmid.SweepError, resistor.ModelError, allowance.AllowanceError) as error:
         print(f"hand model: {error}", file=sys.stderr)
         return 1
     text = report(table)

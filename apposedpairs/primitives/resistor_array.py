@@ -8,7 +8,6 @@ from apposedpairs.primitives.drawing import Box, Drawing, cut_line, cuts, nm, ru
 from apposedpairs.primitives.guard_ring import RING_WIDTH, guard_ring
 from apposedpairs.sizing import resistor
 
-MODEL = "sky130_fd_pr__res_xhigh_po"
 CONNECTIONS = ("series", "parallel")
 TERMINALS = ("P", "N")
 
@@ -41,6 +40,7 @@ CLEARANCE = max(rule_nm("xres.diff_space"),
 def check(w, l, units, connection, dummies=0):
     """Refuse sizes the kit or the drawing does not allow."""
     tech.check_size("w", w, "xres.w_min", "xres.w_max")
+    tech.xres_model(w)
     tech.check_size("l", l, "xres.l_min", "xres.l_max")
     if isinstance(units, bool) or not isinstance(units, int) or units < 1:
         raise tech.RuleError(f"units = {units!r} must be a whole number of strips, at least 1")
@@ -86,8 +86,9 @@ def _number(value):
 def schematic(name, w, l, units, connection, body_net="VSS"):
     """Subcircuit with ports P, N and the body net, one instance a unit.
 
-    Dummy strips are left out, because LVS drops a resistor whose ends
-    are shorted.
+    Each unit is the kit's width-specific subcircuit, which takes l
+    alone.  Dummy strips are left out, because LVS drops a resistor
+    whose ends are shorted.
     """
     check(w, l, units, connection)
     _check_net(body_net)
@@ -96,8 +97,9 @@ def schematic(name, w, l, units, connection, body_net="VSS"):
         ends = list(zip(nets, nets[1:]))
     else:
         ends = [("P", "N")] * units
-    return netlist.render("resistor_array.spice.j2", name=name, model=MODEL, w=_number(w),
-                          l=_number(l), connection=connection, body=body_net, ends=ends)
+    return netlist.render("resistor_array.spice.j2", name=name, model=tech.xres_model(w),
+                          w=_number(w), l=_number(l), connection=connection, body=body_net,
+                          ends=ends)
 
 
 # ------------------------------------------------------------------

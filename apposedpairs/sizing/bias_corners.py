@@ -2,7 +2,6 @@
 # sizing/bias_corners.py  Bias core and supply current at every corner
 # ------------------------------------------------------------------
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ X1 VDD VSS INP OUT OUT opamp
 CL OUT 0 {{cl}}
 .control
 op
-let ib_ua = @m.x1.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
+let ib_ua = @m.x1.xbias.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
 let iq_ua = -i(vdd) * 1e6
 let sink_vds = v(x1.fb)
 let mirror_vsd = v(vdd) - v(x1.pb)
@@ -26,23 +25,6 @@ print ib_ua iq_ua sink_vds mirror_vsd
 .endc
 .end
 """
-
-RESISTORS = re.compile(r"^X(Rc|Rbias) (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po w=(\S+) l=(\S+)$", re.M)
-
-
-def with_temperature(netlist, corner):
-    """Each res_xhigh_po as a plain resistor of its value with the kit's R(T) applied."""
-    res = corner.get("res", "typ")
-
-    def plain(match):
-        value = resistor.resistance(float(match[5]), float(match[4]), corner["temp"], res)
-        return f"R{match[1]} {match[2]} {match[3]} {value:.6g}"
-
-    text, count = RESISTORS.subn(plain, netlist)
-    if count != 2:
-        raise spice.SpiceError(f"expected Rc and Rbias in the netlist, found {count} res_xhigh_po")
-    return text
-
 
 def progress(done, total, name):
     print(f"bias corners: {done} of {total} runs done ({name})", flush=True)
@@ -54,7 +36,7 @@ def sweep(sizing, netlist, out, corners):
     for name, corner in corners.items():
         head = spice.header(corner)
         jobs.append((DECK.format(header=head, netlist=netlist, **fill), out / f"model_{name}"))
-        jobs.append((DECK.format(header=head, netlist=with_temperature(netlist, corner), **fill),
+        jobs.append((DECK.format(header=head, netlist=spice.with_temperature(netlist, corner), **fill),
                      out / f"rt_{name}"))
     results = spice.run_many(jobs, progress=progress)
     table = []

@@ -2,9 +2,9 @@
 # sizing/gmid.py  gm/ID sweeps and lookup tables
 # ------------------------------------------------------------------
 import argparse
-import bisect
 import csv
 import math
+import numbers
 import os
 import re
 import subprocess
@@ -12,6 +12,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy
 
 from apposedpairs import files, tech
 
@@ -482,8 +484,12 @@ class Curve:
             start -= 1
         self.rows = rows
         self.branch = rows[start:]
-        # negated for bisect, which wants a rising list
-        self.keys = [-row["gm_id"] for row in self.branch]
+
+        # reversed for numpy.interp, which wants gm/ID rising
+        rising = self.branch[::-1]
+        self.gm_ids = numpy.array([row["gm_id"] for row in rising])
+        self.columns = {name: numpy.array([row[name] for row in rising])
+                        for name in LOOKUP_COLUMNS}
 
     @property
     def high(self):
@@ -494,16 +500,13 @@ class Curve:
         return self.branch[-1]["gm_id"]
 
     def at(self, gm_id):
+        if isinstance(gm_id, bool) or not isinstance(gm_id, numbers.Real):
+            raise TableError(f"gm_id = {gm_id!r} is not a number")
         if len(self.branch) < 2 or not self.low <= gm_id <= self.high:
             raise TableError(f"gm_id = {gm_id:g} /V is outside the table's range "
                              f"{self.low:.4g} to {self.high:.4g} /V")
-        index = min(bisect.bisect_left(self.keys, -gm_id), len(self.branch) - 1)
-        if index == 0:
-            return {name: self.branch[0][name] for name in LOOKUP_COLUMNS}
-        upper, lower = self.branch[index - 1], self.branch[index]
-        fraction = (upper["gm_id"] - gm_id) / (upper["gm_id"] - lower["gm_id"])
-        return {name: upper[name] + fraction * (lower[name] - upper[name])
-                for name in LOOKUP_COLUMNS}
+        return {name: float(numpy.interp(gm_id, self.gm_ids, values))
+                for name, values in self.columns.items()}
 
 
 class Tables:
@@ -527,6 +530,8 @@ class Tables:
             raise TableError(f"corner {corner!r} is not swept for {device}; "
                              f"swept: {', '.join(corners)}")
         lengths = self._swept(device, corner)
+        if isinstance(l, bool) or not isinstance(l, numbers.Real):
+            raise TableError(f"l = {l!r} is not a number")
         match = [length for length in lengths if abs(length - l) < TOLERANCE]
         if not match:
             raise TableError(f"l = {l:g} um is not swept for {device} at {corner}; "
@@ -534,31 +539,36 @@ class Tables:
         return match[0]
 
     def _bracket(self, device, corner, l, vds):
-        """The curves of the swept VDS around vds and the weight of the upper one."""
+        """The curves of the swept VDS around vds and their two VDS values."""
         l = self._pick(device, corner, l)
         swept = self._swept(device, corner, l)
+        if isinstance(vds, bool) or not isinstance(vds, numbers.Real):
+            raise TableError(f"vds = {vds!r} is not a number")
         if not swept[0] - TOLERANCE <= vds <= swept[-1] + TOLERANCE:
             raise TableError(f"vds = {vds:g} V is outside the swept span {swept[0]:g} to "
                              f"{swept[-1]:g} V of {device} at {corner}, l = {l:g} um")
         for value in swept:
             if abs(value - vds) < TOLERANCE:
                 curve = self.curves[(device, corner, l, value)]
-                return curve, curve, 0.0
-        index = bisect.bisect_left(swept, vds)
+                return curve, curve, (value, value)
+        index = int(numpy.searchsorted(swept, vds))
         lower, upper = swept[index - 1], swept[index]
         return (self.curves[(device, corner, l, lower)], self.curves[(device, corner, l, upper)],
-                (vds - lower) / (upper - lower))
+                (lower, upper))
 
     def at(self, device, corner, l, vds, gm_id):
         """id_w, gm_gds, vdsat, cgg_w, cdd_w and vgs at one gm/ID."""
-        lower, upper, weight = self._bracket(device, corner, l, vds)
+        lower, upper, span = self._bracket(device, corner, l, vds)
         try:
             low = lower.at(gm_id)
             high = upper.at(gm_id)
         except TableError as error:
             raise TableError(f"{device} at {corner}, l = {l:g} um, vds = {vds:g} V: "
                              f"{error}") from None
-        return {name: low[name] + weight * (high[name] - low[name]) for name in LOOKUP_COLUMNS}
+        if lower is upper:
+            return low
+        return {name: float(numpy.interp(vds, span, (low[name], high[name])))
+                for name in LOOKUP_COLUMNS}
 
     def gm_id_max(self, device, corner, l, vds):
         """Highest gm/ID that at() accepts, the lower peak of the two bracketing sweeps."""

@@ -7,6 +7,9 @@ import argparse
 import math
 from dataclasses import dataclass, fields
 
+import numpy
+from scipy import optimize
+
 LOSS_LIMIT = 30.0
 
 
@@ -40,15 +43,49 @@ def _lag(wu, frequency):
 # Shared relations
 # ------------------------------------------------------------------
 
-def bisect(below, low, high, steps, geometric=False):
-    """Narrow [low, high] to where below(x) turns from true to false."""
-    for _ in range(steps):
-        middle = math.sqrt(low * high) if geometric else (low + high) / 2
-        if below(middle):
-            low = middle
-        else:
-            high = middle
-    return low, high
+def root(function, low, high, geometric=False):
+    """x where function(x) changes sign, by Brent's method.
+
+    The bounds may be given in either order.  geometric searches in
+    log(x), for a span of several decades, and needs positive bounds.
+    """
+    low = _finite("low", low)
+    high = _finite("high", high)
+    if geometric:
+        _positive("low", low)
+        _positive("high", high)
+    start, stop = (math.log(low), math.log(high)) if geometric else (low, high)
+
+    # exp(log(x)) can miss x by a bit, which would lose a root on a bound
+    def place(point):
+        if point == start:
+            return low
+        if point == stop:
+            return high
+        return math.exp(point) if geometric else point
+
+    def value(point):
+        x = place(point)
+        result = function(x)
+        if isinstance(result, bool) or not isinstance(result, (int, float)) \
+                or not math.isfinite(result):
+            raise ValueError(f"the function is {result!r} at x = {x:g}, not a finite number")
+        return result
+
+    if value(start) * value(stop) > 0:
+        raise ValueError(f"the function does not change sign between {low:g} and {high:g}")
+
+    # A step in log(x) is a relative step in x, so the geometric search
+    # sets an absolute tolerance.  A relative one would scale with |log(x)|.
+    xtol, rtol = (1e-13, 4 * numpy.finfo(float).eps) if geometric else (1e-15, 1e-12)
+
+    # brentq raises RuntimeError when it runs out of iterations.
+    try:
+        found = optimize.brentq(value, start, stop, xtol=xtol, rtol=rtol, maxiter=200)
+    except RuntimeError:
+        raise ValueError(f"no root found between {low:g} and {high:g} "
+                         "within 200 iterations") from None
+    return place(found)
 
 
 def ugb_from(gm1, cc):
@@ -268,8 +305,7 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
     low, high = gm1 / cc / 100, gm1 / cc * 100
     if gain(low) < 1 or gain(high) > 1:
         raise ValueError("the loop gain does not cross unity within two decades of gm1/Cc")
-    low, high = bisect(lambda w: gain(w) > 1, low, high, 100, geometric=True)
-    return math.sqrt(low * high)
+    return root(lambda w: gain(w) - 1, low, high, geometric=True)
 
 
 def design_model(gm1, gm2, cc, c1, c2, gm_fold, c_fold, gm4, c_mirror, rc=None):

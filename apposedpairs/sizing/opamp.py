@@ -7,6 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from apposedpairs import tech
 from apposedpairs.sizing import gmid, macro, resistor
 
 NFET = "nfet_g5v0d10v5"
@@ -21,12 +22,14 @@ FAST = "ff_125_3v6"
 # Currents in A, sizes in um, capacitances in F, frequencies in Hz.
 
 ID3 = 8e-6             # each input device
+SINK_RATIO = 2.5       # each folding sink's current over ID3, before rounding
 IB = 1.5e-6            # each constant-gm core branch
-UGB_TT = 25e6          # leaves 18 MHz at the slowest corner
+UGB_TT = 17e6          # gm1 over Cc at tt; the Rc zero lifts the UGB above it
+RC_OVER_NULLING = 1.35 # Rc over the value that puts the zero on p2 at ff_125_3v6
 CL = 2e-12
 VDD_TT = 3.3
 
-PAIR_FINGERS = 16      # a side, about 190 um2 for the offset budget
+PAIR_FINGERS = 32      # a side, 384 um2 for the offset budget
 PAIR_W = 6.0
 PAIR_L = 2.0
 
@@ -39,11 +42,29 @@ ID9_TARGET = 55e-6
 # device, L, finger width, gm/ID aimed at, VDS of the lookup
 CASCODE_N = (NFET, 1.0, 5.0, 13.0, 1.0)       # M6a, M6b
 CASCODE_P = (PFET, 1.0, 5.0, 10.0, 1.0)       # M5a, M5b
-MIRROR = (PFET, 3.0, None, 3.5, 0.6)          # M4a, M4b, one finger each
+MIRROR = (PFET, 2.0, None, 3.5, 0.6)          # M4a, M4b, one finger each
 DRIVER = (NFET, 0.5, 4.0, 11.0, 1.0)          # M9
 
-CC_UNIT = 10.0          # side of a square cap_mim_m3_1 unit
-RESISTOR_W = 1.0        # res_xhigh_po width of Rc and Rbias
+CC_UNITS = 4            # square cap_mim_m3_1 units of Cc, a 2 x 2 core of the array
+CC_SIDE_STEP = 0.05     # unit side step, um
+
+# cap_mim_m3_1: F/um2 and the growth of the drawn side, um, by cap corner
+MIM_AREA_CAP = {"nom": 2e-15, "high": 2.23e-15, "low": 1.78e-15}
+MIM_GROW = {"nom": 0.15, "high": 0.245, "low": 0.055}
+RESISTOR_W = 1.41       # a fixed res_xhigh_po width of the kit, for Rc and Rbias
+
+# Wiring allowance on each internal node, F.  The phase budget and the
+# allowance check carry it; the extracted layout later shows whether it
+# was enough.
+WIRING = {
+    "fa":   80e-15,
+    "fb":   80e-15,
+    "o1":   40e-15,
+    "ma":   30e-15,
+    "cm":   60e-15,
+    "tail": 50e-15,
+    "OUT":  50e-15,
+}
 
 # Magic batteries as on page 6 of the reference report: the upper device
 # copies the cascode and the lower one has 2/k of the W/L of the device
@@ -62,6 +83,7 @@ FIXED = {
     "MS1":  (NFET, 1.0, 1.0, 1),      # start-up switches
     "MS3":  (PFET, 0.42, 20.0, 1),    # start-up pull-up, three in series
     "MB17": (NFET, 0.42, 0.5, 1),     # junction on the Rbias node
+    "MC1":  (NFET, 0.42, 0.5, 1),     # junction on the Rc-Cc node
 }
 STARTUP_SENSE_UNITS = 4       # NMOS sink units that hold the start-up node low
 STARTUP_TRICKLE = 0.5e-6      # estimate of the pull-up's current, for the budget
@@ -73,6 +95,7 @@ AVT_PAIR = {NFET: 11.6, PFET: 17.0}
 VDS = {"pair": 1.65, "sink": 0.6, "source": 1.65, "core": 1.0}
 
 LOSS_LIMIT = 30.0
+UGB_MIN = 17e6
 IQ_LIMIT = 500e-6
 
 
@@ -85,7 +108,7 @@ class SizingError(ValueError):
 # ------------------------------------------------------------------
 
 def at_density(tables, device, corner, l, vds, id_w):
-    """Table point at a current density, by bisection on gm/ID."""
+    """Table point at a current density, by a root search on gm/ID."""
     if not math.isfinite(id_w) or id_w <= 0:
         raise SizingError(f"{device} at {corner}: current density {id_w!r} A/um is not positive")
     low = tables.gm_id_min(device, corner, l, vds)
@@ -98,9 +121,7 @@ def at_density(tables, device, corner, l, vds, id_w):
     if id_w > top:
         raise SizingError(f"{device} at {corner}, l = {l:g} um: {id_w * 1e6:.4g} uA/um is "
                           f"above the table ({top * 1e6:.4g} uA/um)")
-    low, high = macro.bisect(lambda gm_id: tables.at(device, corner, l, vds, gm_id)["id_w"] > id_w,
-                             low, high, 60)
-    gm_id = (low + high) / 2
+    gm_id = macro.root(lambda gm_id: tables.at(device, corner, l, vds, gm_id)["id_w"] - id_w, low, high)
     return {"gm_id": gm_id, **tables.at(device, corner, l, vds, gm_id)}
 
 
@@ -139,6 +160,7 @@ class Device:
 class Sizing:
     devices: dict = field(default_factory=dict)
     cc_units: int = 0
+    cc_unit: float = 0.0
     cc: float = 0.0
     rc: float = 0.0
     rc_length: float = 0.0
@@ -147,13 +169,12 @@ class Sizing:
     figures: dict = field(default_factory=dict)
 
 
-def resistor_length(value, corner="typ"):
-    """Length of a res_xhigh_po of RESISTOR_W with value ohm at tnom."""
+def resistor_length(value, corner="typ", temp_c=None):
+    """Length of a res_xhigh_po of RESISTOR_W with value ohm at tnom, or at temp_c with R(T)."""
     low, high = 0.5, 500.0
-    if resistor_value(high, corner) < value:
+    if resistor_value(high, corner, temp_c) < value:
         raise SizingError(f"{value:.4g} ohm needs a resistor over {high} um")
-    _, high = macro.bisect(lambda length: resistor_value(length, corner) < value, low, high, 60)
-    return grid(high)
+    return grid(macro.root(lambda length: resistor_value(length, corner, temp_c) - value, low, high))
 
 
 def resistor_value(length, corner="typ", temp_c=None):
@@ -176,8 +197,7 @@ def core_current(tables, corner, core_width, rbias):
     low, high = 1e-9, 50e-6
     if excess(low) < 0 or excess(high) > 0:
         raise SizingError(f"the core has no operating point at {corner} with {rbias:.4g} ohm")
-    low, high = macro.bisect(lambda current: excess(current) > 0, low, high, 60, geometric=True)
-    return math.sqrt(low * high)
+    return macro.root(excess, low, high, geometric=True)
 
 
 def size(tables):
@@ -191,9 +211,9 @@ def size(tables):
     dev["M3"] = Device(PFET, PAIR_W, PAIR_L, PAIR_FINGERS, ID3, pair["gm_id"])
     gm1 = pair["gm_id"] * ID3
     cc_target = gm1 / (2 * math.pi * UGB_TT)
-    unit = mim_capacitance(CC_UNIT)
-    sizing.cc_units = max(1, round(cc_target / unit))
-    sizing.cc = sizing.cc_units * unit
+    sizing.cc_units = CC_UNITS
+    sizing.cc_unit = mim_side(cc_target / CC_UNITS)
+    sizing.cc = CC_UNITS * mim_capacitance(sizing.cc_unit)
 
     # constant-gm core at the pair's density
     core_fingers = round(IB / (ID3 / PAIR_FINGERS))
@@ -212,7 +232,8 @@ def size(tables):
     # NMOS sinks, mirrored from the core
     sink = at_density(tables, NFET, TT, SINK_L, VDS["sink"], IB / SINK_W)
     dev["MB3"] = Device(NFET, SINK_W, SINK_L, 1, IB, sink["gm_id"])
-    m7_fingers = round(2 * ID3 / IB)
+    # a matched array takes an even number of fingers a device
+    m7_fingers = 2 * math.ceil(round(SINK_RATIO * ID3 / IB, 9) / 2)
     id7 = m7_fingers * IB
     dev["M7"] = Device(NFET, SINK_W, SINK_L, m7_fingers, id7, sink["gm_id"])
     id4 = id7 - ID3
@@ -241,10 +262,14 @@ def size(tables):
     driver = tables.at(device, TT, l, vds, gm_id)
     dev["M9"] = Device(device, finger, l, fingers_for(id9 / driver["id_w"], finger), id9, gm_id)
 
-    # Rc puts the zero on the full p2 at the corner of highest UGB, so
-    # that at slower corners it lies below p2 and adds phase.
-    res, _ = CORNER_RES[FAST]
-    sizing.rc_length = resistor_length(fast_nulling_resistor(tables, sizing), res)
+    # Rc is drawn above the value that cancels p2 at the fast corner (with
+    # the allowance and R(T)), so the zero lies below p2 at every corner.
+    # Its lead then lifts the UGB of the cold corners, where R(T) raises
+    # Rbias and lowers gm1, and adds margin at the hot ones.  The factor
+    # was chosen with the allowance check.
+    res, temp = CORNER_RES[FAST]
+    rc_fast = RC_OVER_NULLING * fast_nulling_resistor(tables, sizing)
+    sizing.rc_length = resistor_length(rc_fast, res, temp)
     sizing.rc = resistor_value(sizing.rc_length)
 
     for upper, lower, cascode, under, k in (("MB13", "MB14", "M6", "M7", K_NMOS),
@@ -274,32 +299,46 @@ def battery(cascode, under, k, current):
     return upper, lower
 
 
+def mim_side(capacitance):
+    """Side of a square unit nearest to a capacitance at the nominal corner."""
+    side = math.sqrt(capacitance / MIM_AREA_CAP["nom"]) - MIM_GROW["nom"]
+    side = grid(side, CC_SIDE_STEP)
+    tech.check_size("Cc unit side", side, "capm.side_min", "capm.side_max")
+    return side
+
+
 def mim_capacitance(side, corner="nom"):
     """cap_mim_m3_1 of a square unit: 2 fF/um2 on the side plus 0.15 um (nominal)."""
-    area_cap = {"nom": 2e-15, "high": 2.23e-15, "low": 1.78e-15}[corner]
-    grow = {"nom": 0.15, "high": 0.245, "low": 0.055}[corner]
-    return area_cap * (side + grow) ** 2
+    return MIM_AREA_CAP[corner] * (side + MIM_GROW[corner]) ** 2
 
 
 def scaled(sizing, scale):
     """The same sizes with every current scaled, as the bias moves with a corner."""
     devices = {name: Device(d.model, d.w, d.l, d.fingers, d.current * scale, d.gm_id)
                for name, d in sizing.devices.items()}
-    return Sizing(devices=devices, cc_units=sizing.cc_units, cc=sizing.cc)
+    return Sizing(devices=devices, cc_units=sizing.cc_units, cc_unit=sizing.cc_unit, cc=sizing.cc)
 
 
 def fast_nulling_resistor(tables, sizing):
-    scale = corner_scale(tables, sizing, FAST, real=False)
+    """Rc at the fast corner's temperature, as the Miller branch sees it with the allowance."""
+    scale = corner_scale(tables, sizing, FAST, real=True)
     corner_sizing = scaled(sizing, scale)
     driver = corner_sizing.devices["M9"]
     point = at_density(tables, driver.model, FAST, driver.l, 1.0, driver.current / driver.width)
-    loads = capacitances(tables, corner_sizing, FAST)
-    cc = sizing.cc_units * mim_capacitance(CC_UNIT, CORNER_CAP[FAST])
-    return macro.nulling_resistor(point["gm_id"] * driver.current, cc, loads["c1"], loads["c2"])
+    loads = capacitances(tables, corner_sizing, FAST, WIRING)
+    cc = sizing.cc_units * mim_capacitance(sizing.cc_unit, CORNER_CAP[FAST])
+    c_rc = loads["c_rc"]
+    branch = macro.nulling_resistor(point["gm_id"] * driver.current, cc, loads["c1"],
+                                    loads["c2"] + cc * c_rc / (cc + c_rc))
+    return branch / (1 + c_rc / cc)
 
 
-def capacitances(tables, sizing, corner):
-    """C1, C2, the fold node and the mirror node from the tables' unit-width values."""
+def capacitances(tables, sizing, corner, wiring=None):
+    """C1, C2, the fold node and the mirror node from the tables' unit-width values.
+
+    wiring adds the allowance of each node that the macro model has.  The
+    tail is left out, because the differential signal does not move it.
+    """
     dev = sizing.devices
 
     def unit(name, vds, key):
@@ -307,12 +346,19 @@ def capacitances(tables, sizing, corner):
         point = at_density(tables, device.model, corner, device.l, vds, device.current / device.width)
         return point[key] * device.width
 
-    c1 = unit("M9", 1.0, "cgg_w") + unit("M6", 1.0, "cdd_w") + unit("M5", 1.0, "cdd_w")
-    c2 = CL + unit("M9", 1.0, "cdd_w") + unit("M8", VDS["source"], "cdd_w")
-    c_fold = unit("M3", VDS["pair"], "cdd_w") + unit("M7", VDS["sink"], "cdd_w") \
-        + unit("M6", 1.0, "cgg_w")
-    c_mirror = 2 * unit("M4", 0.6, "cgg_w") + unit("M5", 1.0, "cdd_w") + unit("M6", 1.0, "cdd_w")
-    return {"c1": c1, "c2": c2, "c_fold": c_fold, "c_mirror": c_mirror}
+    loads = {
+        "c1": unit("M9", 1.0, "cgg_w") + unit("M6", 1.0, "cdd_w") + unit("M5", 1.0, "cdd_w"),
+        "c2": CL + unit("M9", 1.0, "cdd_w") + unit("M8", VDS["source"], "cdd_w"),
+        "c_fold": unit("M3", VDS["pair"], "cdd_w") + unit("M7", VDS["sink"], "cdd_w")
+        + unit("M6", 1.0, "cgg_w"),
+        "c_mirror": 2 * unit("M4", 0.6, "cgg_w") + unit("M5", 1.0, "cdd_w") + unit("M6", 1.0, "cdd_w"),
+        "c_rc": 0.0,
+    }
+    if wiring:
+        for load, node in (("c1", "o1"), ("c2", "OUT"), ("c_fold", "fb"), ("c_mirror", "ma"),
+                           ("c_rc", "cm")):
+            loads[load] += wiring[node]
+    return loads
 
 
 # ------------------------------------------------------------------
@@ -363,9 +409,14 @@ def offset_sigma(sizing, gm):
     return terms
 
 
-def corner_model(tables, sizing, corner):
-    """gm of each signal device, the loads and the design macro model at a corner."""
-    scale = corner_scale(tables, sizing, corner, real=False)
+def corner_model(tables, sizing, corner, wired=False):
+    """gm of each signal device, the loads and the design macro model at a corner.
+
+    wired adds the wiring allowance and applies the kit's R(T) to Rc and
+    Rbias.  The capacitance on the Rc-Cc node turns the Miller branch into
+    Rc (1 + Ccm/Cc) in series with Cc, and puts Cc Ccm/(Cc + Ccm) on OUT.
+    """
+    scale = corner_scale(tables, sizing, corner, real=wired)
     vds = {"M3": VDS["pair"], "M7": VDS["sink"], "M6": 1.0, "M5": 1.0, "M4": 0.6, "M9": 1.0}
     gm = {}
     corner_sizing = scaled(sizing, scale)
@@ -373,12 +424,14 @@ def corner_model(tables, sizing, corner):
         device = corner_sizing.devices[name]
         point = at_density(tables, device.model, corner, device.l, v, device.current / device.width)
         gm[name] = point["gm_id"] * device.current
-    loads = capacitances(tables, corner_sizing, corner)
-    cc = sizing.cc_units * mim_capacitance(CC_UNIT, CORNER_CAP[corner])
-    res, _ = CORNER_RES[corner]
-    rc = resistor_value(sizing.rc_length, res)
-    model = macro.design_model(gm["M3"], gm["M9"], cc, loads["c1"], loads["c2"],
-                               gm["M6"], loads["c_fold"], gm["M4"], loads["c_mirror"], rc=rc)
+    loads = capacitances(tables, corner_sizing, corner, WIRING if wired else None)
+    cc = sizing.cc_units * mim_capacitance(sizing.cc_unit, CORNER_CAP[corner])
+    res, temp = CORNER_RES[corner]
+    rc = resistor_value(sizing.rc_length, res, temp if wired else None)
+    c_rc = loads["c_rc"]
+    model = macro.design_model(gm["M3"], gm["M9"], cc, loads["c1"], loads["c2"] + cc * c_rc / (cc + c_rc),
+                               gm["M6"], loads["c_fold"], gm["M4"], loads["c_mirror"],
+                               rc=rc * (1 + c_rc / cc))
     return {"gm": gm, "loads": loads, "model": model, "scale": scale, "cc": cc, "rc": rc}
 
 
@@ -394,12 +447,20 @@ def budgets(tables, sizing):
         raise SizingError(f"supply current {worst * 1e6:.1f} uA with R(T) applied is over "
                           f"{IQ_LIMIT * 1e6:.0f} uA")
     for corner in (TT, FAST):
-        result = corner_model(tables, sizing, corner)
-        figures[f"model_{corner}"] = result
+        figures[f"model_{corner}"] = corner_model(tables, sizing, corner)
+        result = corner_model(tables, sizing, corner, wired=True)
+        figures[f"wired_{corner}"] = result
         losses = result["model"].losses
         if not macro.within_budget(losses, LOSS_LIMIT):
-            raise SizingError(f"non-dominant phase loss {losses.total:.1f} deg at {corner} is "
-                              f"over {LOSS_LIMIT:g} deg; worst {losses.worst()[0]}")
+            raise SizingError(f"non-dominant phase loss {losses.total:.1f} deg at {corner} with the "
+                              f"wiring allowance and R(T) is over {LOSS_LIMIT:g} deg; "
+                              f"worst {losses.worst()[0]}")
+    slow = corner_model(tables, sizing, SLOW, wired=True)
+    figures[f"wired_{SLOW}"] = slow
+    ugb = slow["model"].wu / (2 * math.pi)
+    if ugb < UGB_MIN:
+        raise SizingError(f"UGB {ugb / 1e6:.2f} MHz at {SLOW} with the wiring allowance and R(T) is "
+                          f"below {UGB_MIN / 1e6:g} MHz")
     figures["offset"] = offset_sigma(sizing, figures[f"model_{TT}"]["gm"])
     figures["gm1"] = figures[f"model_{TT}"]["gm"]["M3"]
     figures["ib"] = IB
@@ -424,7 +485,8 @@ def netlist(sizing):
                for name, d in sizing.devices.items()}
     return render("opamp.spice.j2", devices=devices, models=MODELS,
                   rc_length=_number(sizing.rc_length), rbias_length=_number(sizing.rbias_length),
-                  resistor_w=_number(RESISTOR_W), cc_unit=_number(CC_UNIT), cc_units=sizing.cc_units)
+                  resistor_model=tech.xres_model(RESISTOR_W), cc_unit=_number(sizing.cc_unit),
+                  cc_units=sizing.cc_units)
 
 
 def hand_figures(sizing):
@@ -437,6 +499,9 @@ def hand_figures(sizing):
         figures[f"{corner}.p2_mhz"] = model.p2 / (2 * math.pi) / 1e6
         figures[f"{corner}.ugb_mhz"] = model.wu / (2 * math.pi) / 1e6
         figures[f"{corner}.pm_deg"] = model.losses.margin
+        wired = sizing.figures[f"wired_{corner}"]["model"]
+        figures[f"{corner}.ugb_wired_mhz"] = wired.wu / (2 * math.pi) / 1e6
+        figures[f"{corner}.pm_wired_deg"] = wired.losses.margin
     return figures
 
 
@@ -448,7 +513,7 @@ def size_table(sizing):
                      f'fingers = {d.fingers}, current_ua = {d.current * 1e6:.3f}}}')
     lines += ["", "[passives]",
               f"cc_units      = {sizing.cc_units}",
-              f"cc_unit_um    = {_number(CC_UNIT)}",
+              f"cc_unit_um    = {_number(sizing.cc_unit)}",
               f"cc_pf         = {sizing.cc * 1e12:.4f}",
               f"rc_length_um  = {_number(sizing.rc_length)}",
               f"rc_kohm       = {sizing.rc / 1e3:.3f}",
@@ -465,12 +530,16 @@ def size_table(sizing):
     lines += ["", "[offset_mv]"]
     for name, value in figures["offset"].items():
         lines.append(f"{name:6s} = {value:.3f}")
-    for corner in (TT, FAST):
-        losses = figures[f"model_{corner}"]["model"].losses
-        lines += ["", f"[phase_loss_deg.{corner}]"]
-        for name in ("p2", "zero", "p3", "fold", "mirror_pole", "mirror_zero"):
-            lines.append(f"{name:11s} = {getattr(losses, name):.2f}")
-        lines.append(f"{'total':11s} = {losses.total:.2f}")
+    lines += ["", "[wiring_ff]"]
+    for node, value in WIRING.items():
+        lines.append(f"{node:6s} = {value * 1e15:g}")
+    for kind, title in (("model", "phase_loss_deg"), ("wired", "phase_loss_wired_deg")):
+        for corner in (TT, FAST):
+            losses = figures[f"{kind}_{corner}"]["model"].losses
+            lines += ["", f"[{title}.{corner}]"]
+            for name in ("p2", "zero", "p3", "fold", "mirror_pole", "mirror_zero"):
+                lines.append(f"{name:11s} = {getattr(losses, name):.2f}")
+            lines.append(f"{'total':11s} = {losses.total:.2f}")
     lines += ["", "[hand]"]
     for name, value in hand_figures(sizing).items():
         key = f'"{name}"' if "." in name else name
@@ -485,7 +554,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sizing = size(gmid.load(args.tables))
-    except (SizingError, gmid.TableError, resistor.ModelError) as error:
+    except (ValueError, gmid.TableError, resistor.ModelError) as error:
+        # macro raises a plain ValueError on a root it cannot bracket
         print(f"opamp sizing: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from apposedpairs import files
-from apposedpairs.sizing import gmid
+from apposedpairs.sizing import gmid, resistor
 
 LIMITS = Path("signoff/opamp.limits.toml")
 FIGURE = re.compile(r"^\s*([A-Za-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -29,7 +29,7 @@ PASSIVE_CORNERS = ("high", "low")
 # Newton from all-zero can settle where the res_xhigh_po body has a
 # negative resistance, far outside the rails; gear, a large shunt and the
 # junction on the Rbias node keep the operating point on the powered one.
-OPTIONS = ".option method=gear rshunt=1e12"
+OPTIONS = ".option method=gear rshunt=1e12 noopiter"
 
 # seconds a single ngspice run may take before it counts as failed
 TIMEOUT = 600
@@ -176,6 +176,33 @@ def header(corner, seed=None):
         lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
 
+
+# ------------------------------------------------------------------
+# Netlist variants
+# ------------------------------------------------------------------
+
+RESISTORS = re.compile(r"^X(Rc|Rbias) (\S+) (\S+) \S+ sky130_fd_pr__res_xhigh_po_(\d)p(\d\d) l=(\S+)$", re.M)
+
+
+def with_temperature(netlist, corner):
+    """Rc and Rbias as plain resistors of the value that the kit's R(T) gives at the corner."""
+    res = corner.get("res", "typ")
+
+    def plain(match):
+        width = float(f"{match[4]}.{match[5]}")
+        value = resistor.resistance(float(match[6]), width, corner["temp"], res)
+        return f"R{match[1]} {match[2]} {match[3]} {value:.6g}"
+
+    found = sorted(match[0] for match in RESISTORS.findall(netlist))
+    if found != ["Rbias", "Rc"]:
+        raise SpiceError(f"expected Rc and Rbias once each in the netlist, found "
+                         f"{', '.join(found) or 'neither'}")
+    return RESISTORS.sub(plain, netlist)
+
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
 
 def run(deck, folder):
     """Run one deck in its own folder; return the figures it printed."""

@@ -200,6 +200,24 @@ COUNTS = {
 }
 
 
+# ------------------------------------------------------------------
+# res_xhigh_po widths
+# ------------------------------------------------------------------
+# The kit characterises res_xhigh_po only at these widths.  Magic's
+# sky130A technology file extracts a strip of one of them as the
+# width-specific subcircuit (its device rsubcircuit lines), and the
+# kit's resistor model library defines each as the generic device at
+# that w.
+
+XRES_MODELS = {
+    0.35: "sky130_fd_pr__res_xhigh_po_0p35",
+    0.69: "sky130_fd_pr__res_xhigh_po_0p69",
+    1.41: "sky130_fd_pr__res_xhigh_po_1p41",
+    2.85: "sky130_fd_pr__res_xhigh_po_2p85",
+    5.73: "sky130_fd_pr__res_xhigh_po_5p73",
+}
+
+
 def rule(name):
     """Value of a rule in um."""
     return RULES[name][0]
@@ -255,6 +273,18 @@ def check_count(name, value, count_name, unit):
     limit, source = COUNTS[count_name]
     if value > limit:
         raise RuleError(f"{name} = {value} is above {limit} {unit} ({source})")
+
+
+def xres_model(w):
+    """Width-specific res_xhigh_po subcircuit of a fixed width in um."""
+    widths = ", ".join(f"{width:g}" for width in XRES_MODELS)
+    fixed = f"the kit models res_xhigh_po at {widths} um only"
+    if isinstance(w, bool) or not isinstance(w, (int, float)) or not math.isfinite(w):
+        raise RuleError(f"w = {w!r} is not a number of um ({fixed})")
+    for width, model in XRES_MODELS.items():
+        if abs(w - width) <= 1e-9:
+            return model
+    raise RuleError(f"w = {w} um is not a fixed width of res_xhigh_po ({fixed})")
 
 
 def device(name):
