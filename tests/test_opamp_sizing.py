@@ -206,25 +206,9 @@ def test_mim_side_just_inside_the_smallest():
     assert opamp.mim_side(opamp.mim_capacitance(smallest - 0.4 * opamp.CC_SIDE_STEP)) == smallest
 
 
-def expected_miss(reason):
-    return pytest.mark.xfail(strict=True, reason=reason)
-
-
 # A garbled capacitance must stop the sizing with an error that main()
 # reports on one line (a ValueError) and that names the Cc unit.
-@pytest.mark.parametrize("capacitance", [
-    0.0,
-    pytest.param("1.3e-12", marks=expected_miss(
-        "mim_side() divides the text and raises TypeError, which main() does not catch")),
-    pytest.param(None, marks=expected_miss(
-        "mim_side() raises TypeError on a missing value, which main() does not catch")),
-    pytest.param(math.inf, marks=expected_miss(
-        "grid() raises OverflowError before check_size() sees the side, and main() does not catch it")),
-    pytest.param(math.nan, marks=expected_miss(
-        "grid() raises 'cannot convert float NaN to integer', which names no Cc unit")),
-    pytest.param(-1.3e-12, marks=expected_miss(
-        "sqrt() raises 'math domain error', which names no Cc unit")),
-])
+@pytest.mark.parametrize("capacitance", [0.0, "1.3e-12", None, True, math.inf, math.nan, -1.3e-12])
 def test_mim_side_garbled_capacitance(capacitance):
     with pytest.raises(ValueError, match="Cc unit"):
         opamp.mim_side(capacitance)
@@ -383,23 +367,26 @@ def test_sizes_set_by_the_design_decisions(sized):
     assert sized.devices["M9"].current == pytest.approx(fingers["M8"] * per_finger, rel=1e-12)
 
 
-def smallest_even_at_least(value):
+def smallest_array_count_at_least(value):
+    """Fingers in an even number of two-finger units, counted up by hand."""
     count = 0
     while count < value - 1e-9:
-        count += 2
+        count += 4
     return count
 
 
 def test_sinks_at_the_design_ratio(sized):
-    # 2.5 x 8 uA / 1.5 uA = 13.3 units, up to 14
-    assert sized.devices["M7"].fingers == smallest_even_at_least(opamp.SINK_RATIO * opamp.ID3 / opamp.IB)
-    assert sized.devices["M7"].fingers % 2 == 0
+    # 2 x 8 uA / 1.5 uA = 10.7 fingers, up to 12 (six two-finger units)
+    assert sized.devices["M7"].fingers == smallest_array_count_at_least(
+        opamp.SINK_RATIO * opamp.ID3 / opamp.IB)
+    assert sized.devices["M7"].fingers % 4 == 0
 
 
 @pytest.mark.parametrize("ratio, fingers", [
-    (2.2,    12),       # 11.73 rounds up to the even 12
+    (2.2,    12),       # 11.73 rounds up to 12, six units
     (2.25,   12),       # exactly 12, kept
-    (2.4375, 14),       # exactly 13, odd, up to 14
+    (2.4375, 16),       # exactly 13, up to 16
+    (1.6875, 12),       # exactly 9, up to 12
 ])
 def test_sink_fingers_even(monkeypatch, ratio, fingers):
     sizing = size_fake(monkeypatch, SINK_RATIO=ratio, ID3=8e-6, IB=1.5e-6)

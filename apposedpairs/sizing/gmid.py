@@ -37,10 +37,10 @@ CORNERS = {
 }
 
 COLUMNS = ("device", "corner", "l", "vds", "vgs",
-           "id_w", "gm_id", "gm_gds", "vdsat", "cgg_w", "cdd_w")
+           "id_w", "gm_id", "gm_gds", "vdsat", "cgg_w", "cdd_w", "cdg_w", "gmb_gm")
 NUMBER_COLUMNS = COLUMNS[2:]
-LOOKUP_COLUMNS = ("id_w", "gm_gds", "vdsat", "cgg_w", "cdd_w", "vgs")
-PARAMETERS = ("gm", "gds", "id", "vdsat", "cgg", "cgso", "cgdo", "cgbo", "cdd", "capbd")
+LOOKUP_COLUMNS = ("id_w", "gm_gds", "vdsat", "cgg_w", "cdd_w", "cdg_w", "gmb_gm", "vgs")
+PARAMETERS = ("gm", "gds", "id", "vdsat", "cgg", "cgso", "cgdo", "cgbo", "cdd", "capbd", "cdg", "gmbs")
 
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 NGSPICE = "ngspice"
@@ -103,7 +103,8 @@ VA_PER_L     = 150.0                                        # V/um of channel le
 # and the bound is twice that.
 
 UNITS = {"id_w": " A/um", "gm_id": " /V", "gm_gds": "", "vdsat": " V",
-         "cgg_w": " F/um", "cdd_w": " F/um"}
+         "cgg_w": " F/um", "cdd_w": " F/um", "cdg_w": " F/um",
+         "gmb_gm": ""}
 
 
 class SweepError(RuntimeError):
@@ -349,13 +350,17 @@ def table_rows(run, vds, columns):
     for index, vgs in enumerate(columns["sweep"]):
         value = {name: columns[name][index] for name in PARAMETERS}
         current = abs(value["id"])
-        if current == 0 or value["gds"] == 0:
-            raise SweepError(f"run {run.name}: zero drain current or gds at VDS = {vds:g} V, "
+        if current == 0 or value["gds"] == 0 or value["gm"] == 0:
+            raise SweepError(f"run {run.name}: zero drain current, gm or gds at VDS = {vds:g} V, "
                              f"VGS = {abs(vgs):g} V")
         # The model's cgg and cdd are intrinsic only, so the overlap and
         # junction terms are added to give the capacitance seen at the pin.
         gate = value["cgg"] + value["cgso"] + value["cgdo"] + value["cgbo"]
         drain = value["cdd"] + value["cgdo"] + value["capbd"]
+        # The drain charge falls as the gate rises (cdg < 0 for both types),
+        # so the gate feeds current into the drain against gm.  With the
+        # overlap this sets the right-half-plane zero gm/cdg of a device.
+        feed = value["cgdo"] - value["cdg"]
         rows.append({
             "device": run.device,
             "corner": run.corner,
@@ -368,6 +373,8 @@ def table_rows(run, vds, columns):
             "vdsat": abs(value["vdsat"]),
             "cgg_w": gate / W,
             "cdd_w": drain / W,
+            "cdg_w": feed / W,
+            "gmb_gm": value["gmbs"] / value["gm"],
         })
     return rows
 
@@ -557,7 +564,7 @@ class Tables:
                 (lower, upper))
 
     def at(self, device, corner, l, vds, gm_id):
-        """id_w, gm_gds, vdsat, cgg_w, cdd_w and vgs at one gm/ID."""
+        """id_w, gm_gds, vdsat, cgg_w, cdd_w, cdg_w, gmb_gm and vgs at one gm/ID."""
         lower, upper, span = self._bracket(device, corner, l, vds)
         try:
             low = lower.at(gm_id)
@@ -609,6 +616,9 @@ def windows(row, table_plan):
                    f"a depleted gate to Cox l and both overlaps at l = {l:g} um"),
         "cdd_w":  (OVERLAP_LOW, COX * l + OVERLAP_HIGH + JUNCTION,
                    f"the drain overlap to Cox l, overlap and junction at l = {l:g} um"),
+        "cdg_w":  (OVERLAP_LOW, COX * l + OVERLAP_HIGH,
+                   f"the drain overlap to Cox l and overlap at l = {l:g} um"),
+        "gmb_gm": (0.0, 1.0, "a body factor n - 1 above 0 and below 1"),
     }
 
 

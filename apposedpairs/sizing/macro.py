@@ -233,6 +233,7 @@ class Losses:
     zero:        float
     p3:          float
     fold:        float
+    pair_zero:   float
     mirror_pole: float
     mirror_zero: float
 
@@ -250,9 +251,13 @@ class Losses:
                    key=lambda pair: pair[1])
 
 
-def phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror):
-    """Loss of each term at wu; zero is signed as nulling_zero() returns it."""
+def phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair=math.inf):
+    """Loss of each term at wu; zero is signed as nulling_zero() returns it.
+
+    z_pair is the input pair's right-half-plane zero, positive, or infinity.
+    """
     wu = _positive("wu", wu)
+    z_pair = _positive("z_pair", z_pair) if z_pair != math.inf else z_pair
     p2 = _positive("p2", p2)
     p3 = _positive("p3", p3)
     p_fold = _positive("p_fold", p_fold)
@@ -267,6 +272,7 @@ def phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror):
                   zero=-_lag(wu, zero),
                   p3=_lag(wu, p3),
                   fold=_lag(wu, p_fold),
+                  pair_zero=_lag(wu, z_pair),
                   mirror_pole=_lag(wu, p_mirror),
                   mirror_zero=-_lag(wu, z_mirror))
 
@@ -285,10 +291,11 @@ class DesignMacro:
     p_fold:   float
     p_mirror: float
     z_mirror: float
+    z_pair:   float
     losses:   Losses
 
 
-def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
+def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair=math.inf):
     """Unity-gain frequency in rad/s with every non-dominant term's magnitude.
 
     A zero below p2 lifts the loop gain near the crossover, so the
@@ -297,6 +304,7 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
     def gain(w):
         magnitude = gm1 / (w * cc)
         magnitude *= math.hypot(1, w / zero) if math.isfinite(zero) else 1
+        magnitude *= math.hypot(1, w / z_pair)
         for pole in (p2, p3, p_fold):
             magnitude /= math.hypot(1, w / pole)
         mirror = complex(1, w / z_mirror) / complex(1, w / p_mirror)
@@ -308,18 +316,24 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror):
     return root(lambda w: gain(w) - 1, low, high, geometric=True)
 
 
-def design_model(gm1, gm2, cc, c1, c2, gm_fold, c_fold, gm4, c_mirror, rc=None):
-    """Poles, zeros and losses of the design; Rc defaults to the zero on p2."""
+def design_model(gm1, gm2, cc, c1, c2, gm_fold, c_fold, gm4, c_mirror, rc=None, c_pair=None):
+    """Poles, zeros and losses of the design; Rc defaults to the zero on p2.
+
+    c_pair is the gate-to-drain feed of one input device (its overlap and
+    -cdg), which puts a right-half-plane zero at gm1/c_pair; None leaves
+    it out.
+    """
     p2 = second_pole(gm2, cc, c1, c2)
     rc = nulling_resistor(gm2, cc, c1, c2) if rc is None else _positive("rc", rc)
     zero = nulling_zero(gm2, cc, rc)
     p3 = third_pole(rc, c1)
     p_fold = fold_pole(gm_fold, c_fold)
     p_mirror, z_mirror = mirror_pair(gm4, c_mirror)
+    z_pair = math.inf if c_pair is None else _positive("gm1", gm1) / _positive("c_pair", c_pair)
     wu = crossover(_positive("gm1", gm1), _positive("cc", cc), p2, zero, p3, p_fold,
-                   p_mirror, z_mirror)
-    losses = phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror)
-    return DesignMacro(wu, p2, rc, zero, p3, p_fold, p_mirror, z_mirror, losses)
+                   p_mirror, z_mirror, z_pair)
+    losses = phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair)
+    return DesignMacro(wu, p2, rc, zero, p3, p_fold, p_mirror, z_mirror, z_pair, losses)
 
 
 # ------------------------------------------------------------------

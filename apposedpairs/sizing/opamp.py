@@ -22,7 +22,7 @@ FAST = "ff_125_3v6"
 # Currents in A, sizes in um, capacitances in F, frequencies in Hz.
 
 ID3 = 8e-6             # each input device
-SINK_RATIO = 2.5       # each folding sink's current over ID3, before rounding
+SINK_RATIO = 2.0       # each folding sink's current over ID3, before rounding
 IB = 1.5e-6            # each constant-gm core branch
 UGB_TT = 17e6          # gm1 over Cc at tt; the Rc zero lifts the UGB above it
 RC_OVER_NULLING = 1.35 # Rc over the value that puts the zero on p2 at ff_125_3v6
@@ -174,6 +174,8 @@ def resistor_length(value, corner="typ", temp_c=None):
     low, high = 0.5, 500.0
     if resistor_value(high, corner, temp_c) < value:
         raise SizingError(f"{value:.4g} ohm needs a resistor over {high} um")
+    if resistor_value(low, corner, temp_c) > value:
+        raise SizingError(f"{value:.4g} ohm is below a resistor of {low} um")
     return grid(macro.root(lambda length: resistor_value(length, corner, temp_c) - value, low, high))
 
 
@@ -232,8 +234,8 @@ def size(tables):
     # NMOS sinks, mirrored from the core
     sink = at_density(tables, NFET, TT, SINK_L, VDS["sink"], IB / SINK_W)
     dev["MB3"] = Device(NFET, SINK_W, SINK_L, 1, IB, sink["gm_id"])
-    # a matched array takes an even number of fingers a device
-    m7_fingers = 2 * math.ceil(round(SINK_RATIO * ID3 / IB, 9) / 2)
+    # the sink array takes an even number of two-finger units a device
+    m7_fingers = 4 * math.ceil(round(SINK_RATIO * ID3 / IB, 9) / 4)
     id7 = m7_fingers * IB
     dev["M7"] = Device(NFET, SINK_W, SINK_L, m7_fingers, id7, sink["gm_id"])
     id4 = id7 - ID3
@@ -301,6 +303,9 @@ def battery(cascode, under, k, current):
 
 def mim_side(capacitance):
     """Side of a square unit nearest to a capacitance at the nominal corner."""
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) \
+            or not math.isfinite(capacitance) or capacitance <= 0:
+        raise SizingError(f"Cc unit of {capacitance!r} F is not a positive capacitance")
     side = math.sqrt(capacitance / MIM_AREA_CAP["nom"]) - MIM_GROW["nom"]
     side = grid(side, CC_SIDE_STEP)
     tech.check_size("Cc unit side", side, "capm.side_min", "capm.side_max")
@@ -337,7 +342,8 @@ def capacitances(tables, sizing, corner, wiring=None):
     """C1, C2, the fold node and the mirror node from the tables' unit-width values.
 
     wiring adds the allowance of each node that the macro model has.  The
-    tail is left out, because the differential signal does not move it.
+    fold node fa, on the mirror side, and the tail are left out, because
+    the model has one fold pole (fb, on the signal path to o1) and no tail.
     """
     dev = sizing.devices
 
@@ -353,6 +359,7 @@ def capacitances(tables, sizing, corner, wiring=None):
         + unit("M6", 1.0, "cgg_w"),
         "c_mirror": 2 * unit("M4", 0.6, "cgg_w") + unit("M5", 1.0, "cdd_w") + unit("M6", 1.0, "cdd_w"),
         "c_rc": 0.0,
+        "c_pair": unit("M3", VDS["pair"], "cdg_w"),
     }
     if wiring:
         for load, node in (("c1", "o1"), ("c2", "OUT"), ("c_fold", "fb"), ("c_mirror", "ma"),
@@ -424,14 +431,17 @@ def corner_model(tables, sizing, corner, wired=False):
         device = corner_sizing.devices[name]
         point = at_density(tables, device.model, corner, device.l, v, device.current / device.width)
         gm[name] = point["gm_id"] * device.current
+        if name == "M6":
+            # the cascode's source is the fold node, so its body adds to gm
+            gm["fold"] = gm[name] * (1 + point["gmb_gm"])
     loads = capacitances(tables, corner_sizing, corner, WIRING if wired else None)
     cc = sizing.cc_units * mim_capacitance(sizing.cc_unit, CORNER_CAP[corner])
     res, temp = CORNER_RES[corner]
     rc = resistor_value(sizing.rc_length, res, temp if wired else None)
     c_rc = loads["c_rc"]
     model = macro.design_model(gm["M3"], gm["M9"], cc, loads["c1"], loads["c2"] + cc * c_rc / (cc + c_rc),
-                               gm["M6"], loads["c_fold"], gm["M4"], loads["c_mirror"],
-                               rc=rc * (1 + c_rc / cc))
+                               gm["fold"], loads["c_fold"], gm["M4"], loads["c_mirror"],
+                               rc=rc * (1 + c_rc / cc), c_pair=loads["c_pair"])
     return {"gm": gm, "loads": loads, "model": model, "scale": scale, "cc": cc, "rc": rc}
 
 
@@ -537,7 +547,7 @@ def size_table(sizing):
         for corner in (TT, FAST):
             losses = figures[f"{kind}_{corner}"]["model"].losses
             lines += ["", f"[{title}.{corner}]"]
-            for name in ("p2", "zero", "p3", "fold", "mirror_pole", "mirror_zero"):
+            for name in ("p2", "zero", "p3", "fold", "pair_zero", "mirror_pole", "mirror_zero"):
                 lines.append(f"{name:11s} = {getattr(losses, name):.2f}")
             lines.append(f"{'total':11s} = {losses.total:.2f}")
     lines += ["", "[hand]"]
@@ -554,14 +564,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sizing = size(gmid.load(args.tables))
+        views = {"opamp.spice": netlist(sizing), "opamp.sizes.toml": size_table(sizing)}
     except (ValueError, gmid.TableError, resistor.ModelError) as error:
         # macro raises a plain ValueError on a root it cannot bracket
         print(f"opamp sizing: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    (out / "opamp.spice").write_text(netlist(sizing))
-    (out / "opamp.sizes.toml").write_text(size_table(sizing))
+    for name, text in views.items():
+        (out / name).write_text(text)
     figures = sizing.figures
     print(f"opamp sizing: {figures['iq_tt'] * 1e6:.1f} uA at tt, "
           f"{figures[f'iq_{FAST}_rt'] * 1e6:.1f} uA at {FAST} with R(T), "
