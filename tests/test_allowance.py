@@ -96,7 +96,8 @@ def test_plain_resistor_hand_value(netlist, name, temp, res, body_ratio, head_ra
     width, length = float(f"{card[1]}.{card[2]}"), float(card[3])
     head, body = resistor.head_and_body(length, width, res or "typ")
     wired = allowance.variant(netlist, corner(temp, res), "wired", opamp.WIRING)
-    assert plain_value(wired, name) == pytest.approx(2 * head * head_ratio + body * body_ratio, rel=2e-6)
+    # the card carries six significant digits, so up to 5e-6 of rounding
+    assert plain_value(wired, name) == pytest.approx(2 * head * head_ratio + body * body_ratio, rel=1e-5)
     assert f"X{name} " not in wired
 
 

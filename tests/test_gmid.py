@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 import csv
 import math
+import os
+import re
+import subprocess
 import time
 
 import pytest
@@ -279,12 +282,13 @@ def test_file_under_the_wrong_name(tmp_path):
         gmid.load(tmp_path)
 
 
-def test_missing_column(tmp_path):
+@pytest.mark.parametrize("column", ["cdd_w", "cdg_w", "gmb_gm"])
+def test_missing_column(tmp_path, column):
     _, header, rows = small_rows()
-    drop = header.split(",").index("cdd_w")
+    drop = header.split(",").index(column)
     cut = [",".join(field for index, field in enumerate(line.split(",")) if index != drop)
            for line in [header] + rows]
-    with pytest.raises(ValueError, match="lacks columns: cdd_w"):
+    with pytest.raises(ValueError, match=f"lacks columns: {column}$"):
         gmid.load(write_copy(tmp_path / "table.csv", cut[0], cut[1:]))
 
 
@@ -370,11 +374,21 @@ def test_bad_log(tmp_path, code, log, message):
     assert RUN.name in str(error.value)
 
 
-def test_zero_current_is_an_error():
+@pytest.mark.parametrize("name", ["id", "gm", "gds"])
+def test_zero_current_is_an_error(name):
     columns = {name: [1e-6] for name in ("sweep",) + gmid.PARAMETERS}
-    columns["id"] = [0.0]
-    with pytest.raises(gmid.SweepError, match="zero drain current"):
+    columns[name] = [0.0]
+    with pytest.raises(gmid.SweepError, match="zero drain current, gm or gds at VDS = 0.6 V"):
         gmid.table_rows(RUN, 0.6, columns)
+
+
+def test_feed_and_body_columns_by_hand():
+    # (1 fF + 2 fF) / 5 um and 30 uS / 100 uS; cgdo + cdg would give -0.2 fF/um
+    columns = {name: [1e-6] for name in ("sweep",) + gmid.PARAMETERS}
+    columns.update(cdg=[-2e-15], cgdo=[1e-15], gmbs=[30e-6], gm=[100e-6])
+    row, = gmid.table_rows(RUN, 0.6, columns)
+    assert row["cdg_w"] == near(0.6e-15, rel=1e-12)
+    assert row["gmb_gm"] == near(0.3, rel=1e-12)
 
 
 def test_failed_run_stops_build(tmp_path, monkeypatch, capsys):
@@ -410,6 +424,68 @@ def test_real_sweep_repeats_small_table(tmp_path):
     for fresh, kept in zip(sorted(rows, key=lambda row: row["vgs"]), stored):
         for name in gmid.NUMBER_COLUMNS:
             assert fresh[name] == near(kept[name], rel=1e-6)
+
+
+# One operating point of the small table's plan, with the bulk at 0 V and
+# moved 10 mV either way.  numdgt keeps enough digits of i(vd) for the
+# difference, which is 3 percent of the current.
+OP_POINT = (1.0, 1.0, 1.0)
+OP_STEP  = 0.01
+OP_PRINT = re.compile(r"^(\S+) = (\S+)$")
+
+
+def op_deck(library_path, l, vds, vgs):
+    device = gmid.instance(NFET)
+    figures = " ".join(f"@{device}[{name}]" for name in ("cdg", "cgdo", "gmbs", "gm"))
+    lines = [
+        "* nfet_g5v0d10v5 operating point, bulk stepped",
+        f'.lib "{library_path}" tt',
+        ".temp 27",
+        f"XM1 d g 0 b sky130_fd_pr__{NFET} w={gmid.W:g} l={l:g}",
+        f"Vd d 0 {vds:g}",
+        f"Vg g 0 {vgs:g}",
+        "Vb b 0 0",
+        ".control",
+        "set numdgt=10",
+        "op",
+        f"print {figures} i(vd)",
+    ]
+    for vbs in (OP_STEP, -OP_STEP):
+        lines += [f"alter vb dc = {vbs:g}", "op", "print i(vd)"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_feed_and_body_against_an_operating_point(tmp_path, tables):
+    l, vds, vgs = OP_POINT
+    (tmp_path / ".spiceinit").write_text(gmid.SPICEINIT)
+    (tmp_path / "op.sp").write_text(op_deck(gmid.library(), l, vds, vgs))
+    result = subprocess.run([gmid.NGSPICE, "-b", "op.sp"], cwd=tmp_path,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    gmid.check_log(gmid.Run(NFET, TT, l), result.returncode, result.stdout, tmp_path / "op.log")
+
+    printed = {}
+    for line in result.stdout.splitlines():
+        match = OP_PRINT.match(line.strip())
+        if match:
+            printed.setdefault(match[1], []).append(float(match[2]))
+    device = gmid.instance(NFET)
+    figures = {name: printed.get(f"@{device}[{name}]") for name in ("cdg", "cgdo", "gmbs", "gm")}
+    assert all(values is not None and len(values) == 1 for values in figures.values()), printed
+    cdg, cgdo, gmbs, gm = (figures[name][0] for name in ("cdg", "cgdo", "gmbs", "gm"))
+    currents = [abs(value) for value in printed.get("i(vd)", [])]
+    assert len(currents) == 3, printed
+
+    row = by_vgs(tables, l, vds)[vgs]
+    assert cdg < 0 < gmbs
+    assert row["cdg_w"] == near((cgdo - cdg) / gmid.W, rel=0.01)
+    assert row["gmb_gm"] == near(gmbs / gm, rel=0.01)
+
+    # gmbs as the slope of the drain current against VBS
+    _, above, below = currents
+    assert above > currents[0] > below
+    assert row["gmb_gm"] == near((above - below) / (2 * OP_STEP) / gm, rel=0.05)
 
 
 # ------------------------------------------------------------------
@@ -575,6 +651,9 @@ EDGES = {
     ("cgg_w", "high"):  ((2.0, 1.0, 3.6), lambda row: COX_NHV * 2.0 + 2 * OVERLAP),
     ("cdd_w", "low"):   ((2.0, 1.0, 0.0), lambda row: CGDO_PHV),
     ("cdd_w", "high"):  ((1.0, 0.6, 3.6), lambda row: COX_NHV * 1.0 + OVERLAP + CJSWG_PHV),
+    ("cdg_w", "low"):   ((2.0, 1.0, 0.0), lambda row: CGDO_PHV),
+    ("cdg_w", "high"):  ((1.0, 1.0, 1.0), lambda row: COX_NHV * 1.0 + OVERLAP),
+    ("gmb_gm", "high"): ((1.0, 0.6, 0.0), lambda row: 1.0),
 }
 
 
@@ -619,6 +698,17 @@ def test_smallest_current_above_zero(tmp_path):
     gmid.load(set_value(tmp_path, (2.0, 1.0, 0.0), "id_w", 1e-30)[0])
 
 
+@pytest.mark.parametrize("value", [0.0, -1e-6, -0.37])
+def test_body_factor_not_above_zero(tmp_path, value):
+    path, line = set_value(tmp_path, (1.0, 1.0, 1.0), "gmb_gm", value)
+    with pytest.raises(gmid.TableError, match=rf"line {line}: gmb_gm = .* is outside above 0 to 1 "):
+        gmid.load(path)
+
+
+def test_smallest_body_factor_above_zero(tmp_path):
+    gmid.load(set_value(tmp_path, (1.0, 1.0, 1.0), "gmb_gm", 1e-30)[0])
+
+
 def test_negative_gate_capacitance(tmp_path):
     path, line = set_value(tmp_path, (1.0, 0.6, 1.0), "cgg_w", lambda row: -row["cgg_w"])
     message = rf"table {path} line {line}: cgg_w = -2\.5975e-15 F/um is outside " \
@@ -642,6 +732,8 @@ def scaled(tmp_path, column, factor):
     ("vdsat", 10), ("vdsat", 0.1), ("vdsat", 1e3), ("vdsat", 0),
     ("cgg_w", 10), ("cgg_w", 0.1), ("cgg_w", 1e6), ("cgg_w", 0), ("cgg_w", -1),
     ("cdd_w", 10), ("cdd_w", 0.1), ("cdd_w", 1e6), ("cdd_w", 0),
+    ("cdg_w", 10), ("cdg_w", 0.1), ("cdg_w", 1e6), ("cdg_w", 0), ("cdg_w", -1),
+    ("gmb_gm", 10), ("gmb_gm", 100), ("gmb_gm", 0), ("gmb_gm", -1),
 ])
 def test_column_off_by_a_unit(tmp_path, column, factor):
     with pytest.raises(gmid.TableError, match=rf"line \d+: {column} = .* is outside"):
@@ -654,6 +746,14 @@ def test_column_off_by_a_unit(tmp_path, column, factor):
 def test_current_too_small(tmp_path, factor):
     with pytest.raises(gmid.TableError, match="id_w"):
         gmid.load(scaled(tmp_path, "id_w", factor))
+
+
+@pytest.mark.xfail(strict=True, reason="gmb_gm has no floor above zero, so a body factor "
+                                       "too small by any factor passes")
+@pytest.mark.parametrize("factor", [0.1, 1e-6])
+def test_body_factor_too_small(tmp_path, factor):
+    with pytest.raises(gmid.TableError, match="gmb_gm"):
+        gmid.load(scaled(tmp_path, "gmb_gm", factor))
 
 
 @pytest.mark.xfail(strict=True, reason="the windows judge each value alone, so one value doubled "

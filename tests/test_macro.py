@@ -142,6 +142,7 @@ def test_hand_point():
                                 model.p_mirror, model.z_mirror)
     assert [losses.p2, losses.zero, losses.p3, losses.fold, losses.mirror_pole, losses.mirror_zero] == \
         pytest.approx([26.5651, -3.2705, 5.7106, 11.3099, 18.4349, -9.4623], abs=1e-4)
+    assert losses.pair_zero == 0
     assert losses.total == pytest.approx(49.2877, abs=1e-4)
     assert losses.margin == pytest.approx(40.7123, abs=1e-4)
     assert not macro.within_budget(losses)
@@ -182,6 +183,87 @@ def test_crossover_below_the_search():
     far = 1e15
     with pytest.raises(ValueError, match="does not cross unity within two decades"):
         macro.crossover(100e-6, 1e-12, 1e2, math.inf, far, far, far, 2 * far)
+
+
+# ------------------------------------------------------------------
+# Input pair zero
+# ------------------------------------------------------------------
+
+FAR = 1e15
+ONE_POLE = dict(gm1=100e-6, cc=1e-12, p2=FAR, zero=math.inf, p3=FAR, p_fold=FAR,
+                p_mirror=FAR, z_mirror=2 * FAR)
+PAIR_MODEL = dict(gm1=100e-6, gm2=0.7e-3, cc=1e-12, c1=0.5e-12, c2=2e-12,
+                  gm_fold=200e-6, c_fold=0.4e-12, gm4=300e-6, c_mirror=1e-12, rc=2000)
+
+
+def test_pair_zero_at_wu_costs_45_degrees():
+    # a right-half-plane zero lags, so a left-half-plane sign would give -45
+    common = dict(wu=1e8, p2=2e8, zero=1.75e9, p3=1e9, p_fold=5e8, p_mirror=3e8, z_mirror=6e8)
+    without = macro.phase_losses(**common)
+    found = macro.phase_losses(**common, z_pair=1e8)
+    assert found.pair_zero == pytest.approx(45, abs=1e-12)
+    assert found.total - without.total == pytest.approx(45, abs=1e-9)
+    assert found.worst() == ("pair_zero", found.pair_zero)
+
+
+def test_pair_zero_a_decade_up():
+    found = macro.phase_losses(wu=1e8, p2=2e8, zero=1e9, p3=1e9, p_fold=5e8, p_mirror=3e8,
+                               z_mirror=6e8, z_pair=1e9)
+    # atan(0.1)
+    assert found.pair_zero == pytest.approx(5.7106, abs=1e-4)
+
+
+def test_pair_zero_at_infinity_changes_nothing():
+    common = dict(wu=1e8, p2=2e8, zero=1e9, p3=1e9, p_fold=5e8, p_mirror=3e8, z_mirror=6e8)
+    assert macro.phase_losses(**common, z_pair=math.inf) == macro.phase_losses(**common)
+    assert macro.phase_losses(**common, z_pair=math.inf).pair_zero == 0
+    arguments = (100e-6, 1e-12, 2e8, 1e9, 1e9, 5e8, 3e8, 6e8)
+    assert macro.crossover(*arguments, math.inf) == macro.crossover(*arguments)
+
+
+def test_pair_zero_lifts_the_crossover():
+    # (1/x) hypot(1, x/2) = 1 with x = w Cc/gm1 gives x = 2/sqrt(3) = 1.154700538
+    assert macro.crossover(**ONE_POLE) == pytest.approx(1e8, rel=1e-9)
+    assert macro.crossover(**ONE_POLE, z_pair=2e8) == pytest.approx(1.154700538e8, rel=1e-9)
+
+
+def test_pair_zero_on_a_pole_at_wu():
+    # the magnitudes cancel, so the crossover stays on gm1/Cc, but both lag 45 degrees
+    arguments = {**ONE_POLE, "p2": 1e8}
+    wu = macro.crossover(**arguments, z_pair=1e8)
+    assert wu == pytest.approx(1e8, rel=1e-9)
+    losses = macro.phase_losses(wu, 1e8, math.inf, FAR, FAR, FAR, 2 * FAR, z_pair=1e8)
+    assert losses.p2 == pytest.approx(45, abs=1e-6)
+    assert losses.pair_zero == pytest.approx(45, abs=1e-6)
+    # the far terms add 1.4e-5 degrees
+    assert losses.margin == pytest.approx(0, abs=1e-4)
+
+
+def test_design_model_pair_zero():
+    # z_pair = 100 uS / 20 fF = 5e9 rad/s
+    plain = macro.design_model(**PAIR_MODEL)
+    model = macro.design_model(**PAIR_MODEL, c_pair=20e-15)
+    assert plain.z_pair == math.inf
+    assert plain.losses.pair_zero == 0
+    assert model.z_pair == pytest.approx(5e9, rel=1e-12)
+    assert model.wu > plain.wu
+    assert model.losses.pair_zero == pytest.approx(math.degrees(math.atan(model.wu / 5e9)),
+                                                   rel=1e-12)
+    assert model.losses.total == pytest.approx(
+        sum(getattr(model.losses, name) for name in
+            ("p2", "zero", "p3", "fold", "pair_zero", "mirror_pole", "mirror_zero")), rel=1e-12)
+
+
+@pytest.mark.parametrize("c_pair", [0, 0.0, -20e-15, math.nan, math.inf, "20f", True])
+def test_design_model_refuses_c_pair(c_pair):
+    with pytest.raises(ValueError, match=r"^c_pair = "):
+        macro.design_model(**PAIR_MODEL, c_pair=c_pair)
+
+
+@pytest.mark.parametrize("z_pair", [0.0, -2e8])
+def test_crossover_refuses_z_pair(z_pair):
+    with pytest.raises(ValueError, match=r"^z_pair = "):
+        macro.crossover(**ONE_POLE, z_pair=z_pair)
 
 
 def test_default_rc_cancels_p2():
@@ -252,14 +334,17 @@ def test_root_refuses(call, message):
 # Loss budget
 # ------------------------------------------------------------------
 
-def losses(p2=0.0, zero=0.0, p3=0.0, fold=0.0, mirror_pole=0.0, mirror_zero=0.0):
-    return Losses(p2, zero, p3, fold, mirror_pole, mirror_zero)
+def losses(p2=0.0, zero=0.0, p3=0.0, fold=0.0, pair_zero=0.0, mirror_pole=0.0, mirror_zero=0.0):
+    return Losses(p2=p2, zero=zero, p3=p3, fold=fold, pair_zero=pair_zero,
+                  mirror_pole=mirror_pole, mirror_zero=mirror_zero)
 
 
 @pytest.mark.parametrize("budget, inside", [
     (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-3.1), True),   # 29.9
     (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-3.0), True),   # 30.0
     (losses(p2=20, zero=-5, p3=4, fold=6, mirror_pole=8, mirror_zero=-2.9), False),  # 30.1
+    (losses(p2=20, p3=4, pair_zero=5.9), True),                                       # 29.9
+    (losses(p2=20, p3=4, pair_zero=6.1), False),                                      # 30.1
 ])
 def test_budget_edge(budget, inside):
     assert macro.within_budget(budget) is inside
@@ -276,6 +361,8 @@ def test_budget_limit_argument():
     (losses(p2=3, p3=5, fold=12), ("fold", 12)),
     (losses(mirror_pole=9, fold=7, zero=-10), ("mirror_pole", 9)),
     (losses(mirror_pole=7, fold=9, zero=-10), ("fold", 9)),
+    (losses(pair_zero=12, p2=11), ("pair_zero", 12)),
+    (losses(pair_zero=11, p2=12), ("p2", 12)),
 ])
 def test_worst_in_either_order(budget, worst):
     assert budget.worst() == worst
@@ -303,6 +390,11 @@ GOOD_LOSSES = dict(wu=1e8, p2=2e8, zero=1e9, p3=1e9, p_fold=5e8, p_mirror=3e8, z
     (lambda: macro.phase_losses(**{**GOOD_LOSSES, "wu": 0}),        "wu"),
     (lambda: macro.phase_losses(**{**GOOD_LOSSES, "p_mirror": -1}), "p_mirror"),
     (lambda: macro.phase_losses(**{**GOOD_LOSSES, "zero": 0}),      "zero"),
+    (lambda: macro.phase_losses(**GOOD_LOSSES, z_pair=0),           "z_pair"),
+    (lambda: macro.phase_losses(**GOOD_LOSSES, z_pair=-1e9),        "z_pair"),
+    (lambda: macro.phase_losses(**GOOD_LOSSES, z_pair=-math.inf),   "z_pair"),
+    (lambda: macro.phase_losses(**GOOD_LOSSES, z_pair=math.nan),    "z_pair"),
+    (lambda: macro.phase_losses(**GOOD_LOSSES, z_pair="1e9"),       "z_pair"),
 ])
 def test_bad_input_named(call, name):
     with pytest.raises(ValueError, match=rf"^{name} = "):

@@ -4,6 +4,7 @@
 import math
 import re
 import tomllib
+from dataclasses import fields
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -33,6 +34,8 @@ class FakeTables:
     GM_ID_HIGH = (1 - 1e-5) / N_UT
     MU_COX     = {NFET: 120e-6, PFET: 40e-6}     # A/V2
     VT         = {NFET: 0.7, PFET: 0.9}
+    FEED       = 0.3                            # cdg_w over cgg_w
+    BODY       = {NFET: 0.3, PFET: 0.2}         # gmbs/gm
 
     def gm_id_min(self, device, corner, l, vds):
         return self.GM_ID_LOW
@@ -47,6 +50,14 @@ class FakeTables:
     def vgs(self, device, inversion):
         return self.VT[device] + 2 * self.N_UT * math.log(math.expm1(math.sqrt(inversion)))
 
+    def cgg_w(self, l):
+        return 2e-15 * l + 0.2e-15
+
+    def gm_id(self, device, l, id_w):
+        """gm/ID at a density, the root of IC x**2 + x - 1 = 0."""
+        inversion = id_w / self.specific(device, l)
+        return (math.sqrt(1 + 4 * inversion) - 1) / (2 * inversion) / self.N_UT
+
     def at(self, device, corner, l, vds, gm_id):
         if not self.GM_ID_LOW <= gm_id <= self.GM_ID_HIGH:
             raise gmid.TableError(f"gm_id = {gm_id:g} /V is outside the fake table")
@@ -56,8 +67,10 @@ class FakeTables:
             "id_w":   inversion * self.specific(device, l),
             "gm_gds": 50.0,
             "vdsat":  2 / gm_id,
-            "cgg_w":  2e-15 * l + 0.2e-15,
+            "cgg_w":  self.cgg_w(l),
             "cdd_w":  0.5e-15,
+            "cdg_w":  self.FEED * self.cgg_w(l),
+            "gmb_gm": self.BODY[device],
             "vgs":    self.vgs(device, inversion),
         }
 
@@ -260,7 +273,8 @@ def fake_budget(monkeypatch, rt_ua, loss_deg=None, bare_deg=None, slow_ugb=20e6)
     def corner_model(tables, sizing, corner, wired=False):
         loss = (loss_deg if wired else bare_deg).get(corner, 0.0)
         ugb = slow_ugb if wired and corner == SLOW else BARE_UGB
-        losses = Losses(p2=loss, zero=0.0, p3=0.0, fold=0.0, mirror_pole=0.0, mirror_zero=0.0)
+        losses = Losses(p2=loss, zero=0.0, p3=0.0, fold=0.0, pair_zero=0.0, mirror_pole=0.0,
+                        mirror_zero=0.0)
         return {"gm": GM, "wired": wired, "model": SimpleNamespace(losses=losses, wu=2 * math.pi * ugb)}
 
     monkeypatch.setattr(opamp, "corner_scale", corner_scale)
@@ -460,6 +474,36 @@ def test_wired_model_applies_r_of_t(sized, tables, corner):
     assert wired["model"].rc == pytest.approx(wired["rc"] * ratio, rel=1e-12)
 
 
+@pytest.mark.parametrize("corner", [TT, FAST])
+def test_fold_conductance_has_the_body_term(sized, tables, corner):
+    # gm6 (1 + gmbs/gm) at the corner's current, gm/ID solved from the density by hand
+    result = opamp.corner_model(tables, sized, corner)
+    cascode = sized.devices["M6"]
+    current = cascode.current * result["scale"]
+    gm6 = tables.gm_id(cascode.model, cascode.l, current / cascode.width) * current
+    gm, model = result["gm"], result["model"]
+    assert gm["M6"] == pytest.approx(gm6, rel=1e-6)
+    assert gm["fold"] == pytest.approx(gm6 * (1 + FakeTables.BODY[cascode.model]), rel=1e-6)
+    assert model.p_fold == pytest.approx(gm["fold"] / result["loads"]["c_fold"], rel=1e-12)
+
+
+def test_pair_feed_from_cdg_w(sized, tables):
+    pair = sized.devices["M3"]
+    feed = FakeTables.FEED * tables.cgg_w(pair.l)
+    loads = opamp.capacitances(tables, sized, TT)
+    assert loads["c_pair"] == pytest.approx(feed * pair.width, rel=1e-12)
+
+
+@pytest.mark.parametrize("kind", ["model", "wired"])
+@pytest.mark.parametrize("corner", [TT, FAST])
+def test_pair_zero_at_gm3_over_c_pair(sized, kind, corner):
+    result = sized.figures[f"{kind}_{corner}"]
+    model = result["model"]
+    assert model.z_pair == pytest.approx(result["gm"]["M3"] / result["loads"]["c_pair"], rel=1e-12)
+    lag = math.degrees(math.atan(model.wu / model.z_pair))
+    assert model.losses.pair_zero == pytest.approx(lag, rel=1e-12)
+
+
 def wired_slow_ugb(sizing):
     return sizing.figures[f"wired_{SLOW}"]["model"].wu / (2 * math.pi)
 
@@ -513,6 +557,17 @@ def test_size_table_reads_back(sized):
             losses = sized.figures[f"{kind}_{corner}"]["model"].losses
             assert table[title][corner]["total"] == pytest.approx(losses.total, abs=0.005)
     assert set(table["hand"]) == set(opamp.hand_figures(sized))
+
+
+def test_size_table_lists_every_loss(sized):
+    table = tomllib.loads(opamp.size_table(sized))
+    terms = {term.name for term in fields(Losses)} | {"total"}
+    assert "pair_zero" in terms
+    for kind, title in (("model", "phase_loss_deg"), ("wired", "phase_loss_wired_deg")):
+        for corner in (TT, FAST):
+            losses = sized.figures[f"{kind}_{corner}"]["model"].losses
+            assert set(table[title][corner]) == terms
+            assert table[title][corner]["pair_zero"] == pytest.approx(losses.pair_zero, abs=0.005)
 
 
 def test_hand_figures(sized):

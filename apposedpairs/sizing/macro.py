@@ -301,6 +301,8 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair=math.inf
     A zero below p2 lifts the loop gain near the crossover, so the
     crossover lies above gm1/Cc; the mirror pair acts on half the signal.
     """
+    z_pair = _positive("z_pair", z_pair) if z_pair != math.inf else z_pair
+
     def gain(w):
         magnitude = gm1 / (w * cc)
         magnitude *= math.hypot(1, w / zero) if math.isfinite(zero) else 1

@@ -20,7 +20,7 @@ Two commands then do all of it, from the repository's root, in this order:
 | Command | What it does | Time on 2 cores |
 |---|---|---|
 | `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | 3 min on a fresh clone, 1.5 min once the tables exist |
-| `make` | sizes the op-amp, checks the committed views and the bias corner report, draws every layout and netlist into `build/`, runs the own layout checks, and runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) | 3 min |
+| `make` | sizes the op-amp, checks the committed views, the bias corner report and the allowance check, draws every layout and netlist into `build/`, runs the own layout checks, and runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) | 3 min |
 
 The times were measured on a fresh clone with an empty HOME under `taskset -c 0,1`, each
 command on its own (170 s, 76 s and 165 s); the CI time budget in `doc` counts the same steps.
@@ -64,12 +64,17 @@ wrote it); a missing or older table starts the sweep again. The table reader ref
 whose grid is incomplete against its plan or whose values lie outside the physical windows of
 each column. `make sizing` turns the tables into the size table and the schematic netlist,
 which are committed beside their generator in `apposedpairs/sizing` and held equal to the
-rebuilt ones by `make views`. `make hand-model`, which `make test` runs, compares the hand model
-(gm1, p2, UGB, phase margin, bias current, offset) with ngspice at tt_27_3v3 and ff_125_3v6
-(`build/hand_model`). `make bias-corners` rebuilds the bias corner report in `doc`, fails when
-it differs from the committed one, and fails when the supply current at any corner exceeds the
-specification's iq limit. Both read the corners from `signoff/opamp.limits.toml`, or from the
-file given with `--limits`.
+rebuilt ones by `make views`. `make hand-model`, which `make test` runs, compares the hand
+model (gm1, p2, UGB, phase margin with and without the wiring allowance, bias current, offset)
+with ngspice at tt_27_3v3 and ff_125_3v6 (`build/hand_model`). `make bias-corners` rebuilds the
+bias corner report in `doc`, fails when it differs from the committed one, and fails when the
+supply current at any corner exceeds the specification's iq limit. `make allowance` simulates
+the loop gain of the follower at every corner on the schematic and again with a wiring
+allowance on each internal node and the kit's R(T) on Rc and Rbias, fails when the wired phase
+margin falls below 60 degrees, the wired UGB below 17 MHz or the supply current above the iq
+limit at any corner, and fails when its report differs from the allowance report in `doc`. All
+three read the corners from `signoff/opamp.limits.toml`, or from the file given with
+`--limits`.
 
 ## 4. Layout checks
 
