@@ -14,11 +14,12 @@ extraction for every layout and for every layout copy that a fault makes.
 ===============
 
 The runs of one CI pass are counted in the following table. The times were measured under
-``taskset -c 0,1`` on the commit that last changed this file, each step on its own (``make
-tables``, ``make hand-model`` less the tables, ``make bias-corners`` less the tables, ``signoff
-run signoff/primitives.toml``). The cost of a primitive bench run was measured with ``taskset -c
-0 signoff sim signoff/primitives.toml BENCH --corner tt_27_3v3``, with and without ``--samples
-2``, and includes the model load.
+``taskset -c 0,1`` on the commit that last changed this file, each step on its own: ``make
+tables`` from an empty ``build``, then ``make hand-model``, ``make bias-corners`` and ``make
+allowance`` with the tables in place, which includes the sizing, and ``signoff run
+signoff/primitives.toml`` within ``.ci/run``. The cost of a primitive bench run was measured
+with ``taskset -c 0 signoff sim signoff/primitives.toml BENCH --corner tt_27_3v3``, with and
+without ``--samples 2``, and includes the model load.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +31,21 @@ run signoff/primitives.toml``). The cost of a primitive bench run was measured w
      - Time on 2 cores
    * - gm/ID tables
      - 36 (2 devices, 3 corners, 6 lengths)
-     - about 7 s
-     - 127 s
+     - about 4 s
+     - 76 s
    * - hand model
-     - 4 AC runs and 20 mismatch samples
+     - 6 AC runs (the loop, the wired loop and the second pole at 2 corners) and 80
+       mismatch samples
      - about 3 s
-     - 39 s
+     - 128 s
    * - bias corner report
      - 38 (19 corners, with and without R(T))
-     - about 1 s
-     - 17 s
+     - about 1.5 s
+     - 33 s
+   * - allowance check
+     - 38 (19 corners, schematic and wired)
+     - about 2.5 s
+     - 48 s
    * - pair_offset bench
      - 19 corners and 40 samples
      - about 2.6 s
@@ -67,19 +73,20 @@ run signoff/primitives.toml``). The cost of a primitive bench run was measured w
    * - sign-off of the primitives
      - the benches, DRC, LVS and extraction of 13 cells, the faults
      -
-     - 150 s
+     - 126 s
 
 3. Timed run
 ============
 
-The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1``
-on the commit "Pending: signoff prints no progress within its bench check". The commits
-after it up to the one that last changed this file add four tests of the gm/ID table rebuild
-rules and this text, and change no code or bench. It installed nothing new, ran 1040
-tests (3 more are expected to fail and did) and the hand-model comparison, built the tables,
-the sizing and the bias corner report, ran the centroid check on every pair, array and mirror
-and on the matched MiM pair and the guard-ring check on every pair, array and mirror, and
-signed off ``signoff/primitives.toml`` whole in 5 min 55 s. The sign-off's bench check took
-128 s of it. That is 15 percent of the 40 minutes. The op-amp's estimate in the architecture
-(about 11 decks at 19 corners, 40 samples and about 6 fault reruns) is counted here when its
-benches exist.
+The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1`` on
+the commit "Tests of the pair zero, the fold body term and the new table columns; docs of the
+resize, the allowance check and finding 18". The commits after it up to the one that last
+changed this file change the comments and reasons of three primitive rows, this text and the
+README's times, and change no code or bench. It installed nothing new, ran 1338 tests (5 more
+are expected to fail and did) and the hand-model comparison, built the tables, the sizing, the
+bias corner report and the allowance check, ran the centroid check on every pair, array and
+mirror and on the matched MiM pair and the guard-ring check on every pair, array and mirror,
+and signed off ``signoff/primitives.toml`` whole in 6 min 36 s. The sign-off's checks took 126
+s of it, 97 s of them in its bench check. That is 17 percent of the 40 minutes. The op-amp's
+estimate in the architecture (about 11 decks at 19 corners, 40 samples and about 6 fault
+reruns) is counted here when its benches exist.
