@@ -29,9 +29,10 @@ names for its timed run; the budget counts the same steps.
 `.ci/run` runs `make test`, the same steps as `make`, and prints the open items.
 
 Each long step prints a line as it goes: the gm/ID sweep, the hand model, the bias corner
-report and the allowance check one line as each ngspice run finishes, and `signoff run` one line as each of its checks
-(lock, DRC, LVS, extraction, benches, faults) finishes. `signoff` prints no line for each
-corner within its bench check, which took 96 of the 121 s of its checks in the timed `make`.
+report and the allowance check one line as each ngspice run finishes, and `signoff run` one
+line as each of its checks (lock, DRC, LVS, extraction, benches, faults) finishes. `signoff`
+prints no line for each corner within its bench check, which took 96 of the 121 s of its checks
+in the timed `make`.
 
 `make clean` removes `build/` whole, including the gm/ID tables, so the next `make test` sweeps
 them again.
