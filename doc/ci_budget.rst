@@ -82,11 +82,13 @@ The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``task
 the commit "Tests of the pair zero, the fold body term and the new table columns; docs of the
 resize, the allowance check and finding 18". The commits after it up to the one that last
 changed this file change the comments and reasons of three primitive rows, the reason of the
-pending row on signoff's progress, this text and the README's times and wording, and change no
-code or bench. It installed nothing new, ran 1338 tests (5 more are expected to fail and did)
-and the hand-model comparison, built the tables, the sizing, the bias corner report and the
-allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
-pair and the guard-ring check on every pair, array and mirror, and signed off
+pending row on signoff's progress, this text and the README's times and wording. They also move
+the load on the Rc-Cc node into one function, catch every input error of the sizing in the
+commands that size, and add three tests; the committed views and the reports are unchanged, and
+no bench changes. It installed nothing new, ran 1338 tests (5 more are expected to fail and
+did) and the hand-model comparison, built the tables, the sizing, the bias corner report and
+the allowance check, ran the centroid check on every pair, array and mirror and on the matched
+MiM pair and the guard-ring check on every pair, array and mirror, and signed off
 ``signoff/primitives.toml`` whole in 6 min 36 s. The sign-off's checks took 126 s of it, 97 s
 of them in its bench check. That is 17 percent of the 40 minutes. The op-amp's estimate in the
 architecture (about 11 decks at 19 corners, 40 samples and about 6 fault reruns) is counted

@@ -505,3 +505,15 @@ def test_typical_corner_in_ngspice(tmp_path, netlist):
     assert found.wired.gain_db == pytest.approx(found.schematic.gain_db, abs=0.5)
     assert found.wired_iq == pytest.approx(found.schematic_iq, rel=0.02)
     assert found.schematic_iq > 0
+
+
+def test_unbracketed_root_in_the_sizing(tmp_path, capsys, monkeypatch):
+    # macro raises a plain ValueError, which must end on one line, not a traceback
+    def size(tables):
+        raise ValueError("the function does not change sign between 1 and 2")
+
+    monkeypatch.setattr(gmid, "load", lambda folder: None)
+    monkeypatch.setattr(opamp, "size", size)
+    code, out, err = run_main(capsys, tmp_path)
+    assert (code, out) == (1, "")
+    assert err == "allowance: the function does not change sign between 1 and 2\n"

@@ -306,3 +306,16 @@ def test_typical_corner_in_ngspice(tmp_path, capsys):
     assert name == TT
     assert [round(value, places) for value, places in zip(figures, digits)] == list(expected[1:])
     assert figures[0] == pytest.approx(hand_core_current(), rel=CORE_TOLERANCE)
+
+
+def test_unbracketed_root_in_the_sizing(tmp_path, capsys, monkeypatch):
+    # macro raises a plain ValueError, which must end on one line, not a traceback
+    def size(tables):
+        raise ValueError("the function does not change sign between 1 and 2")
+
+    monkeypatch.setattr(gmid, "load", lambda folder: None)
+    monkeypatch.setattr(opamp, "size", size)
+    code, out, err, report = run_main(capsys, tmp_path)
+    assert (code, out) == (1, "")
+    assert err == "bias corners: the function does not change sign between 1 and 2\n"
+    assert not report.exists()

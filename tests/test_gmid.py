@@ -740,20 +740,13 @@ def test_column_off_by_a_unit(tmp_path, column, factor):
         gmid.load(scaled(tmp_path, column, factor))
 
 
-@pytest.mark.xfail(strict=True, reason="id_w has no floor above zero, so a current density "
+@pytest.mark.xfail(strict=True, reason="id_w and gmb_gm have no floor above zero, so a value "
                                        "too small by any factor passes")
+@pytest.mark.parametrize("column", ["id_w", "gmb_gm"])
 @pytest.mark.parametrize("factor", [0.1, 1e-6])
-def test_current_too_small(tmp_path, factor):
-    with pytest.raises(gmid.TableError, match="id_w"):
-        gmid.load(scaled(tmp_path, "id_w", factor))
-
-
-@pytest.mark.xfail(strict=True, reason="gmb_gm has no floor above zero, so a body factor "
-                                       "too small by any factor passes")
-@pytest.mark.parametrize("factor", [0.1, 1e-6])
-def test_body_factor_too_small(tmp_path, factor):
-    with pytest.raises(gmid.TableError, match="gmb_gm"):
-        gmid.load(scaled(tmp_path, "gmb_gm", factor))
+def test_column_too_small(tmp_path, column, factor):
+    with pytest.raises(gmid.TableError, match=column):
+        gmid.load(scaled(tmp_path, column, factor))
 
 
 @pytest.mark.xfail(strict=True, reason="the windows judge each value alone, so one value doubled "

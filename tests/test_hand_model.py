@@ -9,7 +9,7 @@ from conftest import CASES
 
 from apposedpairs.checks import hand_model
 from apposedpairs.checks.hand_model import ComparisonError
-from apposedpairs.sizing import opamp, spice
+from apposedpairs.sizing import gmid, opamp, spice
 from apposedpairs.sizing.opamp import FAST, TT, Device, Sizing
 
 SCHEMATIC = Path(opamp.__file__).parent / "opamp.spice"
@@ -356,3 +356,15 @@ def test_main_binary_tables(capsys):
     code, out, err = run_main(capsys, "--tables", str(case), "--limits", str(CASES / "corners_good.toml"))
     assert code == 1
     assert err.startswith("hand model: ") and str(case) in err and len(err.splitlines()) == 1
+
+
+def test_unbracketed_root_in_the_sizing(tmp_path, capsys, monkeypatch):
+    # macro raises a plain ValueError, which must end on one line, not a traceback
+    def size(tables):
+        raise ValueError("the function does not change sign between 1 and 2")
+
+    monkeypatch.setattr(gmid, "load", lambda folder: None)
+    monkeypatch.setattr(opamp, "size", size)
+    code, out, err = run_main(capsys, "--out", str(tmp_path))
+    assert (code, out) == (1, "")
+    assert err == "hand model: the function does not change sign between 1 and 2\n"

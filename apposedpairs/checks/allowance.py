@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 
 from apposedpairs import files
-from apposedpairs.sizing import gmid, opamp, resistor, spice
+from apposedpairs.sizing import gmid, opamp, spice
 
 # Design limits of the phase budget (architecture, section 4.5), which
 # sit above the specification's rows so that the layout has room left.
@@ -338,8 +338,7 @@ def main(argv=None):
                                  progress=progress)
         rows = collect(corners, results, out)
         found = misses(rows, iq_row["max"])
-    except (AllowanceError, spice.SpiceError, opamp.SizingError, gmid.TableError,
-            gmid.SweepError, resistor.ModelError) as error:
+    except (ValueError, spice.SpiceError, gmid.SweepError) as error:
         print(f"allowance: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy
 
 from apposedpairs.checks import allowance
-from apposedpairs.sizing import gmid, opamp, resistor, spice
+from apposedpairs.sizing import gmid, opamp, spice
 
 CORNERS = (opamp.TT, opamp.FAST)
 SAMPLES = 80
@@ -256,8 +256,7 @@ def main(argv=None):
         simulated = simulate(sizing, opamp.netlist(sizing), Path(args.out).resolve(), args.samples,
                              args.limits)
         table = rows(opamp.hand_figures(sizing), simulated)
-    except (ComparisonError, spice.SpiceError, opamp.SizingError, gmid.TableError,
-            gmid.SweepError, resistor.ModelError, allowance.AllowanceError) as error:
+    except (ValueError, ComparisonError, spice.SpiceError, gmid.SweepError) as error:
         print(f"hand model: {error}", file=sys.stderr)
         return 1
     text = report(table)

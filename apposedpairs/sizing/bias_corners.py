@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from apposedpairs.sizing import gmid, opamp, resistor, spice
+from apposedpairs.sizing import gmid, opamp, spice
 
 DECK = """* bias_corners  core and supply current of the follower at its operating point
 {header}
@@ -154,8 +154,7 @@ def main(argv=None):
                                    "whose supply current the report quotes")
         sizing = opamp.size(gmid.load(args.tables))
         table = sweep(sizing, opamp.netlist(sizing), Path(args.runs).resolve(), corners)
-    except (spice.SpiceError, opamp.SizingError, gmid.TableError, gmid.SweepError,
-            resistor.ModelError) as error:
+    except (ValueError, spice.SpiceError, gmid.SweepError) as error:
         print(f"bias corners: {error}", file=sys.stderr)
         return 1
 

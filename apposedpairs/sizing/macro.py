@@ -251,13 +251,17 @@ class Losses:
                    key=lambda pair: pair[1])
 
 
+def _positive_or_infinity(name, value):
+    return value if value == math.inf else _positive(name, value)
+
+
 def phase_losses(wu, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair=math.inf):
     """Loss of each term at wu; zero is signed as nulling_zero() returns it.
 
     z_pair is the input pair's right-half-plane zero, positive, or infinity.
     """
     wu = _positive("wu", wu)
-    z_pair = _positive("z_pair", z_pair) if z_pair != math.inf else z_pair
+    z_pair = _positive_or_infinity("z_pair", z_pair)
     p2 = _positive("p2", p2)
     p3 = _positive("p3", p3)
     p_fold = _positive("p_fold", p_fold)
@@ -301,7 +305,7 @@ def crossover(gm1, cc, p2, zero, p3, p_fold, p_mirror, z_mirror, z_pair=math.inf
     A zero below p2 lifts the loop gain near the crossover, so the
     crossover lies above gm1/Cc; the mirror pair acts on half the signal.
     """
-    z_pair = _positive("z_pair", z_pair) if z_pair != math.inf else z_pair
+    z_pair = _positive_or_infinity("z_pair", z_pair)
 
     def gain(w):
         magnitude = gm1 / (w * cc)

@@ -4,7 +4,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from apposedpairs import tech
@@ -332,10 +332,19 @@ def fast_nulling_resistor(tables, sizing):
     point = at_density(tables, driver.model, FAST, driver.l, 1.0, driver.current / driver.width)
     loads = capacitances(tables, corner_sizing, FAST, WIRING)
     cc = sizing.cc_units * mim_capacitance(sizing.cc_unit, CORNER_CAP[FAST])
-    c_rc = loads["c_rc"]
+    on_out, rc_factor = rc_cc_node(cc, loads["c_rc"])
     branch = macro.nulling_resistor(point["gm_id"] * driver.current, cc, loads["c1"],
-                                    loads["c2"] + cc * c_rc / (cc + c_rc))
-    return branch / (1 + c_rc / cc)
+                                    loads["c2"] + on_out)
+    return branch / rc_factor
+
+
+def rc_cc_node(cc, c_rc):
+    """Capacitance added to OUT and the factor on Rc from a load on the Rc-Cc node.
+
+    To first order the Miller branch then acts as Rc (1 + Ccm/Cc) in series
+    with Cc, with Cc Ccm/(Cc + Ccm) from OUT to ground.
+    """
+    return cc * c_rc / (cc + c_rc), 1 + c_rc / cc
 
 
 def capacitances(tables, sizing, corner, wiring=None):
@@ -438,10 +447,10 @@ def corner_model(tables, sizing, corner, wired=False):
     cc = sizing.cc_units * mim_capacitance(sizing.cc_unit, CORNER_CAP[corner])
     res, temp = CORNER_RES[corner]
     rc = resistor_value(sizing.rc_length, res, temp if wired else None)
-    c_rc = loads["c_rc"]
-    model = macro.design_model(gm["M3"], gm["M9"], cc, loads["c1"], loads["c2"] + cc * c_rc / (cc + c_rc),
+    on_out, rc_factor = rc_cc_node(cc, loads["c_rc"])
+    model = macro.design_model(gm["M3"], gm["M9"], cc, loads["c1"], loads["c2"] + on_out,
                                gm["fold"], loads["c_fold"], gm["M4"], loads["c_mirror"],
-                               rc=rc * (1 + c_rc / cc), c_pair=loads["c_pair"])
+                               rc=rc * rc_factor, c_pair=loads["c_pair"])
     return {"gm": gm, "loads": loads, "model": model, "scale": scale, "cc": cc, "rc": rc}
 
 
@@ -547,8 +556,8 @@ def size_table(sizing):
         for corner in (TT, FAST):
             losses = figures[f"{kind}_{corner}"]["model"].losses
             lines += ["", f"[{title}.{corner}]"]
-            for name in ("p2", "zero", "p3", "fold", "pair_zero", "mirror_pole", "mirror_zero"):
-                lines.append(f"{name:11s} = {getattr(losses, name):.2f}")
+            for term in fields(losses):
+                lines.append(f"{term.name:11s} = {getattr(losses, term.name):.2f}")
             lines.append(f"{'total':11s} = {losses.total:.2f}")
     lines += ["", "[hand]"]
     for name, value in hand_figures(sizing).items():
@@ -565,8 +574,9 @@ def main(argv=None):
     try:
         sizing = size(gmid.load(args.tables))
         views = {"opamp.spice": netlist(sizing), "opamp.sizes.toml": size_table(sizing)}
-    except (ValueError, gmid.TableError, resistor.ModelError) as error:
-        # macro raises a plain ValueError on a root it cannot bracket
+    except ValueError as error:
+        # every input error of the sizing, the tables and the kit is a
+        # ValueError, and macro raises a plain one on a root it cannot bracket
         print(f"opamp sizing: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)
