@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from apposedpairs import files, netlist, tech
+from apposedpairs.blocks import routed_bias
 from apposedpairs.primitives.common_centroid import common_centroid_pair
 from apposedpairs.primitives.drawing import Drawing
 from apposedpairs.primitives.guard_ring import ring_around
@@ -24,13 +25,14 @@ PAIR_KEYS = {"name", "device", "w", "l", "pattern"}
 ARRAY_KEYS = {"name", "device", "w", "l", "pattern", "diode"}
 RESISTOR_KEYS = {"name", "w", "l", "units", "connection", "dummies"}
 CAPACITOR_KEYS = {"name", "side", "pattern", "dummy_net"}
+ROUTED_KEYS = {"name", "length"}
 KINDS = {"mos": MOS_KEYS, "pair": PAIR_KEYS, "array": ARRAY_KEYS, "resistor": RESISTOR_KEYS,
-         "capacitor": CAPACITOR_KEYS}
+         "capacitor": CAPACITOR_KEYS, "routed": ROUTED_KEYS}
 REQUIRED_BY_KIND = {"mos": {"w", "l", "device", "nf"}, "pair": {"w", "l", "device", "pattern"},
                     "array": {"w", "l", "device", "pattern"}, "resistor": {"w", "l", "units", "connection"},
-                    "capacitor": {"side", "pattern"}}
+                    "capacitor": {"side", "pattern"}, "routed": {"length"}}
 REQUIRED = {"name"}
-NUMBERS = ("w", "l", "side")
+NUMBERS = ("w", "l", "side", "length")
 WHOLE = ("nf", "units", "dummies")
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
 
@@ -158,6 +160,16 @@ def read_table(path):
     return table
 
 
+def routed_cell(entry):
+    layout = _layout()
+    top = routed_bias.routed_bias(layout, entry["name"], entry["length"])
+    return top
+
+
+def routed_netlist(entry):
+    return routed_bias.schematic(entry["name"])
+
+
 # ------------------------------------------------------------------
 # Drawing and writing
 # ------------------------------------------------------------------
@@ -168,6 +180,7 @@ MAKERS = {
     "array":     (array_cell, netlist.array),
     "resistor":  (resistor_cell, resistor_netlist),
     "capacitor": (capacitor_cell, capacitor_netlist),
+    "routed":    (routed_cell, routed_netlist),
 }
 
 

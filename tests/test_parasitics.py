@@ -128,3 +128,22 @@ def test_main_without_netlist(monkeypatch, capsys):
 def test_main_prints_figures(capsys):
     assert parasitics.main([str(CASES / "pair_parasitics.spice"), "--cell", "pair_small"]) == 0
     assert "drain_cap_imbalance_pct = 4.37956" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("card, message", [
+    ("Q1 c b e npn", "card this reader does not parse"),
+    (".param w=2", "card this reader does not parse"),
+    ("X2 DA DB model\n+ DA DB", "continued card with nets"),
+    ("C2 DA DB 1f\n+ m=2", "capacitor card continued"),
+])
+def test_unknown_cards_refused(card, message):
+    text = f".subckt cell DA DB\nC1 DA DB 1f\n{card}\n.ends cell\n"
+    with pytest.raises(ParasiticError, match=message):
+        parasitics.read_cell(text, "cell")
+
+
+def test_nets_are_card_nodes_only():
+    text = (".subckt cell DA DB\nX1 DA G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1\n"
+            "+ ad=0.5\nM2 DB G S VSS nmodel w=2\nR1 DA n1 10\nC1 DA DB 1f\n.ends cell\n")
+    _, nets = parasitics.read_cell(text, "cell")
+    assert nets == {"DA", "DB", "G", "S", "VSS", "n1"}

@@ -10,6 +10,7 @@ from apposedpairs import files
 
 CARD = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$", re.IGNORECASE)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+CARD_NODES = {"c": 2, "r": 2, "d": 2, "m": 4}
 
 
 class ParasiticError(ValueError):
@@ -30,7 +31,7 @@ def couplings(text, cell):
 
 def read_cell(text, cell):
     """Couplings in F and every net named in one subcircuit."""
-    inside, found, table, nets = False, False, {}, set()
+    inside, found, table, nets, last = False, False, {}, set(), ""
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -43,14 +44,33 @@ def read_cell(text, cell):
         if keyword.startswith(".ends"):
             inside = False
             continue
-        if not inside or keyword.startswith(("*", "+")):
+        if not inside or keyword.startswith("*"):
             continue
+        if keyword.startswith("+") and last.startswith("c"):
+            raise ParasiticError(f"capacitor card continued on another line, which this reader does "
+                                 f"not apply: {line.strip()}")
+        nets.update(card_nodes(words, line))
         if keyword.startswith("c"):
             table_card(table, words, line)
-        nets.update(word for word in words[1:] if "=" not in word)
+        last = keyword
     if not found:
         raise ParasiticError(f"no subcircuit {cell} in the netlist")
     return table, nets
+
+
+def card_nodes(words, line):
+    """The nets a card joins; a card this reader cannot place is refused."""
+    letter = words[0][0].lower()
+    if letter == "+":
+        if any("=" not in word for word in words[1:]):
+            raise ParasiticError(f"continued card with nets this reader does not parse: {line.strip()}")
+        return []
+    if letter in CARD_NODES:
+        return words[1:1 + CARD_NODES[letter]]
+    if letter == "x":
+        plain = [word for word in words[1:] if "=" not in word]
+        return plain[:-1]
+    raise ParasiticError(f"card this reader does not parse: {line.strip()}")
 
 
 def table_card(table, words, line):
@@ -109,16 +129,21 @@ def main(argv=None):
     parser.add_argument("--nets", nargs=2, default=("DA", "DB"))
     parser.add_argument("--gates", nargs=2, default=("INP", "INN"))
     args = parser.parse_args(argv)
+    return print_figures("parasitics", args.netlist, ParasiticError,
+                         lambda text: figures(text, args.cell, *args.nets, *args.gates))
+
+
+def print_figures(command, netlist, error, measure):
+    """Print the figures that measure() reads from a netlist as name = value; 1 on an error."""
     try:
-        if not args.netlist:
-            raise ParasiticError("no netlist given and SIGNOFF_NETLIST is not set")
-        text = files.read_text(args.netlist, "netlist", ParasiticError)
-        result = figures(text, args.cell, *args.nets, *args.gates)
-    except ParasiticError as error:
-        print(f"parasitics: {error}", file=sys.stderr)
+        if not netlist:
+            raise error("no netlist given and SIGNOFF_NETLIST is not set")
+        result = measure(files.read_text(netlist, "netlist", error))
+    except error as failure:
+        print(f"{command}: {failure}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.12g}")
     return 0
 
 

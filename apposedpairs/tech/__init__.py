@@ -133,6 +133,7 @@ RULES = {
     "met3.w":                (0.30,  "m3.1"),
     "met3.space":            (0.30,  "m3.2"),
     "met3.enc_via2":         (0.065, "m3.4"),
+    "met3.area":             (0.24,  "m3.6"),
     # wells, implants, thick-oxide markers
     "nwell.w":               (0.84,  "nwell.1"),
     "nwell.space":           (1.27,  "nwell.2a"),
@@ -180,6 +181,19 @@ RULES = {
     "met4.space":            (0.30,  "m4.2"),
     "met4.enc_via3":         (0.065, "m4.3"),
     "met4.space_wide":       (0.40,  "m4.5a and m4.5b, next to met4 over 3 um wide"),
+}
+
+# ------------------------------------------------------------------
+# Sidewall coupling
+# ------------------------------------------------------------------
+# layer: (aF per um of facing edges, offset in um, source).  Two parallel
+# wires s um apart couple per_um / (s + offset) aF for each um they run
+# side by side, as Magic extracts them.
+
+SIDEWALL = {
+    "met1": (44.0, 0.25, "defaultsidewall allm1 metal1 of Magic's sky130A technology file"),
+    "met2": (50.0, 0.30, "defaultsidewall allm2 metal2 of Magic's sky130A technology file"),
+    "met3": (74.0, 0.40, "defaultsidewall allm3 metal3 of Magic's sky130A technology file"),
 }
 
 # ------------------------------------------------------------------

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------
+# checks/coupling.py  Bias-line coupling read from an extracted netlist
+# ------------------------------------------------------------------
+import argparse
+import math
+import os
+import sys
+
+from apposedpairs import tech
+from apposedpairs.checks import parasitics
+
+
+class CouplingError(parasitics.ParasiticError):
+    pass
+
+
+def _names(nets):
+    """Net names by their lower case, refusing two that differ only in case."""
+    names = {}
+    for net in nets:
+        key = net.lower()
+        if key in names and names[key] != net:
+            raise CouplingError(f"nets {names[key]} and {net} differ only in case")
+        names[key] = net
+    return names
+
+
+def coupling(table, names, first, second):
+    """Capacitance in F between two nets of a subcircuit."""
+    missing = [net for net in (first, second) if net.lower() not in names]
+    if missing:
+        raise CouplingError(f"the subcircuit has no net {', '.join(missing)}")
+    if first.lower() == second.lower():
+        raise CouplingError(f"net {first} is given twice")
+    wanted = {first.lower(), second.lower()}
+    return sum(value for key, value in table.items() if {name.lower() for name in key} == wanted)
+
+
+def figures(text, cell, shielded, unshielded):
+    """Coupling of each bias line to its signal net, and their ratio."""
+    table, nets = parasitics.read_cell(text, cell)
+    names = _names(nets)
+    for net in (*shielded, *unshielded):
+        if net.lower() in names and not any(net.lower() in {name.lower() for name in key} for key in table):
+            raise CouplingError(f"net {net} has no capacitance in the netlist")
+    near = coupling(table, names, *shielded)
+    far = coupling(table, names, *unshielded)
+    if far <= 0:
+        raise CouplingError(f"nets {unshielded[0]} and {unshielded[1]} have no coupling in the netlist, "
+                            "so the ratio has no meaning")
+    return {
+        "shielded_ff": near * 1e15,
+        "unshielded_ff": far * 1e15,
+        "shield_ratio": near / far,
+    }
+
+
+def parallel_wire_ff(layer, length_um, spacing_um):
+    """Sidewall coupling of two parallel wires from the kit's per-length figure."""
+    if layer not in tech.SIDEWALL:
+        raise CouplingError(f"no sidewall figure for {layer}")
+    if not (0 < length_um < math.inf and 0 < spacing_um < math.inf):
+        raise CouplingError(f"length {length_um} um and spacing {spacing_um} um must be above zero and finite")
+    per_um, offset, _ = tech.SIDEWALL[layer]
+    return per_um * length_um / (spacing_um + offset) * 1e-3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Coupling of a shielded and an unshielded bias line "
+                                                 "to their signal nets.", allow_abbrev=False)
+    parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--shielded", nargs=2, required=True, metavar=("BIAS", "SIGNAL"))
+    parser.add_argument("--unshielded", nargs=2, required=True, metavar=("BIAS", "SIGNAL"))
+    args = parser.parse_args(argv)
+    return parasitics.print_figures("coupling", args.netlist, parasitics.ParasiticError,
+                                    lambda text: figures(text, args.cell, args.shielded, args.unshielded))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

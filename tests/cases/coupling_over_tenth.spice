@@ -1,0 +1,7 @@
+* coupling_over_tenth.spice  shielded line a hair over a tenth of the other
+.subckt routed_bias VDD VSS SIG_S SIG_U
+Cw0 nb_s VSS 6.20771e-15
+Cw1 nb_u VSS 1.10348e-15
+Cw10 nb_s SIG_S 9.7150e-16
+Cw14 SIG_U nb_u 9.71409e-15
+.ends routed_bias

@@ -47,7 +47,7 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays and two MiM capacitor arrays, with the finger_shift and ring_open faults |
+| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays, two MiM capacitor arrays and the router's test cell `routed_bias`, with the finger_shift, ring_open and shield_removed faults |
 
 The op-amp's and the monitor's configurations are not written yet; their rows stand in
 `signoff/pending`.
@@ -96,6 +96,14 @@ sign-off never reads a layout that the current table did not make. An empty tabl
 past the kit's limits or the technology module's bounds, and a value that is not a finite
 number are refused with a message naming the cell.
 
+The router (`apposedpairs/route`) joins placed primitives on a fixed track grid of met1, met2
+and met3, routes one net at a time by a shortest-path search, and gives each bias line shield
+tracks tied to VSS (NMOS bias) or VDD (PMOS bias). Its test cell, `routed_bias`, is built with
+the other cells by `make layouts`; the row routed_shield_ratio holds its shielded bias line's
+coupling to the signal net beside it to a tenth of the unshielded copy's, read from the
+extracted netlist by `python3 -m apposedpairs.checks.coupling`. `doc/routing.rst` gives the
+grid, the refusals and the router's cost (`python3 -m apposedpairs.route.benchmark`).
+
 ## 5. Tools
 
 The tools below must be on `PATH`; a missing one stops `make` and CI with its name. On the
@@ -118,13 +126,15 @@ are older, and the project has not been run with them.
 |---|---|
 | `apposedpairs/tech` | layers, rule values with the kit's rule names, upper bounds on sizes and counts, 5 nm grid |
 | `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair, interdigitated arrays and current mirrors, poly-resistor and MiM capacitor arrays |
+| `apposedpairs/route` | track grid, router and shields, and the router's benchmark |
+| `apposedpairs/blocks` | cells assembled from primitives and the router (`routed_bias`) |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
 | `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic, bias corner report |
-| `apposedpairs/checks` | hand model against ngspice, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair |
+| `apposedpairs/checks` | hand model against ngspice, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair, coupling of the routed bias lines |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
 | `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read, one file a cell |
 | `benches` | ngspice decks |
 | `signoff` | configurations, locked limits, open items |
 | `tests` | pytest, with own inputs in `tests/cases` and fault patches in `tests/faults` |
-| `doc` | design review table, op-amp sizing, bias corner report, reference study, CI budget |
+| `doc` | design review table, op-amp sizing, bias corner report, allowance report, routing, reference study, CI budget |
