@@ -14,10 +14,12 @@ extraction for every layout and for every layout copy that a fault makes.
 ===============
 
 The runs of one CI pass are counted in the following table. The times were measured under
-``taskset -c 0,1`` on the commit that last changed this file, each step on its own: ``make
-tables`` from an empty ``build``, then ``make hand-model``, ``make bias-corners`` and ``make
-allowance`` with the tables in place, which includes the sizing, and ``signoff run
-signoff/primitives.toml`` within ``.ci/run``. The cost of a primitive bench run was measured
+``taskset -c 0,1``, each step on its own: ``make tables`` from an empty ``build``, then ``make
+hand-model``, ``make bias-corners`` and ``make allowance`` with the tables in place, which
+includes the sizing, on the commit "Tests of the pair zero, the fold body term and the new table
+columns; docs of the resize, the allowance check and finding 18", whose sizing and benches no
+later commit changes, and ``signoff run signoff/primitives.toml`` within the ``.ci/run`` of
+section 3. The cost of a primitive bench run was measured
 with ``taskset -c 0 signoff sim signoff/primitives.toml BENCH --corner tt_27_3v3``, with and
 without ``--samples 2``, and includes the model load.
 
@@ -66,30 +68,34 @@ without ``--samples 2``, and includes the model load.
      - 2 readings of the extracted netlists
      -
      - within the sign-off
-   * - faults finger_shift and ring_open
-     - 2 rebuilds of the layouts and 2 own checks
+   * - routed_coupling bench
+     - 19 readings of the extracted netlist of routed_bias, one a corner
+     -
+     - within the sign-off
+   * - faults finger_shift, ring_open and shield_removed
+     - 3 rebuilds of the layouts, 2 own checks, and the extraction of the rebuilt routed_bias
+       with its coupling row
      -
      - within the sign-off
    * - sign-off of the primitives
-     - the benches, DRC, LVS and extraction of 13 cells, the faults
+     - the benches, DRC, LVS and extraction of 14 cells, the faults
      -
-     - 126 s
+     - 149 s
 
 3. Timed run
 ============
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1`` on
-the commit "Tests of the pair zero, the fold body term and the new table columns; docs of the
-resize, the allowance check and finding 18". The commits after it up to the one that last
-changed this file change the comments and reasons of three primitive rows, the reason of the
-pending row on signoff's progress, this text and the README's times and wording. They also move
-the load on the Rc-Cc node into one function, catch every input error of the sizing in the
-commands that size, and add three tests; the committed views and the reports are unchanged, and
-no bench changes. It installed nothing new, ran 1338 tests (5 more are expected to fail and
-did) and the hand-model comparison, built the tables, the sizing, the bias corner report and
-the allowance check, ran the centroid check on every pair, array and mirror and on the matched
-MiM pair and the guard-ring check on every pair, array and mirror, and signed off
-``signoff/primitives.toml`` whole in 6 min 36 s. The sign-off's checks took 126 s of it, 97 s
-of them in its bench check. That is 17 percent of the 40 minutes. The op-amp's estimate in the
-architecture (about 11 decks at 19 corners, 40 samples and about 6 fault reruns) is counted
-here when its benches exist.
+the commit "Own track-grid router with shielded bias lines, the routed_bias test cell, its
+coupling row and the shield_removed fault". The commit after it changes only this text, the
+README's times and its reference to the routing document, the times in the reason of the pending
+row on signoff's progress, and one comment in a test. The run installed nothing new, ran 1497 tests (5 more are expected to fail and
+did) and the hand-model comparison, built the tables, the sizing, the bias corner report and the
+allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
+pair and the guard-ring check on every pair, array and mirror, and signed off
+``signoff/primitives.toml`` whole, with the router's test cell and the shield_removed fault, in
+7 min 42 s. The sign-off's checks took 149 s of it, 105 s of them in its bench check. That is 19
+percent of the 40 minutes. The op-amp's estimate in the architecture (about 11 decks at 19
+corners, 40 samples and about 6 fault reruns) is counted here when its benches exist. The
+router itself adds little: its test cell routes in under a second (apposedpairs routing, section
+5), and the op-amp's 40 or so nets are predicted to take about 9 s.

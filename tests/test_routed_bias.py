@@ -55,7 +55,7 @@ def test_signal_beside_the_bias_line(router, copy, kind, apart):
     assert router.length_um(f"SIG_{copy}") > 0.8 * router.length_um(f"NB_{copy}")
 
 
-# Figure of the unshielded pair in doc/routing.rst section 4, read from the
+# Figure of the unshielded pair in apposedpairs routing, section 4, read from the
 # routed_coupling bench of signoff run signoff/primitives.toml (tt_27_3v3)
 EXTRACTED_UNSHIELDED_FF = 9.71409
 
