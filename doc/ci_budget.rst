@@ -87,11 +87,13 @@ without ``--samples 2``, and includes the model load.
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1`` on
 the commit "Own track-grid router with shielded bias lines, the routed_bias test cell, its
-coupling row and the shield_removed fault". The commit after it changes only this text, the
+coupling row and the shield_removed fault". The commits after it change only this text, the
 README's times and its reference to the routing document, the times in the reason of the pending
-row on signoff's progress, and one comment in a test. The run installed nothing new, ran 1497 tests (5 more are expected to fail and
-did) and the hand-model comparison, built the tables, the sizing, the bias corner report and the
-allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
+row on signoff's progress, one comment in a test, unused names in the router and the test cell,
+and the line numbers in the shield_removed patch; the built GDS and netlist of routed_bias are
+the same byte for byte. The run installed nothing new, ran 1497
+tests (5 more are expected to fail and did) and the hand-model comparison, built the tables, the
+sizing, the bias corner report and the allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
 pair and the guard-ring check on every pair, array and mirror, and signed off
 ``signoff/primitives.toml`` whole, with the router's test cell and the shield_removed fault, in
 7 min 42 s. The sign-off's checks took 149 s of it, 105 s of them in its bench check. That is 19

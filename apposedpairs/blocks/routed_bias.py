@@ -1,10 +1,8 @@
 # ------------------------------------------------------------------
 # blocks/routed_bias.py  Router test cell with a shielded bias line
 # ------------------------------------------------------------------
-import klayout.db as kdb
-
 from apposedpairs import netlist, tech
-from apposedpairs.primitives.drawing import Box, Drawing, Port, nm
+from apposedpairs.primitives.drawing import Drawing, Port, nm
 from apposedpairs.primitives.interdigitated import interdigitated_array
 from apposedpairs.route import Router
 from apposedpairs.route.grid import pitches

@@ -124,7 +124,6 @@ class Router:
 
     def _wire_index(self, layer, column, row):
         """Index of the wire from a node to its next node along the track, or -1."""
-        grid = self.grid
         rows, columns = self.wire_shape[layer]
         if not (0 <= row < rows and 0 <= column < columns):
             return -1
@@ -516,7 +515,7 @@ class Router:
         net.stub_at = {node: stub for terminal in terminals for node, stub in terminal.stubs.items()}
         supply = self._net(self.supplies[polarity]) if kind == "bias" else None
         blocked = self._pending_shield_nodes() if kind == "supply" else None
-        free, usable = self._free(net, access, blocked)
+        _, usable = self._free(net, access, blocked)
         if supply is not None:
             usable[:self.wires] &= self._shielded(supply)
         graph = self._graph(usable)
@@ -595,10 +594,8 @@ class Router:
     # ------------------------------------------------------------------
 
     def _side_wires(self, edge):
-        """(first, second, wire) one track away on each side of a wire."""
-        grid = self.grid
-        first, second = edge
-        layer, column, row = grid.place(first)
+        """(first, second) one track away on each side of a wire."""
+        layer, column, row = self.grid.place(edge[0])
         index = self._wire_index(layer, column, row)
         sides = []
         for side in range(2):
@@ -617,8 +614,7 @@ class Router:
         wires = {wire for wire in wires if wire[0] in nodes and wire[1] in nodes}
         vias = set()
         for node in nodes:
-            layer, column, row = grid.place(node)
-            level = LAYERS.index(layer)
+            level = LAYERS.index(grid.place(node)[0])
             if level + 1 < len(LAYERS):
                 upper = node + grid.per_layer
                 if upper in nodes:
@@ -827,7 +823,6 @@ class Router:
         grid = self.grid
         net = self.nets[name]
         total = 0
-        for first, second in net.wires:
-            layer = grid.place(first)[0]
-            total += grid.along_pitch(layer)
+        for first, _ in net.wires:
+            total += grid.along_pitch(grid.place(first)[0])
         return total / 1000
