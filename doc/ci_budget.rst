@@ -90,8 +90,10 @@ the commit "Own track-grid router with shielded bias lines, the routed_bias test
 coupling row and the shield_removed fault". The commits after it change only this text, the
 README's times and its reference to the routing document, the times in the reason of the pending
 row on signoff's progress, one comment in a test, unused names in the router and the test cell,
-and the line numbers in the shield_removed patch; the built GDS and netlist of routed_bias are
-the same byte for byte. The run installed nothing new, ran 1497
+and the line numbers in the shield_removed patch. They also merge checks that the router made
+twice, read each pair of nets once in the coupling reader, and share the follower's lines between
+the hand model's and the allowance check's loop decks, whose text is unchanged; the built GDS and
+netlist of routed_bias are the same byte for byte. The run installed nothing new, ran 1497
 tests (5 more are expected to fail and did) and the hand-model comparison, built the tables, the
 sizing, the bias corner report and the allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
 pair and the guard-ring check on every pair, array and mirror, and signed off

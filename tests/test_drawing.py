@@ -97,3 +97,16 @@ def test_cuts_fill_or_refuse(layout):
     assert len({box.y1 for box in across}) == 1 and len(across) == 3
     with pytest.raises(tech.RuleError, match="no licon cut fits"):
         cuts(drawing, "licon", Box(0, 0, 300, 100), 170, 170)
+
+
+@pytest.mark.parametrize("gap, near", [(139, True), (140, False)])
+def test_box_near_at_the_spacing(gap, near):
+    first = Box(0, 0, 100, 100)
+    for second in (Box(100 + gap, 0, 300, 100), Box(0, 100 + gap, 100, 300)):
+        assert first.near(second, 140) is near
+        assert second.near(first, 140) is near
+
+
+def test_box_near_counts_overlap():
+    assert Box(0, 0, 100, 100).near(Box(50, 50, 60, 60), 0)
+    assert not Box(0, 0, 100, 100).near(Box(100, 0, 200, 100), 0)

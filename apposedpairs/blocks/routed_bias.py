@@ -35,22 +35,18 @@ def _copy(layout, top, name, copy, length_nm, base_row, grid_pitch):
     p_drain, n_gate = _port(pmos.ports, "DB", "met2"), _port(nmos.ports, "G", "met1")
 
     # the bias row runs through the middle of the sinks' gate column
-    bias_row = base_row
-    bias_y = bias_row * row_pitch
+    bias_y = base_row * row_pitch
     n_dy = bias_y - (n_gate.box.y1 + n_gate.box.y2) // 2
     n_dy -= n_dy % 5
     p_dy = bias_y - p_drain.box.cy
 
     # the gate column on a column track, the bias line about length_nm long
-    p_dx = 0
     gate_x = p_drain.box.x2 + length_nm
     gate_x -= gate_x % column_pitch
     n_dx = gate_x - n_gate.box.cx
-    ports = _ports(top.place(pmos, p_dx, p_dy), {"G": f"PG_{copy}", "DB": f"NB_{copy}", "S": "VDD"})
+    ports = _ports(top.place(pmos, 0, p_dy), {"G": f"PG_{copy}", "DB": f"NB_{copy}", "S": "VDD"})
     ports += _ports(top.place(nmos, n_dx, n_dy), {"G": f"NB_{copy}", "DB": f"OUT_{copy}", "S": "VSS"})
-    p_box = pmos.bbox().moved(p_dx, p_dy)
-    n_box = nmos.bbox().moved(n_dx, n_dy)
-    return ports, p_box, n_box, bias_row
+    return ports, pmos.bbox().moved(0, p_dy), nmos.bbox().moved(n_dx, n_dy), base_row
 
 
 def routed_bias(layout, name="routed_bias", length=100.0):
@@ -122,7 +118,7 @@ def routed_bias(layout, name="routed_bias", length=100.0):
         if port.net not in named:
             top.label(port)
             named.add(port.net)
-    top.ports = [port for port in pins]
+    top.ports = list(pins)
     top.router = router
     return top
 

@@ -22,17 +22,20 @@ PHASE_START_MAX = 5.0
 LOOP_FILE = "loop.txt"
 LOOP_HEADER = ("frequency", "mag", "phase")
 
-DECK = """* allowance  loop gain of the follower, broken for AC by L1 and C1
-{header}
-{netlist}
-Vdd VDD 0 {{vdd}}
+# the follower, broken for AC by L1 and C1; the hand model runs it too
+FOLLOWER = """Vdd VDD 0 {{vdd}}
 Vss VSS 0 0
 Vin INP 0 dc {{vcm}} ac 1
 X1 VDD VSS INP INN OUT opamp
 L1 OUT INN 1G
 C1 INN 0 1
 CL OUT 0 {{cl}}
-.control
+"""
+
+DECK = """* allowance  loop gain of the follower, broken for AC by L1 and C1
+{header}
+{netlist}
+""" + FOLLOWER + """.control
 op
 let iq_ua = -i(vdd) * 1e6
 print iq_ua

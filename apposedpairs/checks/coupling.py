@@ -25,26 +25,29 @@ def _names(nets):
     return names
 
 
-def coupling(table, names, first, second):
-    """Capacitance in F between two nets of a subcircuit."""
+def coupling(pairs, names, first, second):
+    """Capacitance in F between two nets, from the capacitance of each pair of nets."""
     missing = [net for net in (first, second) if net.lower() not in names]
     if missing:
         raise CouplingError(f"the subcircuit has no net {', '.join(missing)}")
     if first.lower() == second.lower():
         raise CouplingError(f"net {first} is given twice")
-    wanted = {first.lower(), second.lower()}
-    return sum(value for key, value in table.items() if {name.lower() for name in key} == wanted)
+    return pairs.get(frozenset((first.lower(), second.lower())), 0.0)
 
 
 def figures(text, cell, shielded, unshielded):
     """Coupling of each bias line to its signal net, and their ratio."""
     table, nets = parasitics.read_cell(text, cell)
     names = _names(nets)
+    pairs = {}
+    for key, value in table.items():
+        pair = frozenset(name.lower() for name in key)
+        pairs[pair] = pairs.get(pair, 0.0) + value
     for net in (*shielded, *unshielded):
-        if net.lower() in names and not any(net.lower() in {name.lower() for name in key} for key in table):
+        if net.lower() in names and not any(net.lower() in pair for pair in pairs):
             raise CouplingError(f"net {net} has no capacitance in the netlist")
-    near = coupling(table, names, *shielded)
-    far = coupling(table, names, *unshielded)
+    near = coupling(pairs, names, *shielded)
+    far = coupling(pairs, names, *unshielded)
     if far <= 0:
         raise CouplingError(f"nets {unshielded[0]} and {unshielded[1]} have no coupling in the netlist, "
                             "so the ratio has no meaning")

@@ -31,14 +31,7 @@ TOLERANCES = {
 LOOP = """* hand_model  loop gain of the follower, broken for AC by L1 and C1
 {header}
 {netlist}
-Vdd VDD 0 {{vdd}}
-Vss VSS 0 0
-Vin INP 0 dc {{vcm}} ac 1
-X1 VDD VSS INP INN OUT opamp
-L1 OUT INN 1G
-C1 INN 0 1
-CL OUT 0 {{cl}}
-.control
+""" + allowance.FOLLOWER + """.control
 op
 let ib_ua = @m.x1.xbias.xmb1_1.{pfet}[id] * {core_fingers} * 1e6
 let gm1_us = @m.x1.xm3a_1.{pfet}[gm] * {pair_fingers} * 1e6

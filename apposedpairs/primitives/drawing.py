@@ -61,6 +61,11 @@ class Box:
     def rotated180(self):
         return Box(-self.x2, -self.y2, -self.x1, -self.y1)
 
+    def near(self, other, space):
+        """True when two boxes overlap or come closer than space."""
+        return (self.x1 < other.x2 + space and self.x2 > other.x1 - space
+                and self.y1 < other.y2 + space and self.y2 > other.y1 - space)
+
     def union(self, other):
         return Box(min(self.x1, other.x1), min(self.y1, other.y1),
                    max(self.x2, other.x2), max(self.y2, other.y2))

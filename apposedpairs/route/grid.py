@@ -105,11 +105,7 @@ class Grid:
         """Length along the track of a pad that stands alone, to meet the layer's minimum area."""
         pad = self.pads[layer]
         need = ceil5(tech.rule(f"{layer}.area") * 1e6 / pad.across)
-        length = max(pad.along, need + need % 10)
-        reach = length // 2 + pad.along // 2
-        if (self.halo[layer] + 1) * self.along_pitch(layer) - reach < self.space[layer]:
-            raise tech.RuleError(f"a lone {layer} pad of {length} nm reaches past the halo")
-        return length
+        return max(pad.along, need + need % 10)
 
     # ------------------------------------------------------------------
     # Nodes and their shapes

@@ -61,6 +61,14 @@ class Shield:
     tied: int = 0
 
 
+def _path_to(before, node):
+    """Nodes from a node back to the search's source, along the predecessors."""
+    path = [int(node)]
+    while before[path[-1]] >= 0:
+        path.append(int(before[path[-1]]))
+    return path
+
+
 def _describe(layer, box):
     x1, y1, x2, y2 = box.um()
     return f"{layer} at ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) um"
@@ -84,7 +92,7 @@ class Router:
         self._edges()
         self._obstacles = {layer: [] for layer in LAYERS}
         self.node_count = np.zeros(self.grid.size, np.int32)
-        self.wire_count = np.zeros(len(self.wire_layer), np.int32)
+        self.wire_count = np.zeros(self.wires, np.int32)
         self.ports = list(drawing.ports)
         self._read_metal()
 
@@ -94,7 +102,7 @@ class Router:
 
     def _edges(self):
         grid = self.grid
-        first, second, cost, layers, offsets, shapes = [], [], [], [], {}, {}
+        first, second, cost, offsets, shapes = [], [], [], {}, {}
         start = 0
         for level, layer in enumerate(LAYERS):
             nodes = np.arange(grid.per_layer).reshape(grid.rows, grid.columns) + level * grid.per_layer
@@ -107,9 +115,7 @@ class Router:
             first.append(a.ravel())
             second.append(b.ravel())
             cost.append(np.full(a.size, pitch / 1000.0))
-            layers.append(np.full(a.size, level))
         self.wire_offset, self.wire_shape = offsets, shapes
-        self.wire_layer = np.concatenate(layers)
         wires = sum(len(part) for part in first)
         for level in range(len(LAYERS) - 1):
             a = np.arange(grid.per_layer) + level * grid.per_layer
@@ -239,7 +245,7 @@ class Router:
 
     def _own_counts(self, name):
         nodes = np.zeros(self.grid.size, np.int32)
-        wires = np.zeros(len(self.wire_layer), np.int32)
+        wires = np.zeros(self.wires, np.int32)
         for layer in LAYERS:
             for box, space, tag, _ in self._obstacles[layer]:
                 if tag == name:
@@ -249,10 +255,7 @@ class Router:
     def _clear_of_metal(self, layer, box, piece):
         """True when a box keeps its spacing from every placed shape but its own piece."""
         for other, space, _, other_piece in self._obstacles[layer]:
-            if piece is not None and other_piece == piece:
-                continue
-            if (box.x1 < other.x2 + space and box.x2 > other.x1 - space
-                    and box.y1 < other.y2 + space and box.y2 > other.y1 - space):
+            if (piece is None or other_piece != piece) and box.near(other, space):
                 return False
         return True
 
@@ -286,12 +289,10 @@ class Router:
         record = self._net(net)
         if record.routed:
             raise RouteError(f"pin {net} comes after net {net} was routed")
-        for other in self._halo_nodes(layer, column, row) + [node]:
-            owner = self.owner[other]
-            if owner >= 0 and owner != record.number:
-                taken = self._name_of(owner)
-                raise RouteError(f"nets {taken} and {net} are both asked onto one {layer} track at "
-                                 f"({x:g}, {y:g}) um")
+        taker = self._taker(record, node)
+        if taker is not None:
+            raise RouteError(f"nets {self._name_of(taker)} and {net} are both asked onto one {layer} "
+                             f"track at ({x:g}, {y:g}) um")
         pad = grid.pad_box(layer, column, row)
         if not self._clear_of_metal(layer, pad, None):
             raise RouteError(f"pin {net} at ({x:g}, {y:g}) um on {layer} lies on placed metal")
@@ -316,12 +317,10 @@ class Router:
     # Free nodes and wires for one net
     # ------------------------------------------------------------------
 
-    def _halo_mask(self, number, also=None):
+    def _halo_mask(self, number):
         """Nodes beside another net's node along a track."""
         grid = self.grid
         other = (self.owner >= 0) & (self.owner != number)
-        if also is not None:
-            other &= self.owner != also
         mask = np.zeros(grid.size, bool)
         for level, layer in enumerate(LAYERS):
             span = slice(level * grid.per_layer, (level + 1) * grid.per_layer)
@@ -402,12 +401,13 @@ class Router:
                 return piece
         raise RouteError(f"port {port.net} on {_describe(port.layer, port.box)} has no metal under it")
 
-    def _node_taken(self, net, node, layer, column, row):
-        owner = self.owner[node]
-        if owner >= 0 and owner != net.number:
-            return True
-        return any(self.owner[other] >= 0 and self.owner[other] != net.number
-                   for other in self._halo_nodes(layer, column, row))
+    def _taker(self, net, node):
+        """Another net that owns a node or its neighbour along the track, or None."""
+        for other in [node] + self._halo_nodes(*self.grid.place(node)):
+            owner = int(self.owner[other])
+            if owner >= 0 and owner != net.number:
+                return owner
+        return None
 
     def _access(self, net, port, piece, terminal):
         """Nodes on a port's box, or the nearest ones joined to it by a stub."""
@@ -417,7 +417,7 @@ class Router:
         for column in columns:
             for row in rows:
                 node = grid.node(layer, column, row)
-                if not self._node_taken(net, node, layer, column, row) \
+                if self._taker(net, node) is None \
                         and self._clear_of_metal(layer, grid.pad_box(layer, column, row), piece):
                     terminal.nodes.add(node)
         if terminal.nodes:
@@ -444,25 +444,12 @@ class Router:
                 stubs.append((abs(x - box.cx), column, row, stub))
         for _, column, row, stub in sorted(stubs, key=lambda item: (item[0], item[1], item[2])):
             node = grid.node(layer, column, row)
-            if self._node_taken(net, node, layer, column, row):
+            if node in terminal.nodes or self._taker(net, node) is not None:
                 continue
-            if self.node_count[node] - self._piece_cover(node, layer, piece) > 0:
-                continue
-            if node not in terminal.nodes and self._clear_of_metal(layer, stub, piece) \
-                    and self._clear_of_nets(net, layer, stub):
+            if self._clear_of_metal(layer, grid.pad_box(layer, column, row), piece) \
+                    and self._clear_of_metal(layer, stub, piece) and self._clear_of_nets(net, layer, stub):
                 terminal.nodes.add(node)
                 terminal.stubs[node] = (layer, stub)
-
-    def _piece_cover(self, node, layer, piece):
-        """How many shapes of one piece keep a node's pad away."""
-        _, column, row = self.grid.place(node)
-        pad = self.grid.pad_box(layer, column, row)
-        count = 0
-        for box, space, _, other in self._obstacles[layer]:
-            if other == piece and (pad.x1 < box.x2 + space and pad.x2 > box.x1 - space
-                                   and pad.y1 < box.y2 + space and pad.y2 > box.y1 - space):
-                count += 1
-        return count
 
     def _clear_of_nets(self, net, layer, box):
         """True when a box keeps its spacing from the pads of other nets' nodes."""
@@ -481,9 +468,7 @@ class Router:
                 owner = owners[row, column]
                 if owner < 0 or owner == net.number:
                     continue
-                other = grid.pad_box(layer, column, row)
-                if box.x1 < other.x2 + space and box.x2 > other.x1 - space \
-                        and box.y1 < other.y2 + space and box.y2 > other.y1 - space:
+                if box.near(grid.pad_box(layer, column, row), space):
                     return False
         return True
 
@@ -563,9 +548,7 @@ class Router:
                 raise RouteError(f"net {net.name}: no route {what}from {left[0].name} to "
                                  f"{' or '.join(t.name for t in joined)}")
             _, node, terminal = best
-            path = [node]
-            while before[path[-1]] >= 0:
-                path.append(int(before[path[-1]]))
+            path = _path_to(before, node)
             paths.append(path)
             tree |= set(path) | terminal.nodes
             joined.append(terminal)
@@ -682,8 +665,8 @@ class Router:
         """
         grid = self.grid
         used = set()
+        places = {leaf: grid.place(leaf)[1:] for leaf in shield.leaves}
         for end in shield.ends:
-            places = {leaf: grid.place(leaf)[1:] for leaf in shield.leaves}
             column, row = places[end]
             tries = sorted((leaf for leaf in shield.leaves if leaf not in used and leaf not in shield.ends
                             or leaf == end),
@@ -720,10 +703,7 @@ class Router:
         best = targets[np.argmin(distance[targets])]
         if not np.isfinite(distance[best]):
             return None
-        path = [int(best)]
-        while before[path[-1]] >= 0:
-            path.append(int(before[path[-1]]))
-        return path
+        return _path_to(before, best)
 
     # ------------------------------------------------------------------
     # Shapes
@@ -794,25 +774,14 @@ class Router:
         """True when a shape keeps its spacing from another, or joins one of its own net."""
         if other_layer != layer:
             return True
-        if other_name == name and box.x1 < other.x2 and box.x2 > other.x1 \
-                and box.y1 < other.y2 and box.y2 > other.y1:
+        if other_name == name and box.near(other, 0):
             return True
-        return not (box.x1 < other.x2 + space and box.x2 > other.x1 - space
-                    and box.y1 < other.y2 + space and box.y2 > other.y1 - space)
+        return not box.near(other, space)
 
     def _lone_nodes(self, net):
         """Drawn nodes with no wire on their layer and no port piece under them."""
         wired = {node for edge in net.wires for node in edge}
-        stubbed = set()
-        grid = self.grid
-        for layer, stub in net.stubs:
-            for node in net.nodes:
-                node_layer, column, row = grid.place(node)
-                pad = grid.pad_box(node_layer, column, row)
-                if node_layer == layer and pad.x1 < stub.x2 and pad.x2 > stub.x1 \
-                        and pad.y1 < stub.y2 and pad.y2 > stub.y1:
-                    stubbed.add(node)
-        return net.nodes - wired - (net.access - set(net.pins)) - stubbed
+        return net.nodes - wired - (net.access - set(net.pins))
 
     # ------------------------------------------------------------------
     # Figures
