@@ -84,16 +84,26 @@ Each net has a class, given when it is routed, as listed below.
    * - supply
      - shortest path, then each pending shield end tied to the net
    * - bias
-     - shortest path over wires whose neighbouring tracks on both sides are free for shields
+     - shortest path over nodes whose neighbours on their layer, diagonals included, are free for
+       shields
 
-A bias line of polarity n is shielded by VSS and one of polarity p by VDD. The tracks one pitch
-away on each side of every wire of the line are taken as shield wires of that supply, and no
-other net may use them. The search only uses wires whose shield tracks are free, so a bias line
-is either shielded along every wire or not routed. Shield tracks on two layers that meet
-at a corner are joined by a via. Each end of each shield is tied to the supply by its own
-shortest path, which starts with a via or runs on along the track, and never through the
-shield itself. The ties are routed when the supply is routed, or at once when it was routed
-before.
+A bias line of polarity n is shielded by VSS and one of polarity p by VDD. Every node of the
+line is shielded on its own layer: the nodes one track away on each side, the diagonal nodes
+at the ends of each wire and at the outer corner of each bend, and on met2 the next node along
+the track past the end of the line. A via stack is therefore ringed on every layer it touches.
+On met1 and met3 the next node along the track past an end stays empty, because the halo keeps
+every other net off it. The search only uses nodes whose shield nodes are free for the supply,
+or already lie on placed metal of the line itself or of its supply, and only wires whose
+shield wires on both sides are free, so a bias line is either shielded at every node or not
+routed. A node on the line's own port piece only needs its neighbours free of other routed
+nets, because the metal around it belongs to the device. A bias net needs at least two
+terminals. Neighbouring shield nodes are joined by wires along their track and by vias where
+two layers meet, and each end of each joined shield is tied to the supply by its own shortest
+path, which starts with a via or runs on along the track, and never through the shield
+itself. The ties are routed when the supply is routed, or at once when it was routed before.
+Before anything is drawn, ``finish()`` counts the nodes next to every bias line on its layer,
+the diagonals included, that carry any net but the line's own shield supply, and refuses the
+drawing when the count is not 0.
 
 Nothing is drawn until ``finish()``, which refuses shields whose supply was never routed and
 pins of a net that was never routed. Every refusal raises ``RouteError`` with a message that
@@ -117,6 +127,15 @@ writes no file.
      - ``net NET: port NET on LAYER at ... reaches no free track, on it or by a short stub``
    * - shield end that cannot reach its supply
      - ``shield of bias net NET cannot be tied to SUPPLY at its end ...``
+   * - shield node beside a bias line taken by another net
+     - ``net NET: no shield can be placed at (x, y) um on LAYER, which net A takes; terminals ...``
+       at routing, ``net NET: net A lies beside it at (x, y) um on LAYER ...`` at ``finish()``
+   * - bias net with one terminal
+     - ``bias net NET has one terminal (...); a bias line joins at least two``
+   * - pin coordinate that is not a finite number
+     - ``pin NET on LAYER: x = VALUE must be a finite number of um``
+   * - wire length of a net the router does not hold
+     - ``no net 'NET' in this router``
 
 3. Test cell
 ============
@@ -182,10 +201,47 @@ of facing edges, over the spacing plus 0.40 um) times the 91.89 um that SIG runs
 within its side halo, so the shield takes all of the sidewall coupling and no card remains
 between NB_S and SIG_S. The ratio is therefore 0 with the shields and 0.526 without them.
 
+The shields were extended from the wires of the line to every node of it (via stacks, wire ends
+and the outer corners of bends). The extracted coupling from each bias line to every other net
+of routed_bias is given in the following table, from ``signoff run signoff/primitives.toml``
+(the extracted netlist of routed_bias) on the commit that added the router and on the commit
+that shielded every node. VSS is the shield supply of NB_S, and PG, VDD, OUT and VSS are the
+nets of the devices that the line joins. SIG_S is the only other net, and no card joins it to
+NB_S in either run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Shields on the wires (fF)
+     - Shields at every node (fF)
+   * - NB_S to VSS (shield supply and sink sources)
+     - 32.401
+     - 32.388
+   * - NB_S to PG_S (mirror diode)
+     - 2.382
+     - 2.382
+   * - NB_S to OUT_S (sink output)
+     - 1.861
+     - 1.861
+   * - NB_S to VDD (mirror sources)
+     - 1.638
+     - 1.597
+   * - NB_S to SIG_S
+     - 0
+     - 0
+   * - NB_U to SIG_U (unshielded copy)
+     - 9.714
+     - 9.714
+
+Only the coupling to VDD moved: the via stack where NB_S leaves the mirror's drain track is now
+ringed by VSS on met3. The couplings to PG_S and OUT_S lie inside the two arrays, beside the
+port pieces where the line enters its devices, which the router does not draw.
+
 5. Cost
 =======
 
-The router's cost is measured by ``python3 -m apposedpairs.route.benchmark``, a benchmark that
+The router's cost is measured by ``python3 -m apposedpairs.blocks.route_benchmark``, a benchmark that
 no test or gate reads. It routes the test cell and a synthetic block of 50 nets (five of them
 bias nets, with VSS and VDD to tie their shields) whose 2 to 4 pins each are drawn at random
 with a fixed seed on a 200 um square with no placed metal. The figures below come from its run

@@ -2,6 +2,7 @@
 # tests/test_route.py  Track grid and router on small drawings
 # ------------------------------------------------------------------
 import re
+import tomllib
 
 import klayout.db as kdb
 import pytest
@@ -10,7 +11,7 @@ from apposedpairs import tech
 from apposedpairs.primitives.drawing import Box, Drawing, rule_nm
 from apposedpairs.route import RouteError, Router
 from apposedpairs.route.grid import ACROSS, LAYERS, VIAS, Grid, pitches
-from conftest import flatten, new_layout
+from conftest import CASES, flatten, new_layout
 
 COLUMN, ROW = pitches()
 
@@ -703,3 +704,220 @@ def test_met1_to_met3_stack():
     for cut in ("via", "via2"):
         assert len(cuts_at(drawing, cut, grid.x(6), grid.y(6))) == 1, cut
     assert flatten(drawing, "met2").count() == 1
+
+
+# ------------------------------------------------------------------
+# Shields beside every node of a bias line
+# ------------------------------------------------------------------
+
+def neighbours(grid, node):
+    """Nodes next to a node on its layer, the diagonals included, with their step along the track."""
+    layer, column, row = grid.place(node)
+    found = []
+    for dc in (-1, 0, 1):
+        for dr in (-1, 0, 1):
+            if (dc or dr) and 0 <= column + dc < grid.columns and 0 <= row + dr < grid.rows:
+                along = dc if ACROSS[layer] == "y" else dr
+                across = dr if ACROSS[layer] == "y" else dc
+                found.append((grid.node(layer, column + dc, row + dr), along, across))
+    return found
+
+
+def foreign_beside(router, name):
+    """Nodes next to a bias net on its layer that another net than its shield supply has drawn."""
+    net = router.nets[name]
+    allowed = {name, router.supplies[net.polarity]}
+    owners = {}
+    for other in router.nets.values():
+        if other.name not in allowed:
+            for node in other.nodes:
+                owners[node] = other.name
+    found = set()
+    for node in net.nodes:
+        for other, _, _ in neighbours(router.grid, node):
+            if other in owners:
+                found.add((*router.grid.place(other), owners[other]))
+    return sorted(found)
+
+
+def unshielded(router, name):
+    """Nodes beside a bias net, across its tracks or diagonal, off placed metal, that carry no shield."""
+    grid = router.grid
+    net = router.nets[name]
+    supply = router.nets[router.supplies[net.polarity]]
+    found = set()
+    for node in net.nodes:
+        layer = grid.place(node)[0]
+        for other, along, across in neighbours(grid, node):
+            if not across and grid.halo[layer]:
+                continue
+            if other in net.nodes or other in supply.nodes or router.node_count[other]:
+                continue
+            found.add(grid.place(other))
+    return sorted(found)
+
+
+def bends(router, name):
+    """(column, row) of every via of a bias net where its line turns."""
+    grid = router.grid
+    net = router.nets[name]
+    turns = []
+    for first, second in net.vias:
+        axes = set()
+        for node in (first, second):
+            for edge in net.wires:
+                if node in edge:
+                    axes.add(ACROSS[grid.place(node)[0]])
+        if axes == {"x", "y"}:
+            turns.append(grid.place(first)[1:])
+    return turns
+
+
+def stacked_case(polarity, supply_first):
+    """A bias line from a met1 pin to a met3 pin, over a stack of both cuts."""
+    supply = {"n": "VSS", "p": "VDD"}[polarity]
+    drawing, router = case()
+    pin(router, "NB", "met1", 4, 6)
+    pin(router, "NB", "met3", 14, 9)
+    pin(router, supply, "met3", 18, 1)
+    if supply_first:
+        router.route(supply, "supply")
+    router.route("NB", "bias", polarity)
+    if not supply_first:
+        router.route(supply, "supply")
+    return drawing, router, supply
+
+
+@pytest.mark.parametrize("make", [shielded_case, stacked_case])
+@pytest.mark.parametrize("polarity", ["n", "p"])
+@pytest.mark.parametrize("supply_first", [False, True])
+def test_bias_line_shielded_at_every_node(make, polarity, supply_first):
+    _, router, _ = make(polarity, supply_first)
+    assert router.nets["NB"].vias
+    assert foreign_beside(router, "NB") == []
+    assert router.exposed("NB") == []
+    assert unshielded(router, "NB") == []
+    router.finish()
+
+
+def test_outer_corner_of_a_bend_shielded():
+    _, router, supply = shielded_case("n", False)
+    grid = router.grid
+    turns = bends(router, "NB")
+    assert turns
+    for column, row in turns:
+        for layer in ("met2", "met3"):
+            diagonals = [grid.node(layer, column + dc, row + dr) for dc in (-1, 1) for dr in (-1, 1)]
+            assert all(node in router.nets[supply].nodes for node in diagonals), (layer, column, row)
+
+
+def test_via_stack_ringed_on_the_middle_layer():
+    _, router, supply = stacked_case("n", False)
+    grid = router.grid
+    middle = [node for node in router.nets["NB"].nodes if grid.place(node)[0] == "met2"]
+    assert middle
+    for node in middle:
+        for other, _, _ in neighbours(grid, node):
+            assert other in router.nets["NB"].nodes or other in router.nets[supply].nodes, grid.place(other)
+
+
+def test_bias_of_only_a_via_is_shielded():
+    drawing, router = case()
+    pin(router, "NB", "met1", 6, 6)
+    pin(router, "NB", "met3", 6, 6)
+    pin(router, "VSS", "met3", 18, 1)
+    router.route("NB", "bias", "n")
+    router.route("VSS", "supply")
+    assert not router.nets["NB"].wires and router.nets["NB"].vias
+    assert router.shields and unshielded(router, "NB") == []
+    router.finish()
+
+
+@pytest.mark.parametrize("order", [("NB", "PB"), ("PB", "NB")])
+def test_n_and_p_bias_on_near_rows_in_either_order(order):
+    drawing, router = case()
+    for net, row in (("NB", 5), ("PB", 8)):
+        pin(router, net, "met3", 3, row)
+        pin(router, net, "met3", 14, row)
+    pin(router, "VSS", "met3", 18, 1)
+    pin(router, "VDD", "met3", 18, 12)
+    polarity = {"NB": "n", "PB": "p"}
+    for net in order:
+        router.route(net, "bias", polarity[net])
+    router.route("VDD", "supply")
+    router.route("VSS", "supply")
+    for net in order:
+        assert foreign_beside(router, net) == [] and router.exposed(net) == []
+        assert unshielded(router, net) == []
+    router.finish()
+
+
+def test_shield_node_taken_by_another_net_fails():
+    drawing, router, supply = shielded_case("n", False)
+    node = min(router.nets[supply].shields)
+    intruder = router._net("A")
+    router.owner[node] = intruder.number
+    intruder.nodes.add(node)
+    layer, column, row = router.grid.place(node)
+    assert foreign_beside(router, "NB") == [(layer, column, row, "A")]
+    assert router.exposed("NB") == [(layer, column, row, "A")]
+    before = shape_count(drawing)
+    with pytest.raises(RouteError, match=r"net NB: net A lies beside it at .* only its shield supply VSS "
+                                         r"may be; terminals pin NB at"):
+        router.finish()
+    assert shape_count(drawing) == before
+
+
+def test_bias_pin_beside_another_pin_refused():
+    drawing, router = case()
+    pin(router, "NB", "met3", 4, 6)
+    pin(router, "NB", "met3", 14, 6)
+    pin(router, "A", "met3", 5, 7)
+    pin(router, "VSS", "met3", 18, 1)
+    bias_fails(router, drawing)
+
+
+def test_exposed_of_a_plain_net_refused():
+    _, router = case()
+    pin(router, "A", "met3", 2, 2)
+    pin(router, "A", "met3", 12, 2)
+    router.route("A")
+    with pytest.raises(RouteError, match="net A is not routed as a bias net"):
+        router.exposed("A")
+
+
+# ------------------------------------------------------------------
+# Inputs refused with a message
+# ------------------------------------------------------------------
+
+INPUTS = tomllib.loads((CASES / "router_inputs.toml").read_text())
+
+
+@pytest.mark.parametrize("entry", INPUTS["pin"], ids=lambda entry: entry["name"])
+def test_pin_coordinates_refused(entry):
+    drawing, router = case()
+    with pytest.raises(RouteError, match=re.escape(entry["says"])):
+        router.pin("NB", "met3", entry["x"], entry["y"])
+    assert "NB" not in router.nets or not router.nets["NB"].pins
+
+
+@pytest.mark.parametrize("entry", INPUTS["length"], ids=lambda entry: entry["name"])
+def test_length_of_an_unknown_net_refused(entry):
+    _, router = case()
+    pin(router, "A", "met3", 2, 2)
+    pin(router, "A", "met3", 12, 2)
+    router.route("A")
+    with pytest.raises(RouteError, match=re.escape(entry["says"])):
+        router.length_um(entry["net"])
+    assert router.length_um("A") == pytest.approx(10 * COLUMN / 1000)
+
+
+@pytest.mark.parametrize("entry", INPUTS["bias"], ids=lambda entry: entry["name"])
+def test_bias_of_one_terminal_refused(entry):
+    drawing, router = case()
+    for layer, column, row in entry["pins"]:
+        pin(router, "NB", layer, column, row)
+    pin(router, "VSS", "met3", 18, 1)
+    with pytest.raises(RouteError, match=re.escape(entry["says"])):
+        router.route("NB", "bias", "n")
+    assert not router.nets["NB"].routed and not router.shields

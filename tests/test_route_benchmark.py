@@ -7,7 +7,7 @@ import pytest
 
 from apposedpairs.primitives.drawing import Box, Drawing
 from apposedpairs.route import Router
-from apposedpairs.route.benchmark import Case, case_table, draw_pins, synthetic_case, synthetic_nets
+from apposedpairs.blocks.route_benchmark import Case, case_table, draw_pins, synthetic_case, synthetic_nets
 from apposedpairs.route.grid import ACROSS, Grid
 
 

@@ -81,13 +81,44 @@ def test_line_length(router):
 
 def test_shields_of_the_bias_line_tied_to_vss(router):
     shields = [shield for shield in router.shields if shield.bias == "NB_S"]
-    assert len(shields) >= 2
+    assert shields
     vss = router.nets["VSS"]
     for shield in shields:
         assert shield.supply == "VSS"
         assert shield.ends and shield.tied == len(shield.ends)
         assert shield.nodes <= vss.nodes
     assert not [shield for shield in router.shields if shield.bias == "NB_U"]
+
+
+def test_nothing_but_vss_beside_the_bias_line(router):
+    grid = router.grid
+    line = router.nets["NB_S"]
+    others = {node: net.name for net in router.nets.values() if net.name not in ("NB_S", "VSS")
+              for node in net.nodes}
+    beside = set()
+    for node in line.nodes:
+        layer, column, row = grid.place(node)
+        for dc in (-1, 0, 1):
+            for dr in (-1, 0, 1):
+                if 0 <= column + dc < grid.columns and 0 <= row + dr < grid.rows:
+                    beside.add(grid.node(layer, column + dc, row + dr))
+    assert len(beside - line.nodes) > 400
+    assert sorted(others[node] for node in beside if node in others) == []
+    assert router.exposed("NB_S") == []
+
+
+def test_shields_at_the_line_ends(router):
+    # the via stacks at both ends are ringed by VSS on every layer they
+    # touch, wherever no device metal of the line or of VSS stands
+    grid = router.grid
+    line, vss = router.nets["NB_S"], router.nets["VSS"]
+    for first, second in line.vias:
+        for node in (first, second):
+            layer, column, row = grid.place(node)
+            for dc in (-1, 1):
+                for dr in (-1, 1):
+                    other = grid.node(layer, column + dc, row + dr)
+                    assert other in vss.nodes or router.node_count[other], (layer, column + dc, row + dr)
 
 
 def test_shields_along_every_wire_of_the_line(router):

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # route/router.py  Shortest-path router with shielded bias lines
 # ------------------------------------------------------------------
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -47,6 +48,7 @@ class Net:
     stubs: list = field(default_factory=list)
     stub_at: dict = field(default_factory=dict)   # access node -> the stub that joins it to its port
     shields: set = field(default_factory=set)     # shield nodes this net carries
+    terminals: list = field(default_factory=list) # names of the terminals it joins
     routed: bool = False
 
 
@@ -72,6 +74,15 @@ def _path_to(before, node):
 def _describe(layer, box):
     x1, y1, x2, y2 = box.um()
     return f"{layer} at ({x1:g}, {y1:g}) to ({x2:g}, {y2:g}) um"
+
+
+def _shifted(plane, row_step, column_step, fill):
+    """plane[row + row_step, column + column_step] at every node, fill past the edge."""
+    rows, columns = plane.shape
+    out = np.full_like(plane, fill)
+    out[max(0, -row_step):rows - max(0, row_step), max(0, -column_step):columns - max(0, column_step)] = \
+        plane[max(0, row_step):rows - max(0, -row_step), max(0, column_step):columns - max(0, -column_step)]
+    return out
 
 
 class Router:
@@ -274,6 +285,9 @@ class Router:
         """A pin of a net at a node, in um; returns its port once drawn."""
         if layer not in LAYERS:
             raise RouteError(f"pin {net} is on {layer}, not on a routing layer ({', '.join(LAYERS)})")
+        for axis, value in (("x", x), ("y", y)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise RouteError(f"pin {net} on {layer}: {axis} = {value!r} must be a finite number of um")
         grid = self.grid
         try:
             x_nm, y_nm = nm(x), nm(y)
@@ -493,6 +507,10 @@ class Router:
         terminals = self._terminals(net)
         if not terminals:
             raise RouteError(f"net {name} has no port and no pin")
+        net.terminals = [terminal.name for terminal in terminals]
+        if kind == "bias" and len(terminals) < 2:
+            raise RouteError(f"bias net {name} has one terminal ({terminals[0].name}); a bias line joins "
+                             f"at least two")
         access = np.zeros(self.grid.size, bool)
         for terminal in terminals:
             access[list(terminal.nodes)] = True
@@ -503,6 +521,8 @@ class Router:
         _, usable = self._free(net, access, blocked)
         if supply is not None:
             usable[:self.wires] &= self._shielded(supply)
+            beside = self._shieldable(net, supply, access)
+            usable &= beside[self.edge_first] & beside[self.edge_second]
         graph = self._graph(usable)
         paths = self._connect(net, terminals, graph)
         for path in paths:
@@ -516,6 +536,62 @@ class Router:
         if kind == "supply":
             self._tie_all(net)
         return net
+
+    def _beside_steps(self, layer):
+        """(column, row) steps to the nodes that shield a node on its layer.
+
+        Across the track and diagonally on both sides; along the track only
+        where the halo leaves the next node free for another net, because
+        elsewhere no other net may come that close anyway.
+        """
+        steps = []
+        for across in (-1, 1):
+            for along in (-1, 0, 1):
+                steps.append((along, across) if ACROSS[layer] == "y" else (across, along))
+        if not self.grid.halo[layer]:
+            steps += [(1, 0), (-1, 0)] if ACROSS[layer] == "y" else [(0, 1), (0, -1)]
+        return steps
+
+    def _beside(self, node, steps=None):
+        """Nodes next to a node on its layer, the diagonals included."""
+        grid = self.grid
+        layer, column, row = grid.place(node)
+        around = steps if steps is not None else [(dc, dr) for dc in (-1, 0, 1) for dr in (-1, 0, 1)
+                                                  if dc or dr]
+        nodes = []
+        for dc, dr in around:
+            if 0 <= column + dc < grid.columns and 0 <= row + dr < grid.rows:
+                nodes.append(grid.node(layer, column + dc, row + dr))
+        return nodes
+
+    def _shieldable(self, net, supply, access):
+        """Nodes a bias net may take: every node beside them can carry its shield.
+
+        Placed metal of the net itself or of its shield supply may stand
+        beside it.  A node on the net's own port piece only needs its
+        neighbours free of other routed nets, because the device's metal
+        around it is the primitive's own.
+        """
+        grid = self.grid
+        free, _ = self._shield_free(supply)
+        own_nodes, _ = self._own_counts(net.name)
+        supply_nodes, _ = self._own_counts(supply.name)
+        placed = self.node_count > 0
+        own_only = placed & (self.node_count - own_nodes - supply_nodes == 0)
+        ok = free | own_only | (self.owner == net.number)
+        others = (self.owner >= 0) & (self.owner != net.number) & (self.owner != supply.number)
+        result = np.ones(grid.size, bool)
+        for level, layer in enumerate(LAYERS):
+            span = slice(level * grid.per_layer, (level + 1) * grid.per_layer)
+            shape = (grid.rows, grid.columns)
+            plane, taken, port = ok[span].reshape(shape), others[span].reshape(shape), access[span].reshape(shape)
+            line = np.ones(shape, bool)
+            entry = np.ones(shape, bool)
+            for column_step, row_step in self._beside_steps(layer):
+                line &= _shifted(plane, row_step, column_step, False)
+                entry &= ~_shifted(taken, row_step, column_step, False)
+            result[span] = np.where(port, entry, line).ravel()
+        return result
 
     def _shielded(self, supply):
         """Wires that have free shield tracks on both sides."""
@@ -576,32 +652,36 @@ class Router:
     # Shields
     # ------------------------------------------------------------------
 
-    def _side_wires(self, edge):
-        """(first, second) one track away on each side of a wire."""
-        layer, column, row = self.grid.place(edge[0])
-        index = self._wire_index(layer, column, row)
-        sides = []
-        for side in range(2):
-            if self.side_first[side, index] >= 0:
-                sides.append((int(self.side_first[side, index]), int(self.side_second[side, index])))
-        return sides
-
     def _place_shields(self, bias, supply):
+        """Shield every node of a bias line on its layer, beside wires, via stacks and bends."""
         grid = self.grid
-        nodes, wires = set(), set()
-        for edge in bias.wires:
-            for first, second in self._side_wires(edge):
-                nodes |= {first, second}
-                wires.add((first, second))
-        nodes -= bias.nodes
-        wires = {wire for wire in wires if wire[0] in nodes and wire[1] in nodes}
-        vias = set()
+        free, wire_free = self._shield_free(supply)
+        nodes = set()
+        for node in sorted(bias.nodes):
+            layer = grid.place(node)[0]
+            for other in self._beside(node, self._beside_steps(layer)):
+                if other in bias.nodes:
+                    continue
+                owner = int(self.owner[other])
+                if owner >= 0 and owner != supply.number:
+                    _, column, row = grid.place(other)
+                    raise RouteError(f"net {bias.name}: no shield can be placed at ({grid.x(column) / 1000:g}, "
+                                     f"{grid.y(row) / 1000:g}) um on {layer}, which net {self._name_of(owner)} "
+                                     f"takes; terminals {' and '.join(bias.terminals)}")
+                if free[other]:
+                    nodes.add(other)
+        wires, vias = set(), set()
         for node in nodes:
-            level = LAYERS.index(grid.place(node)[0])
-            if level + 1 < len(LAYERS):
-                upper = node + grid.per_layer
-                if upper in nodes:
-                    vias.add((node, upper))
+            layer, column, row = grid.place(node)
+            following = (column + 1, row) if ACROSS[layer] == "y" else (column, row + 1)
+            index = self._wire_index(layer, column, row)
+            if 0 <= following[0] < grid.columns and 0 <= following[1] < grid.rows and index >= 0:
+                nxt = grid.node(layer, *following)
+                if nxt in nodes and wire_free[index]:
+                    wires.add((node, nxt))
+            level = LAYERS.index(layer)
+            if level + 1 < len(LAYERS) and node + grid.per_layer in nodes:
+                vias.add((node, node + grid.per_layer))
         self.owner[list(nodes)] = supply.number
         supply.nodes |= nodes
         supply.wires |= wires
@@ -719,6 +799,13 @@ class Router:
         for net in self.nets.values():
             if net.pins and not net.routed:
                 raise RouteError(f"net {net.name} has pins but is not routed")
+        for net in self.nets.values():
+            if net.kind == "bias":
+                for layer, column, row, other in self.exposed(net.name)[:1]:
+                    raise RouteError(f"net {net.name}: net {other} lies beside it at ({grid.x(column) / 1000:g}, "
+                                     f"{grid.y(row) / 1000:g}) um on {layer}, where only its shield supply "
+                                     f"{self.supplies[net.polarity]} may be; terminals "
+                                     f"{' and '.join(net.terminals)}")
         shapes, lone, pins = [], [], []
         for net in self.nets.values():
             alone = self._lone_nodes(net)
@@ -787,10 +874,33 @@ class Router:
     # Figures
     # ------------------------------------------------------------------
 
+    def _known(self, name):
+        if not isinstance(name, str) or name not in self.nets:
+            raise RouteError(f"no net {name!r} in this router")
+        return self.nets[name]
+
+    def exposed(self, name):
+        """(layer, column, row, net) of every node next to a bias net on its layer, diagonals
+        included, that carries a net other than its own and its shield supply."""
+        net = self._known(name)
+        if net.kind != "bias":
+            raise RouteError(f"net {name} is not routed as a bias net")
+        allowed = {net.number}
+        supply = self.nets.get(self.supplies[net.polarity])
+        if supply is not None:
+            allowed.add(supply.number)
+        found = set()
+        for node in net.nodes:
+            for other in self._beside(node):
+                owner = int(self.owner[other])
+                if owner >= 0 and owner not in allowed:
+                    found.add((*self.grid.place(other), self._name_of(owner)))
+        return sorted(found)
+
     def length_um(self, name):
         """Wire length of a net in um, vias aside."""
         grid = self.grid
-        net = self.nets[name]
+        net = self._known(name)
         total = 0
         for first, _ in net.wires:
             total += grid.along_pitch(grid.place(first)[0])

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# route/benchmark.py  Routing time and grid size of the router
+# blocks/route_benchmark.py  Routing time and grid size of the router
 # ------------------------------------------------------------------
 import contextlib
 import importlib.metadata
@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from apposedpairs.blocks.routed_bias import routed_bias
 from apposedpairs.primitives.drawing import Box, Drawing
 from apposedpairs.route.grid import LAYERS, Grid
 from apposedpairs.route.router import RouteError, Router, SUPPLIES
@@ -102,8 +103,6 @@ def _layout():
 # ------------------------------------------------------------------
 
 def bias_cell_case():
-    from apposedpairs.blocks.routed_bias import routed_bias
-
     layout = _layout()
     with stopwatch() as (spent, calls):
         start = time.perf_counter()

@@ -103,7 +103,7 @@ the other cells by `make layouts`; the row routed_shield_ratio holds its shielde
 coupling to the signal net beside it to a tenth of the unshielded copy's, read from the
 extracted netlist by `python3 -m apposedpairs.checks.coupling`. The document apposedpairs routing
 (in `doc`) gives the grid, the refusals and the router's cost (`python3 -m
-apposedpairs.route.benchmark`).
+apposedpairs.blocks.route_benchmark`).
 
 ## 5. Tools
 
@@ -127,8 +127,8 @@ are older, and the project has not been run with them.
 |---|---|
 | `apposedpairs/tech` | layers, rule values with the kit's rule names, upper bounds on sizes and counts, 5 nm grid |
 | `apposedpairs/primitives` | MOS finger device, guard rings, common-centroid pair, interdigitated arrays and current mirrors, poly-resistor and MiM capacitor arrays |
-| `apposedpairs/route` | track grid, router and shields, and the router's benchmark |
-| `apposedpairs/blocks` | cells assembled from primitives and the router (`routed_bias`) |
+| `apposedpairs/route` | track grid, router and shields |
+| `apposedpairs/blocks` | cells assembled from primitives and the router (`routed_bias`), and the router's benchmark |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
 | `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic, bias corner report |
 | `apposedpairs/checks` | hand model against ngspice, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair, coupling of the routed bias lines |
