@@ -1,15 +1,22 @@
 # ------------------------------------------------------------------
 # tests/test_guard_ring_check.py  Guard-ring check on built pairs
 # ------------------------------------------------------------------
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
 import klayout.db as kdb
 import pytest
 
+from apposedpairs import tech
 from apposedpairs.build import label_ports
 from apposedpairs.checks.centroid import CheckError
-from apposedpairs.checks.guard_ring import check, main
+from apposedpairs.checks.guard_ring import allowances, check, main, row_gaps
 from apposedpairs.primitives.common_centroid import common_centroid_pair
 from apposedpairs.primitives.drawing import Box, Drawing
-from apposedpairs.primitives.guard_ring import guard_ring, ring_around
+from apposedpairs.primitives.guard_ring import RING_WIDTH, guard_ring, ring_around
 from apposedpairs.primitives.interdigitated import current_mirror, interdigitated_array
 from conftest import CASES, ROOT, new_layout
 
@@ -121,6 +128,8 @@ def test_pair_in_its_ring(normal, capsys):
     out = capsys.readouterr().out.splitlines()
     assert out[-1] == f"{WHERE}: PASS"
     assert out[0].startswith(f"{WHERE}: 16 gates on INN, INP inside the n-tap ring at ")
+    assert out[1] == (f"{WHERE}: cuts on the left, right, bottom and top sides: "
+                      "licon 25 25 48 48, mcon 23 23 45 45")
 
 
 def test_gates_given(normal, tmp_path):
@@ -181,6 +190,250 @@ def test_implant_gap_leaves_no_kind(tmp_path):
     gds = written(cut(pair(), ["nsdm"], "right"), tmp_path / "pair.gds")
     message = failure(gds, DESIGN)
     assert "neither an n-tap nor a p-tap" in message
+
+
+# ------------------------------------------------------------------
+# Contact rows
+# ------------------------------------------------------------------
+
+ALLOWED = {
+    # row: between two cuts, from a side's end (um)
+    "licon": (0.175, 0.275),
+    "mcon":  (0.195, 0.285),
+}
+AXIS = {"left": "y", "right": "y", "bottom": "x", "top": "x"}
+
+
+def ring_boxes(drawing):
+    """Outer and inner edges of the pair's ring tap, nm."""
+    cell = drawing.layout.cell(f"{drawing.name}_ring")
+    outer = kdb.Region(cell.shapes(drawing.layer("tap"))).bbox()
+    return cell, outer, outer.enlarged(-RING_WIDTH, -RING_WIDTH)
+
+
+def edit_row(drawing, row, side, change):
+    """Replace the cuts of one row on one side of the pair's ring by change(cuts)."""
+    cell, _, inner = ring_boxes(drawing)
+    on_side = {"left":   lambda point: point.x < inner.left,
+               "right":  lambda point: point.x > inner.right,
+               "bottom": lambda point: point.y < inner.bottom,
+               "top":    lambda point: point.y > inner.top}[side]
+    shapes = cell.shapes(drawing.layer(row))
+    boxes = [shape.box for shape in shapes.each()]
+    cuts = sorted((box for box in boxes if on_side(box.center())),
+                  key=lambda box: (box.left, box.bottom))
+    assert len(cuts) > 4
+    kept = [box for box in boxes if not on_side(box.center())]
+    shapes.clear()
+    for box in kept + list(change(cuts)):
+        shapes.insert(box)
+    return drawing
+
+
+def along(box, side):
+    return (box.bottom, box.top) if AXIS[side] == "y" else (box.left, box.right)
+
+
+def shifted(box, side, distance):
+    return box.moved(0, distance) if AXIS[side] == "y" else box.moved(distance, 0)
+
+
+def lacks(side, row, start, stop, whole=False, end=False):
+    """The problem of a row that is open from start to stop (nm)."""
+    size = "the whole side" if whole else f"a gap of {(stop - start) / 1000:.3f} um"
+    allowed = ALLOWED[row][1 if whole or end else 0]
+    return (f"its {side} side lacks {row} cuts from {AXIS[side]} = {start / 1000:.3f} to "
+            f"{stop / 1000:.3f} um, {size}, where at most {allowed:.3f} um is allowed")
+
+
+def ring_failure(gds, *problems):
+    """The check fails the pair's one ring for exactly these problems."""
+    result = only(check(gds, DESIGN))
+    box = result.enclosures[0].describe()
+    assert result.failures == [f"ring of input_pair on VDD: the tap ring at {box} encloses it, but "
+                               + " and ".join(problems)]
+
+
+@pytest.mark.parametrize("row", ["licon", "mcon"])
+def test_allowances(row):
+    assert tuple(round(value * 0.001, 3) for value in allowances(row, 0.001)) == ALLOWED[row]
+
+
+GAPS_FOUND = [
+    # spans, open stretches beyond 50 between and 100 at the ends of 0 to 1000
+    ([(100, 200), (250, 350), (400, 500), (550, 650), (700, 800), (850, 900)], []),
+    ([(101, 200), (250, 350), (400, 500), (550, 650), (700, 800), (850, 900)], [(0, 101, 100)]),
+    ([(100, 200), (250, 350), (400, 500), (550, 650), (700, 800), (850, 899)], [(899, 1000, 100)]),
+    ([(100, 200), (251, 350), (400, 500), (550, 650), (700, 800), (850, 900)], [(200, 251, 50)]),
+    ([(100, 200), (260, 350), (400, 500), (550, 650), (770, 800), (850, 900)],
+     [(200, 260, 50), (650, 770, 50)]),
+    ([(100, 200), (320, 350), (400, 500), (550, 650), (710, 800), (850, 900)],
+     [(200, 320, 50), (650, 710, 50)]),
+    ([(850, 900), (100, 200), (250, 350), (400, 500), (550, 650), (700, 800)], []),
+    ([(100, 300), (200, 400), (450, 900)], []),
+    ([], [(0, 1000, 100)]),
+]
+
+
+@pytest.mark.parametrize("spans, gaps", GAPS_FOUND)
+def test_row_gaps(spans, gaps):
+    assert row_gaps(spans, 0, 1000, 50, 100) == gaps
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+@pytest.mark.parametrize("row", ["licon", "mcon"])
+def test_row_missing(tmp_path, capsys, row, side):
+    drawing = edit_row(pair(), row, side, lambda cuts: [])
+    gds = written(drawing, tmp_path / "pair.gds")
+    _, _, inner = ring_boxes(drawing)
+    start, stop = (inner.bottom, inner.top) if AXIS[side] == "y" else (inner.left, inner.right)
+    ring_failure(gds, lacks(side, row, start, stop, whole=True))
+    assert main([str(gds), str(DESIGN)]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith(f"{WHERE}: the tap ring at ")
+    assert out[0].endswith(lacks(side, row, start, stop, whole=True))
+    assert out[-1] == f"{WHERE}: FAIL"
+
+
+@pytest.mark.parametrize("side", ["right", "top"])
+@pytest.mark.parametrize("row", ["licon", "mcon"])
+def test_cut_missing_mid_row(tmp_path, row, side):
+    removed = {}
+
+    def change(cuts):
+        middle = len(cuts) // 2
+        removed["gap"] = (along(cuts[middle - 1], side)[1], along(cuts[middle + 1], side)[0])
+        return cuts[:middle] + cuts[middle + 1:]
+
+    gds = written(edit_row(pair(), row, side, change), tmp_path / "pair.gds")
+    start, stop = removed["gap"]
+    assert stop - start == {"licon": 510, "mcon": 550}[row]
+    ring_failure(gds, lacks(side, row, start, stop))
+
+
+@pytest.mark.parametrize("row", ["licon", "mcon"])
+def test_first_cut_missing(tmp_path, row):
+    ends = {}
+
+    def change(cuts):
+        ends["stop"] = cuts[1].bottom
+        return cuts[1:]
+
+    drawing = edit_row(pair(), row, "left", change)
+    gds = written(drawing, tmp_path / "pair.gds")
+    _, _, inner = ring_boxes(drawing)
+    ring_failure(gds, lacks("left", row, inner.bottom, ends["stop"], end=True))
+
+
+@pytest.mark.parametrize("side", ["right", "bottom"])
+@pytest.mark.parametrize("row", ["licon", "mcon"])
+@pytest.mark.parametrize("shift", [5, 10])
+def test_gap_at_allowance(tmp_path, row, side, shift):
+    # the upper half of the row moves away from the lower half by one or two grid steps
+    cuts = []
+
+    def change(drawn):
+        middle = len(drawn) // 2
+        cuts.extend(drawn[:middle] + [shifted(box, side, shift) for box in drawn[middle:]])
+        return cuts
+
+    drawing = edit_row(pair(), row, side, change)
+    gds = written(drawing, tmp_path / "pair.gds")
+    middle = len(cuts) // 2
+    start, stop = along(cuts[middle - 1], side)[1], along(cuts[middle], side)[0]
+    space = {"licon": 170, "mcon": 190}[row]
+    assert stop - start == space + shift
+    if shift == 5:
+        assert only(check(gds, DESIGN)).passed
+    else:
+        ring_failure(gds, lacks(side, row, start, stop))
+
+
+def test_gaps_on_two_sides_and_rows(tmp_path):
+    drawing = edit_row(pair(), "mcon", "right", lambda cuts: [])
+    drawing = edit_row(drawing, "licon", "bottom", lambda cuts: cuts[:3] + cuts[4:])
+    gds = written(drawing, tmp_path / "pair.gds")
+    message = failure(gds, DESIGN)
+    assert "its bottom side lacks licon cuts from x = " in message
+    assert "its right side lacks mcon cuts from y = " in message
+    assert message.index("licon") < message.index("mcon")
+    assert "left" not in message and "top" not in message
+
+
+@pytest.mark.parametrize("layers", [("licon",), ("mcon",), ("licon", "mcon")])
+def test_no_cuts(tmp_path, capsys, layers):
+    drawing = pair()
+    for cell in drawing.layout.each_cell():
+        for layer in layers:
+            cell.shapes(drawing.layer(layer)).clear()
+    gds = written(drawing, tmp_path / "pair.gds")
+    message = (f"cell {CELL} has no {layers[0]} {tech.LAYERS[layers[0]]}, "
+               "so no ring has its contact rows")
+    with pytest.raises(CheckError, match=re.escape(message)):
+        check(gds, DESIGN)
+    assert main([str(gds), str(DESIGN)]) == 1
+    captured = capsys.readouterr()
+    assert captured.err.startswith(f"{WHERE}: ") and len(captured.err.splitlines()) == 1
+    assert captured.err.endswith(f"{message}\n")
+    assert captured.out == f"{WHERE}: FAIL\n"
+
+
+@pytest.mark.parametrize("stub", ["outside", "inside"])
+def test_tap_not_a_frame(tmp_path, stub):
+    drawing = pair()
+    cell, outer, inner = ring_boxes(drawing)
+    middle = outer.center().y
+    if stub == "outside":
+        box = kdb.Box(outer.right, middle - 200, outer.right + 100, middle + 200)
+    else:
+        box = kdb.Box(inner.right - 100, middle - 200, inner.right, middle + 200)
+    cell.shapes(drawing.layer("tap")).insert(box)
+    gds = written(drawing, tmp_path / "pair.gds")
+    ring_failure(gds, "its tap is not a rectangle with one rectangular hole, "
+                      "so its sides are not defined")
+
+
+# ------------------------------------------------------------------
+# The mcon_right fault on a copy of the project
+# ------------------------------------------------------------------
+
+RINGED = sorted(path.name.removesuffix(".design.toml")
+                for path in (ROOT / "cells").glob("*.design.toml")
+                if "ring" in tomllib.loads(path.read_text()))
+
+
+def test_mcon_right_fault(tmp_path):
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".git", "__pycache__"))
+    patch = ROOT / "tests" / "faults" / "mcon_right.patch"
+    assert patch.read_text().startswith("Deliberate test bug: ")
+    assert len(RINGED) == 5
+
+    for stage in ("clean", "faulty"):
+        if stage == "faulty":
+            patched = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy,
+                                     capture_output=True, text=True)
+            assert patched.returncode == 0, patched.stdout + patched.stderr
+        built = subprocess.run([sys.executable, "-m", "apposedpairs.build", "cells/primitives.toml",
+                                "--out", "build"],
+                               cwd=copy, capture_output=True, text=True, timeout=300)
+        assert built.returncode == 0, built.stdout + built.stderr
+        for cell in RINGED:
+            done = subprocess.run([sys.executable, "-m", "apposedpairs.checks.guard_ring",
+                                   f"build/gds/{cell}.gds", f"cells/{cell}.design.toml"],
+                                  cwd=copy, capture_output=True, text=True, timeout=300)
+            lines = done.stdout.splitlines()
+            if stage == "clean":
+                assert done.returncode == 0, done.stdout + done.stderr
+                continue
+            assert done.returncode == 1, done.stdout + done.stderr
+            assert done.stderr == ""
+            assert len(lines) == 2
+            assert lines[-1].startswith(f"guard_ring: cell {cell}, ring of ")
+            assert lines[-1].endswith(": FAIL")
+            assert "encloses it, but its right side lacks mcon cuts from y = " in lines[0]
+            assert "the whole side, where at most 0.285 um is allowed" in lines[0]
+            assert "licon" not in lines[0]
 
 
 # ------------------------------------------------------------------
