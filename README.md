@@ -88,7 +88,12 @@ file, or when two members' area-weighted centroids differ by more than half a pi
 count; a tolerance given with `--tolerance` must be in um and below one pitch over the count.
 The guard-ring check fails when no closed tap ring on the right supply, strapped in li1 and
 met1, encloses the named group's gates, and refuses a ring of a group that the file does not
-define. Every line either check prints names the cell and the group.
+define. It also fails when a side of that ring lacks its row of licon cuts on the tap or its
+row of mcon cuts on the li1 strap. Two cuts of a row may be at most the rule space plus 5 nm
+apart, and the end cuts at most 0.1 um plus half the rule pitch plus 5 nm from the ends of
+their side, which leaves room for the ring generator's grid rounding and corner clearance.
+The failing line gives the side, the row and the gap's position in um. Every line either
+check prints names the cell and the group.
 
 `make layouts` draws the cell table of `cells/primitives.toml` into `build/gds` and
 `build/netlist`, after removing the GDS and netlists of an earlier build, so a check or a
