@@ -3,11 +3,13 @@
 # ------------------------------------------------------------------
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy
 import pytest
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 from apposedpairs.checks import allowance
 from apposedpairs.checks.allowance import PM_MIN, UGB_MIN, AllowanceError, Loop, Row
@@ -439,6 +441,20 @@ def test_corner_without_temperature(tmp_path, capsys, monkeypatch):
     assert (code, out) == (1, "")
     assert err == f"allowance: a corner of {limits} lacks temp\n"
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("case, name, temp", [("corners_temp_150.toml", "ff_125_3v6", 150),
+                                             ("corners_temp_m40p01.toml", "ss_m40_3v0", -40.01)])
+def test_command_refuses_a_corner_temperature(tmp_path, case, name, temp):
+    limits = CASES / case
+    result = subprocess.run([sys.executable, "-m", "apposedpairs.checks.allowance", "--limits", str(limits),
+                             "--tables", str(tmp_path / "gmid"), "--runs", str(tmp_path / "runs"),
+                             "--out", str(tmp_path / "allowance.rst")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == (f"allowance: corner {name} of {limits}: temp = {temp} C is outside -40 to 125 C "
+                             "(the span of the locked corners, as the kit's models give no range)\n")
+    assert not (tmp_path / "runs").exists() and not (tmp_path / "allowance.rst").exists()
 
 
 def test_missing_tables(tmp_path, capsys):

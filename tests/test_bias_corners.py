@@ -2,6 +2,8 @@
 # tests/test_bias_corners.py  Bias corner report, limit and inputs
 # ------------------------------------------------------------------
 import math
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -193,6 +195,11 @@ def test_check_without_typical():
     ("corners_vdd_5v01.toml", f"corner {FAST} of {{}} gives vdd = 5.01 V"),
     ("corners_res_hi.toml", f"corner {SLOW} of {{}} gives res = 'hi'; the kit's corners are high and low"),
     ("corners_temp_27c.toml", f"corner {TT} of {{}} gives temp = '27C', not a temperature in C"),
+    ("corners_temp_m100.toml", f"corner {SLOW} of {{}}: temp = -100 C is outside -40 to 125 C"),
+    ("corners_temp_m40p01.toml", f"corner {SLOW} of {{}}: temp = -40.01 C is outside -40 to 125 C"),
+    ("corners_temp_150.toml", f"corner {FAST} of {{}}: temp = 150 C is outside -40 to 125 C"),
+    ("corners_temp_200.toml", f"corner {FAST} of {{}}: temp = 200 C is outside -40 to 125 C"),
+    ("corners_temp_125p01.toml", f"corner {FAST} of {{}}: temp = 125.01 C is outside -40 to 125 C"),
     ("corners_no_tt.toml", f"limits file {{}} has no corner {TT}, whose supply current the report quotes"),
     ("corners_no_iq.toml", "limits file {} has no spec row iq"),
     ("corners_iq_ma.toml", "spec row iq of {} is in mA, not uA"),
@@ -223,6 +230,28 @@ def test_supply_limit_refused(tmp_path, old, new, message):
     limits.write_text(GOOD.read_text().replace(old, new, 1))
     with pytest.raises(spice.SpiceError, match=f"spec row iq of {limits} {message}"):
         bias_corners.supply_limit(limits)
+
+
+@pytest.mark.parametrize("case, name, temp", [("corners_temp_200.toml", FAST, 200),
+                                             ("corners_temp_m100.toml", SLOW, -100)])
+def test_command_refuses_a_corner_temperature(tmp_path, case, name, temp):
+    limits = CASES / case
+    result = subprocess.run([sys.executable, "-m", "apposedpairs.sizing.bias_corners", "--limits", str(limits),
+                             "--tables", str(tmp_path / "gmid"), "--runs", str(tmp_path / "runs"),
+                             "--out", str(tmp_path / "report.rst")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == (f"bias corners: corner {name} of {limits}: temp = {temp} C is outside -40 to "
+                             "125 C (the span of the locked corners, as the kit's models give no range)\n")
+    assert not (tmp_path / "runs").exists() and not (tmp_path / "report.rst").exists()
+
+
+def test_corners_at_the_temperature_bounds(tmp_path, capsys, stubbed):
+    good_figures(stubbed)
+    temps = sorted(corner["temp"] for corner in spice.corners(GOOD).values())
+    assert (temps[0], temps[-1]) == (-40, 125)
+    code, out, err, report = run_main(capsys, tmp_path)
+    assert (code, err) == (0, "")
 
 
 def test_limits_file_is_a_directory(tmp_path, capsys):

@@ -163,6 +163,19 @@ def test_resistor_too_long():
         opamp.resistor_length(1.01 * opamp.resistor_value(500.0))
 
 
+def test_resistor_at_the_shortest_strip():
+    shortest = tech.rule("xres.l_min")
+    assert opamp.resistor_length(opamp.resistor_value(shortest)) == shortest
+    with pytest.raises(SizingError, match=rf"is below a resistor of {shortest} um \(poly\.1a"):
+        opamp.resistor_length(0.999 * opamp.resistor_value(shortest))
+
+
+def test_resistor_bounds_from_the_rules(monkeypatch):
+    monkeypatch.setitem(tech.RULES, "xres.l_min", (2.0, "nokit rule"))
+    with pytest.raises(SizingError, match=r"below a resistor of 2\.0 um \(nokit rule\)"):
+        opamp.resistor_length(opamp.resistor_value(2.0) * 0.999)
+
+
 def test_resistor_value_with_temperature():
     head, body = opamp.resistor.head_and_body(26.075, 1.41)
     assert opamp.resistor_value(26.075, "typ", 25) == pytest.approx(2 * head + body, rel=1e-12)

@@ -5,6 +5,7 @@ import shutil
 
 import pytest
 
+from apposedpairs import tech
 from apposedpairs.sizing import resistor
 from apposedpairs.sizing.resistor import ModelError
 
@@ -172,10 +173,72 @@ def test_missing_subckt(kit_copy):
     (lambda: resistor.resistance(10, 1.41, 27, corner="nokit"), "unknown corner 'nokit'"),
     (lambda: resistor.resistance(0, 1.41, 27),                  "length = 0 um"),
     (lambda: resistor.resistance(10, -1, 27),                   "width = -1 um"),
-    (lambda: resistor.resistance(0.05, 1.41, 27),               "no body"),
     (lambda: resistor.ratio(float("nan")),                      "temp_c = nan"),
     (lambda: resistor.ratio(-300),                              "temp_c = -300"),
 ])
 def test_bad_input(call, message):
     with pytest.raises(ValueError, match=message):
         call()
+
+
+def test_no_body_left(kit_copy):
+    _, directory = kit_copy
+    edit(directory / resistor.MODELS, "leff = {l-0.0592}", "leff = {l-10}")
+    with pytest.raises(ValueError, match="length = 1 um leaves no body"):
+        resistor.head_and_body(1, 1.41, directory=directory)
+
+
+# ------------------------------------------------------------------
+# Temperature and length bounds
+# ------------------------------------------------------------------
+
+RANGE = r"is outside -40 to 125 C \(the span of the locked corners"
+
+
+@pytest.mark.parametrize("temp", [1000, 300, 125.01, -40.01, -100])
+def test_ratio_outside_the_model_range(temp):
+    with pytest.raises(tech.RuleError, match=f"^temp_c = {temp:g} C {RANGE}"):
+        resistor.ratio(temp)
+    with pytest.raises(tech.RuleError, match=f"^temp_c = {temp:g} C {RANGE}"):
+        resistor.resistance(10, 1.41, temp)
+
+
+@pytest.mark.parametrize("temp", [125, -40, 124.99, -39.99])
+def test_ratio_inside_the_model_range(temp):
+    assert 0.7 < resistor.ratio(temp) < 1.2
+    assert resistor.resistance(10, 1.41, temp) > 0
+
+
+def test_temperature_range_from_the_technology_module(monkeypatch):
+    monkeypatch.setattr(tech, "TEMPERATURE", (0.0, 100.0, "nokit range"))
+    assert resistor.ratio(100) == pytest.approx(1 + TC1 * 75 + TC2 * 75 ** 2)
+    with pytest.raises(tech.RuleError, match=r"temp_c = 100\.01 C is outside 0 to 100 C \(nokit range\)"):
+        resistor.ratio(100.01)
+
+
+@pytest.mark.parametrize("length, message", [
+    (0.2,     r"length = 0\.2 um is below 0\.51 um \(poly\.1a for P\+ poly resistors"),
+    (0.5,     r"length = 0\.5 um is below 0\.51 um"),
+    (0.509,   r"length = 0\.509 um is below 0\.51 um"),
+    (500.001, r"length = 500\.001 um is above 500\.0 um \(longest body"),
+    (0.05,    r"length = 0\.05 um is below 0\.51 um"),
+    (True,    r"length = True is not a number of um"),
+])
+def test_length_outside_the_rules(length, message):
+    with pytest.raises(tech.RuleError, match=message):
+        resistor.head_and_body(length, 1.41)
+    with pytest.raises(tech.RuleError, match=message):
+        resistor.resistance(length, 1.41, 27)
+
+
+@pytest.mark.parametrize("length", [0.51, 0.5125, 500.0])
+def test_length_inside_the_rules(length):
+    head, body = resistor.head_and_body(length, 1.41)
+    assert head > 0 and body > 0
+
+
+def test_length_bound_from_the_technology_module(monkeypatch):
+    monkeypatch.setitem(tech.RULES, "xres.l_min", (1.0, "nokit rule"))
+    resistor.head_and_body(1.0, 1.41)
+    with pytest.raises(tech.RuleError, match=r"length = 0\.99 um is below 1\.0 um \(nokit rule\)"):
+        resistor.head_and_body(0.99, 1.41)

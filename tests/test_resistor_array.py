@@ -9,7 +9,8 @@ import klayout.db as kdb
 import pytest
 
 from apposedpairs import tech
-from apposedpairs.primitives.resistor_array import check, resistance, resistor_array, schematic
+from apposedpairs.primitives.resistor_array import check, resistor_array, schematic
+from apposedpairs.sizing.resistor import array_resistance
 from conftest import ROOT, flatten, new_layout
 
 # Hand figures of the kit's model at the typical corner
@@ -212,7 +213,7 @@ def test_bad_sizes(change, message):
         draw(**sizes)
     if "dummies" not in change:
         with pytest.raises(tech.RuleError, match=message):
-            resistance(sizes["w"], sizes["l"], sizes["units"], sizes["connection"])
+            array_resistance(sizes["w"], sizes["l"], sizes["units"], sizes["connection"])
         with pytest.raises(tech.RuleError, match=message):
             schematic("array", sizes["w"], sizes["l"], sizes["units"], sizes["connection"])
 
@@ -220,6 +221,16 @@ def test_bad_sizes(change, message):
 def test_least_sizes_pass():
     check(0.35, 0.51, 1, "parallel", 0)
     assert flatten(draw(w=0.35, l=0.51, units=1, dummies=0), "polyres").count() == 1
+
+
+def test_drawing_and_model_share_the_length_rule(monkeypatch):
+    monkeypatch.setitem(tech.RULES, "xres.l_min", (1.0, "nokit rule"))
+    check(1.41, 1.0, 1, "series")
+    for refuse in (lambda: check(1.41, 0.995, 1, "series"),
+                   lambda: array_resistance(1.41, 0.995, 1, "series"),
+                   lambda: draw(l=0.995)):
+        with pytest.raises(tech.RuleError, match=r"l = 0\.995 um is below 1\.0 um \(nokit rule\)"):
+            refuse()
 
 
 def test_largest_sizes_pass():
@@ -258,16 +269,16 @@ def test_value_by_hand():
     # body 2000 * 9.2608 / 1.354 = 13679.17, head 188.2 / 2.764 = 68.09
     unit = hand_unit(1.41, 9.32)
     assert unit == pytest.approx(13815.35, abs=0.01)
-    assert resistance(1.41, 9.32, 1, "series") == pytest.approx(unit, rel=0.01)
-    assert resistance(1.41, 9.32, 4, "series") == pytest.approx(4 * unit, rel=0.01)
-    assert resistance(1.41, 9.32, 4, "parallel") == pytest.approx(unit / 4, rel=0.01)
+    assert array_resistance(1.41, 9.32, 1, "series") == pytest.approx(unit, rel=0.01)
+    assert array_resistance(1.41, 9.32, 4, "series") == pytest.approx(4 * unit, rel=0.01)
+    assert array_resistance(1.41, 9.32, 4, "parallel") == pytest.approx(unit / 4, rel=0.01)
 
 
 def test_narrow_strip_crowding_by_hand():
     # below 0.69 um the model takes 0.0672 * (0.69 - w) more off weff
     weff = 0.35 - WIDTH_OFFSET - 0.0672 * (0.69 - 0.35)
     unit = SHEET * (2.0 - LENGTH_OFFSET) / weff + 2 * HEAD / (weff + 1.41)
-    assert resistance(0.35, 2.0, 1, "series") == pytest.approx(unit, rel=0.01)
+    assert array_resistance(0.35, 2.0, 1, "series") == pytest.approx(unit, rel=0.01)
 
 
 # The sign-off windows are the op-amp sizing's Rbias (55.28 kohm) and
@@ -281,7 +292,7 @@ def test_cells_in_their_signoff_windows():
     assert sorted(windows) == ["rbias_4s", "rc_2p"]
     for entry in cells:
         low, high = windows[entry["name"]]
-        value = resistance(entry["w"], entry["l"], entry["units"], entry["connection"]) / 1e3
+        value = array_resistance(entry["w"], entry["l"], entry["units"], entry["connection"]) / 1e3
         assert low < value < high, entry["name"]
 
 
@@ -291,19 +302,19 @@ def test_cells_in_their_signoff_windows():
 ])
 def test_cell_lengths_nearest_on_the_grid(units, connection, l, value):
     # values of the cells as drawn at w = 1 um before the fixed widths
-    error = abs(resistance(1.41, l, units, connection) - value)
+    error = abs(array_resistance(1.41, l, units, connection) - value)
     for neighbour in (l - tech.GRID, l + tech.GRID):
-        assert error < abs(resistance(1.41, round(neighbour, 3), units, connection) - value)
+        assert error < abs(array_resistance(1.41, round(neighbour, 3), units, connection) - value)
 
 
 def test_value_follows_corner():
-    low, typ, high = (resistance(1.41, 9.32, 4, "series", corner) for corner in ("low", "typ", "high"))
+    low, typ, high = (array_resistance(1.41, 9.32, 4, "series", corner) for corner in ("low", "typ", "high"))
     assert low < typ < high
 
 
 def test_unknown_corner():
     with pytest.raises(ValueError, match="unknown corner 'nokit'"):
-        resistance(1.41, 9.32, 4, "series", "nokit")
+        array_resistance(1.41, 9.32, 4, "series", "nokit")
 
 
 # ------------------------------------------------------------------

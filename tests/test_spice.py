@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 from conftest import CASES
 
+from apposedpairs import tech
 from apposedpairs.sizing import gmid, spice
 from apposedpairs.sizing.spice import SpiceError
 
@@ -101,7 +102,6 @@ def test_corner_supply_edges(tmp_path, vdd, passed):
     ("vdd     = true", "vdd = True, not a number of volts"),
     ("vdd     = nan", "vdd = nan, not a number of volts"),
     ('temp    = "27C"', "temp = '27C', not a temperature in C"),
-    ("temp    = -273.15", "temp = -273.15, not a temperature in C"),
     ("temp    = inf", "temp = inf, not a temperature in C"),
     ('process = 3', "process = 3, not a model section name"),
     ('params  = 2', "params = 2, not a table"),
@@ -114,6 +114,45 @@ def test_corner_garbled_value(tmp_path, line, message):
     path = write(tmp_path / "limits.toml", LIMITS.replace(old, line, 1))
     with pytest.raises(SpiceError, match=f"corner tt_27_3v3 of {path} gives {message}"):
         spice.corners(path)
+
+
+@pytest.mark.parametrize("case, name, temp", [
+    ("corners_temp_m100.toml",   "ss_m40_3v0", "-100"),
+    ("corners_temp_m40p01.toml", "ss_m40_3v0", "-40.01"),
+    ("corners_temp_150.toml",    "ff_125_3v6", "150"),
+    ("corners_temp_200.toml",    "ff_125_3v6", "200"),
+    ("corners_temp_125p01.toml", "ff_125_3v6", "125.01"),
+])
+def test_corner_outside_the_model_range(case, name, temp):
+    message = (f"corner {name} of {CASES / case}: temp = {temp} C is outside -40 to 125 C "
+               "(the span of the locked corners, as the kit's models give no range)")
+    with pytest.raises(SpiceError, match=f"^{re.escape(message)}$"):
+        spice.corners(CASES / case)
+
+
+@pytest.mark.parametrize("line", ["temp    = -273.15", "temp    = -40.001", "temp    = 125.001"])
+def test_corner_temperature_just_outside(tmp_path, line):
+    path = write(tmp_path / "limits.toml", LIMITS.replace("temp    = 27", line, 1))
+    with pytest.raises(SpiceError, match=f"corner tt_27_3v3 of {path}: temp = .* C is outside -40 to 125 C"):
+        spice.corners(path)
+
+
+@pytest.mark.parametrize("line", ["temp    = -40", "temp    = -39.999", "temp    = 124.999", "temp    = 125"])
+def test_corner_temperature_inside(tmp_path, line):
+    path = write(tmp_path / "limits.toml", LIMITS.replace("temp    = 27", line, 1))
+    assert spice.corners(path)["tt_27_3v3"]["temp"] == float(line.split()[-1])
+
+
+def test_good_corners_at_the_bounds():
+    temps = [corner["temp"] for corner in spice.corners(CASES / "corners_good.toml").values()]
+    assert (min(temps), max(temps)) == (-40, 125)
+
+
+def test_plain_resistors_outside_the_model_range():
+    schematic = (Path(spice.__file__).parent / "opamp.spice").read_text()
+    assert spice.with_temperature(schematic, FAST).count("\nRRc ") == 1
+    with pytest.raises(tech.RuleError, match=r"^temp_c = 150 C is outside -40 to 125 C"):
+        spice.with_temperature(schematic, {**FAST, "temp": 150})
 
 
 @pytest.mark.parametrize("vcm, refused", [(-0.001, True), (0, False), (3.3, False), (3.301, True),

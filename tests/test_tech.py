@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # tests/test_tech.py  Rule table, upper bounds, grid helpers and device lookup
 # ------------------------------------------------------------------
+import ast
 import math
 import os
 import re
@@ -215,3 +216,83 @@ def test_xres_model_refuses_garbled(w, shown):
     with pytest.raises(tech.RuleError, match=rf"^w = {re.escape(shown)} is not a number of um "
                                               rf"\({re.escape(FIXED)}\)$"):
         tech.xres_model(w)
+
+
+# ------------------------------------------------------------------
+# Model temperature range
+# ------------------------------------------------------------------
+
+def test_temperature_range_spans_the_locked_corners():
+    low, high, source = tech.TEMPERATURE
+    corners = tomllib.loads((ROOT / "signoff" / "opamp.limits.toml").read_text())["corner"]
+    temps = [corner["temp"] for corner in corners]
+    assert (min(temps), max(temps)) == (low, high) == (-40.0, 125.0)
+    assert source
+
+
+@pytest.mark.parametrize("value", [-40, -40.0, -39.99, 27, 124.99, 125, 125.0])
+def test_check_temperature_inside(value):
+    assert tech.check_temperature("temp", value) == value
+
+
+@pytest.mark.parametrize("value, message", [
+    (-40.01,     r"temp = -40\.01 C is outside -40 to 125 C \(the span of the locked corners"),
+    (125.01,     r"temp = 125\.01 C is outside -40 to 125 C"),
+    (150,        r"temp = 150 C is outside"),
+    (-273.15,    r"temp = -273\.15 C is outside"),
+    (math.nan,   r"temp = nan is not a temperature in C"),
+    (math.inf,   r"temp = inf is not a temperature in C"),
+    ("27",       r"temp = '27' is not a temperature in C"),
+    (True,       r"temp = True is not a temperature in C"),
+    (None,       r"temp = None is not a temperature in C"),
+])
+def test_check_temperature_refuses(value, message):
+    with pytest.raises(tech.RuleError, match=f"^{message}"):
+        tech.check_temperature("temp", value)
+
+
+def test_check_range_off_the_grid():
+    tech.check_range("l", 0.5123, "xres.l_min", "xres.l_max")
+    with pytest.raises(tech.RuleError, match=r"l = 0\.5123 um is off the 5 nm grid"):
+        tech.check_size("l", 0.5123, "xres.l_min", "xres.l_max")
+    with pytest.raises(tech.RuleError, match=r"l = 0\.5099 um is below 0\.51 um"):
+        tech.check_range("l", 0.5099, "xres.l_min", "xres.l_max")
+
+
+# ------------------------------------------------------------------
+# Layers of the package
+# ------------------------------------------------------------------
+
+HIGHER = ("apposedpairs.sizing", "apposedpairs.checks", "apposedpairs.blocks", "apposedpairs.route",
+          "apposedpairs.build")
+
+
+def imported(path):
+    """Every module a source file imports, by its full name."""
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found.update(alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            found.add(node.module)
+            found.update(f"{node.module}.{alias.name}" for alias in node.names)
+    return found
+
+
+@pytest.mark.parametrize("folder", ["tech", "primitives"])
+def test_lower_layers_import_no_higher_one(folder):
+    offending = {}
+    for path in sorted((ROOT / "apposedpairs" / folder).glob("*.py")):
+        names = [name for name in imported(path) if name.startswith(HIGHER)]
+        if names:
+            offending[path.name] = sorted(names)
+    assert offending == {}
+
+
+def test_import_finder_sees_a_sizing_import(tmp_path):
+    source = tmp_path / "module.py"
+    source.write_text("from apposedpairs import tech\n"
+                      "def value():\n    from apposedpairs.sizing import resistor\n")
+    assert "apposedpairs.sizing.resistor" in imported(source)
+    source.write_text("import apposedpairs.checks.allowance as allowance\n")
+    assert "apposedpairs.checks.allowance" in imported(source)

@@ -6,7 +6,6 @@ import re
 from apposedpairs import netlist, tech
 from apposedpairs.primitives.drawing import Box, Drawing, cut_line, cuts, nm, rule_nm
 from apposedpairs.primitives.guard_ring import RING_WIDTH, guard_ring
-from apposedpairs.sizing import resistor
 
 CONNECTIONS = ("series", "parallel")
 TERMINALS = ("P", "N")
@@ -59,20 +58,6 @@ def _check_net(body_net):
             or re.fullmatch(r"chain\d+", body_net):
         raise tech.RuleError(f"body_net = {body_net!r} must be a net name other than P, N "
                              "and the chain nets")
-
-
-def resistance(w, l, units, connection, corner="typ"):
-    """Value between P and N in ohm, at tnom and low bias.
-
-    Each unit is its body and two heads as the kit's model file gives
-    them, through sizing.resistor.head_and_body.
-    """
-    check(w, l, units, connection)
-    head, body = resistor.head_and_body(l, w, corner)
-    unit = body + 2 * head
-    if connection == "series":
-        return unit * units
-    return unit / units
 
 
 # ------------------------------------------------------------------

@@ -171,11 +171,12 @@ class Sizing:
 
 def resistor_length(value, corner="typ", temp_c=None):
     """Length of a res_xhigh_po of RESISTOR_W with value ohm at tnom, or at temp_c with R(T)."""
-    low, high = 0.5, 500.0
+    low, high = tech.rule("xres.l_min"), tech.rule("xres.l_max")
     if resistor_value(high, corner, temp_c) < value:
         raise SizingError(f"{value:.4g} ohm needs a resistor over {high} um")
     if resistor_value(low, corner, temp_c) > value:
-        raise SizingError(f"{value:.4g} ohm is below a resistor of {low} um")
+        raise SizingError(f"{value:.4g} ohm is below a resistor of {low} um "
+                          f"({tech.RULES['xres.l_min'][1]})")
     return grid(macro.root(lambda length: resistor_value(length, corner, temp_c) - value, low, high))
 
 

@@ -12,6 +12,9 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from apposedpairs import tech
+from apposedpairs.primitives import resistor_array
+
 KIT_DIRECTORY = Path("sky130A/libs.tech/combined/continuous")
 MODELS = "models_resistors.spice"
 SUBCKT = "sky130_fd_pr__res_xhigh_po"
@@ -220,15 +223,8 @@ class Coefficients:
     tnom: float
 
     def ratio(self, temp_c):
-        step = _temperature(temp_c) - self.tnom
+        step = tech.check_temperature("temp_c", temp_c) - self.tnom
         return 1 + self.tc1 * step + self.tc2 * step ** 2
-
-
-def _temperature(temp_c):
-    if isinstance(temp_c, bool) or not isinstance(temp_c, (int, float)) \
-            or not math.isfinite(temp_c) or temp_c <= -273.15:
-        raise ValueError(f"temp_c = {temp_c!r} is not a temperature in C")
-    return float(temp_c)
 
 
 def coefficients(model=BODY, rs=None, directory=None):
@@ -261,10 +257,10 @@ def head_and_body(length, width, corner="typ", directory=None):
     sw_poly_head_res as the model's rhead is at zero mismatch.  The
     voltage coefficients are left out.
     """
-    for name, value in (("length", length), ("width", width)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) \
-                or not math.isfinite(value) or value <= 0:
-            raise ValueError(f"{name} = {value!r} um must be positive")
+    tech.check_range("length", length, "xres.l_min", "xres.l_max")
+    if isinstance(width, bool) or not isinstance(width, (int, float)) \
+            or not math.isfinite(width) or width <= 0:
+        raise ValueError(f"width = {width!r} um must be positive")
 
     path = kit_directory(directory) / MODELS
     block = _subckt(path)
@@ -297,3 +293,13 @@ def resistance(length, width, temp_c, corner="typ", directory=None):
     body_ratio = coefficients(BODY, rs, directory).ratio(temp_c)
     head_ratio = coefficients(HEAD, rs, directory).ratio(temp_c)
     return 2 * head * head_ratio + body * body_ratio
+
+
+def array_resistance(w, l, units, connection, corner="typ", directory=None):
+    """Value of a resistor_array between P and N in ohm, at tnom and low bias."""
+    resistor_array.check(w, l, units, connection)
+    head, body = head_and_body(l, w, corner, directory)
+    unit = body + 2 * head
+    if connection == "series":
+        return unit * units
+    return unit / units

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from apposedpairs import files
+from apposedpairs import files, tech
 from apposedpairs.sizing import gmid, resistor
 
 LIMITS = Path("signoff/opamp.limits.toml")
@@ -76,8 +76,12 @@ def _check_corner(entry, path):
         raise SpiceError(f"{where} gives vdd = {vdd:g} V; the g5v0d10v5 devices take a supply "
                          f"above 0 V and at most {VDD_MAX:g} V")
     temp = entry["temp"]
-    if not _number(temp) or temp <= -273.15:
+    if not _number(temp):
         raise SpiceError(f"{where} gives temp = {temp!r}, not a temperature in C")
+    try:
+        tech.check_temperature("temp", temp)
+    except tech.RuleError as error:
+        raise SpiceError(f"{where}: {error}") from None
 
     if ("res" in entry) != ("cap" in entry):
         raise SpiceError(f"corner {name} of {path} gives res and cap apart")

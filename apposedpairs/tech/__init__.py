@@ -213,6 +213,19 @@ COUNTS = {
                                      "the side of the op-amp's 30000 um2 area goal"),
 }
 
+# ------------------------------------------------------------------
+# Temperature
+# ------------------------------------------------------------------
+# (low C, high C, source).  Neither the kit's model files nor their
+# documentation under sky130A give a temperature range: the g5v0d10v5
+# cards are fitted at tnom = 30 C and res_xhigh_po at tnom = 25 C, with
+# no tmin or tmax.  The kit characterises its own cells from -40 C to
+# 100 C (nom_temperature of the sky130_fd_sc_hd and sky130_fd_io liberty
+# views), so the models are used over -40 C to 125 C, the span of the
+# locked corners, which contains that characterisation.
+
+TEMPERATURE = (-40.0, 125.0, "the span of the locked corners, as the kit's models give no range")
+
 
 # ------------------------------------------------------------------
 # res_xhigh_po widths
@@ -261,10 +274,14 @@ def check_grid(name, value):
         raise RuleError(f"{name} = {value} um is off the 5 nm grid (x.1b)")
 
 
-def check_min(name, value, rule_name):
+def _check_least(name, value, rule_name):
     limit, source = RULES[rule_name]
     if value < limit - 1e-9:
         raise RuleError(f"{name} = {value} um is below {limit} um ({source})")
+
+
+def check_min(name, value, rule_name):
+    _check_least(name, value, rule_name)
     check_grid(name, value)
 
 
@@ -274,12 +291,28 @@ def check_max(name, value, rule_name):
         raise RuleError(f"{name} = {value} um is above {limit} um ({source})")
 
 
-def check_size(name, value, least, most):
-    """A finite length in um between two rules, on the grid."""
+def check_range(name, value, least, most):
+    """A finite length in um between two rules, on or off the grid."""
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise RuleError(f"{name} = {value!r} is not a number of um")
     check_max(name, value, most)
-    check_min(name, value, least)
+    _check_least(name, value, least)
+
+
+def check_size(name, value, least, most):
+    """A finite length in um between two rules, on the grid."""
+    check_range(name, value, least, most)
+    check_grid(name, value)
+
+
+def check_temperature(name, value):
+    """A temperature in C inside the range the models are used over."""
+    low, high, source = TEMPERATURE
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RuleError(f"{name} = {value!r} is not a temperature in C")
+    if not low <= value <= high:
+        raise RuleError(f"{name} = {value:g} C is outside {low:g} to {high:g} C ({source})")
+    return float(value)
 
 
 def check_count(name, value, count_name, unit):
