@@ -5,6 +5,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -139,6 +140,21 @@ def test_wired_netlist_cards(netlist):
 def test_wiring_refused(wiring, message):
     with pytest.raises(AllowanceError, match=re.escape(message)):
         allowance.with_wiring(SMALL, wiring)
+
+
+@pytest.mark.parametrize("value", [-80e-15, -1e-9, 0, 0.0, math.nan, "60f", None, True])
+def test_wiring_value_rule_shared_with_the_sizing(value):
+    with pytest.raises(opamp.SizingError) as sizing:
+        opamp.check_wiring({**opamp.WIRING, "fa": value})
+    with pytest.raises(AllowanceError) as check:
+        allowance.with_wiring(SMALL, {"fa": value})
+    assert str(check.value) == str(sizing.value)
+
+
+def test_wiring_nodes_in_the_schematic():
+    schematic = (Path(opamp.__file__).parent / "opamp.spice").read_text()
+    assert set(opamp.WIRING_NODES) <= allowance.subckt_nodes(schematic)
+    assert set(opamp.WIRING_NODES) == set(allowance.NODES)
 
 
 def test_wiring_on_ports_and_nodes():
@@ -441,6 +457,22 @@ def test_corner_without_temperature(tmp_path, capsys, monkeypatch):
     assert (code, out) == (1, "")
     assert err == f"allowance: a corner of {limits} lacks temp\n"
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("case, message", [
+    ("wiring_fa_negative.toml", "wiring allowance on fa is -8e-14 F, not a positive capacitance"),
+    ("wiring_no_o1.toml",       "the wiring allowance gives no value on o1"),
+])
+def test_main_refuses_a_wiring_allowance(tmp_path, capsys, monkeypatch, case, message):
+    def refuse(*args, **options):
+        raise AssertionError("ngspice was reached")
+
+    monkeypatch.setattr(opamp, "WIRING", tomllib.loads((CASES / case).read_text()))
+    monkeypatch.setattr(gmid, "load", lambda folder: None)
+    monkeypatch.setattr(spice, "run_many", refuse)
+    code, out, err = run_main(capsys, tmp_path)
+    assert (code, out, err) == (1, "", f"allowance: {message}\n")
+    assert not (tmp_path / "allowance.rst").exists()
 
 
 @pytest.mark.parametrize("case, name, temp", [("corners_temp_150.toml", "ff_125_3v6", 150),

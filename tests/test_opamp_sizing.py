@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------
 import math
 import re
+import shutil
+import subprocess
+import sys
 import tomllib
 from dataclasses import fields
 from pathlib import Path
@@ -707,6 +710,93 @@ def test_main_refuses_a_broken_table(tmp_path, capsys, edit, message):
     assert err.startswith(f"opamp sizing: gm/ID table {folder / 'nfet_g5v0d10v5_tt_27_3v3.csv'}")
     assert len(err.splitlines()) == 1
     assert re.search(message, err)
+    assert not (tmp_path / "out").exists()
+
+
+# ------------------------------------------------------------------
+# Wiring allowance input
+# ------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+class Untouched:
+    """Tables that fail on any lookup, to show a refusal came first."""
+
+    def __getattr__(self, name):
+        raise AssertionError(f"the tables were used ({name}) before the wiring allowance was checked")
+
+
+def wiring_case(name):
+    return tomllib.loads((CASES / name).read_text())
+
+
+REFUSED_WIRING = [
+    ("wiring_cm_text.toml",      "wiring allowance on cm is '60f', not a capacitance"),
+    ("wiring_no_o1.toml",        "the wiring allowance gives no value on o1"),
+    ("wiring_fa_negative.toml",  "wiring allowance on fa is -8e-14 F, not a positive capacitance"),
+    ("wiring_fa_minus_1nf.toml", "wiring allowance on fa is -1e-09 F, not a positive capacitance"),
+    ("wiring_o1_negative.toml",  "wiring allowance on o1 is -4e-14 F, not a positive capacitance"),
+    ("wiring_fa_zero.toml",      "wiring allowance on fa is 0.0 F, not a positive capacitance"),
+    ("wiring_vss.toml",          "wiring allowance node 'VSS' is not one of fa, fb, o1, ma, cm, tail, OUT"),
+]
+
+
+def test_committed_wiring_passes():
+    opamp.check_wiring(opamp.WIRING)
+    assert tuple(opamp.WIRING) == opamp.WIRING_NODES
+
+
+@pytest.mark.parametrize("case, message", REFUSED_WIRING)
+def test_main_refuses_a_wiring_allowance(tmp_path, monkeypatch, capsys, case, message):
+    monkeypatch.setattr(opamp, "WIRING", wiring_case(case))
+    monkeypatch.setattr(gmid, "load", lambda folder: Untouched())
+    assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err == f"opamp sizing: {message}\n"
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("wiring, message", [
+    ({},                 "the wiring allowance gives no value on fa"),
+    ([("fa", 80e-15)],   r"the wiring allowance is \[\('fa', 8e-14\)\], not a table of nodes"),
+    ({**opamp.WIRING, "fa": True},      "wiring allowance on fa is True, not a capacitance"),
+    ({**opamp.WIRING, "ma": None},      "wiring allowance on ma is None, not a capacitance"),
+    ({**opamp.WIRING, "OUT": math.nan}, "wiring allowance on OUT is nan F, not a positive"),
+    ({**opamp.WIRING, "tail": math.inf}, "wiring allowance on tail is inf F, not a positive"),
+])
+def test_wiring_refused(wiring, message):
+    with pytest.raises(SizingError, match=message):
+        opamp.check_wiring(wiring)
+
+
+def test_smallest_wiring_allowance_sized(tmp_path, monkeypatch):
+    monkeypatch.setattr(opamp, "UGB_MIN", 0.0)
+    monkeypatch.setattr(opamp, "WIRING", wiring_case("wiring_fa_1af.toml"))
+    monkeypatch.setattr(gmid, "load", lambda folder: FakeTables())
+    assert opamp.main(["--tables", "unused", "--out", str(tmp_path / "out")]) == 0
+    table = tomllib.loads((tmp_path / "out" / "opamp.sizes.toml").read_text())
+    assert table["wiring_ff"]["fa"] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("case, message", [REFUSED_WIRING[0], REFUSED_WIRING[2]])
+def test_command_refuses_a_wiring_allowance(tmp_path, case, message):
+    # the command runs on a copy of the package whose WIRING is the case
+    package = tmp_path / "copy" / "apposedpairs"
+    shutil.copytree(Path(opamp.__file__).parents[1], package,
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    source = package / "sizing" / "opamp.py"
+    text, count = re.subn(r"^WIRING = \{.*?^\}$", f"WIRING = {wiring_case(case)!r}", source.read_text(),
+                          count=1, flags=re.M | re.S)
+    assert count == 1
+    source.write_text(text)
+    tables = tmp_path / "gmid"
+    tables.mkdir()
+    table_folder(tables)
+    result = subprocess.run([sys.executable, "-m", "apposedpairs.sizing.opamp", "--tables", str(tables),
+                             "--out", str(tmp_path / "out")],
+                            cwd=package.parent, capture_output=True, text=True, timeout=120)
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == f"opamp sizing: {message}\n"
     assert not (tmp_path / "out").exists()
 
 

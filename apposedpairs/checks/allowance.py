@@ -89,10 +89,10 @@ def with_wiring(netlist, wiring, name="opamp"):
             raise AllowanceError(f"wiring allowance node {node!r} is not a node of {name}")
         if node == "VSS":
             raise AllowanceError("wiring allowance on VSS would tie VSS to itself")
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise AllowanceError(f"wiring allowance on {node} is {value!r}, not a capacitance")
-        if not math.isfinite(value) or value <= 0:
-            raise AllowanceError(f"wiring allowance on {node} is {value!r} F, not a positive capacitance")
+        try:
+            opamp.check_wiring_value(node, value)
+        except opamp.SizingError as error:
+            raise AllowanceError(str(error)) from None
         cards.append(f"Cwire_{node} {node} VSS {value:.6g}")
     text, count = re.subn(rf"^\.ends {name}\b", "\n".join(cards) + f"\n.ends {name}", netlist,
                           count=1, flags=re.M)

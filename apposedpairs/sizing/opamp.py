@@ -66,6 +66,9 @@ WIRING = {
     "OUT":  50e-15,
 }
 
+# nodes of the op-amp netlist that each take an allowance
+WIRING_NODES = ("fa", "fb", "o1", "ma", "cm", "tail", "OUT")
+
 # Magic batteries as on page 6 of the reference report: the upper device
 # copies the cascode and the lower one has 2/k of the W/L of the device
 # under the cascode, both at the battery's current.  k was chosen by
@@ -205,6 +208,7 @@ def core_current(tables, corner, core_width, rbias):
 
 def size(tables):
     """Every device and passive of the op-amp at the typical corner."""
+    check_wiring(WIRING)
     sizing = Sizing()
     dev = sizing.devices
 
@@ -300,6 +304,26 @@ def battery(cascode, under, k, current):
         if device.w < 0.42:
             raise SizingError(f"a magic battery device of {device.w:g} um is below 0.42 um")
     return upper, lower
+
+
+def check_wiring_value(node, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"wiring allowance on {node} is {value!r}, not a capacitance")
+    if not math.isfinite(value) or value <= 0:
+        raise SizingError(f"wiring allowance on {node} is {value!r} F, not a positive capacitance")
+
+
+def check_wiring(wiring):
+    """Every node of WIRING_NODES once, each with a positive capacitance in F."""
+    if not isinstance(wiring, dict):
+        raise SizingError(f"the wiring allowance is {wiring!r}, not a table of nodes")
+    for node in WIRING_NODES:
+        if node not in wiring:
+            raise SizingError(f"the wiring allowance gives no value on {node}")
+    for node, value in wiring.items():
+        if node not in WIRING_NODES:
+            raise SizingError(f"wiring allowance node {node!r} is not one of {', '.join(WIRING_NODES)}")
+        check_wiring_value(node, value)
 
 
 def mim_side(capacitance):
