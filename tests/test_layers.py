@@ -16,7 +16,7 @@ RANKS = {
     "files":      0,
     "netlist":    1,
     "primitives": 2,
-    "sizing":     2,
+    "sizing":     3,
     "route":      3,
     "blocks":     4,
     "checks":     5,
@@ -59,3 +59,11 @@ def test_no_import_of_a_higher_layer(path):
     wrong = sorted(part for part in imported_parts(path)
                    if part != own and RANKS.get(part, 99) >= RANKS[own])
     assert wrong == [], f"{path.relative_to(ROOT)} imports {', '.join(wrong)}"
+
+
+def test_import_finder_sees_every_form(tmp_path):
+    source = tmp_path / "module.py"
+    source.write_text("from apposedpairs import tech, sizing\n"
+                      "import apposedpairs.checks.allowance as allowance\n"
+                      "def value():\n    from apposedpairs.blocks.routed_bias import routed_bias\n")
+    assert imported_parts(source) == {"tech", "sizing", "checks", "blocks"}

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # tests/test_tech.py  Rule table, upper bounds, grid helpers and device lookup
 # ------------------------------------------------------------------
-import ast
 import math
 import os
 import re
@@ -257,42 +256,3 @@ def test_check_range_off_the_grid():
         tech.check_size("l", 0.5123, "xres.l_min", "xres.l_max")
     with pytest.raises(tech.RuleError, match=r"l = 0\.5099 um is below 0\.51 um"):
         tech.check_range("l", 0.5099, "xres.l_min", "xres.l_max")
-
-
-# ------------------------------------------------------------------
-# Layers of the package
-# ------------------------------------------------------------------
-
-HIGHER = ("apposedpairs.sizing", "apposedpairs.checks", "apposedpairs.blocks", "apposedpairs.route",
-          "apposedpairs.build")
-
-
-def imported(path):
-    """Every module a source file imports, by its full name."""
-    found = set()
-    for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.Import):
-            found.update(alias.name for alias in node.names)
-        elif isinstance(node, ast.ImportFrom) and node.module:
-            found.add(node.module)
-            found.update(f"{node.module}.{alias.name}" for alias in node.names)
-    return found
-
-
-@pytest.mark.parametrize("folder", ["tech", "primitives"])
-def test_lower_layers_import_no_higher_one(folder):
-    offending = {}
-    for path in sorted((ROOT / "apposedpairs" / folder).glob("*.py")):
-        names = [name for name in imported(path) if name.startswith(HIGHER)]
-        if names:
-            offending[path.name] = sorted(names)
-    assert offending == {}
-
-
-def test_import_finder_sees_a_sizing_import(tmp_path):
-    source = tmp_path / "module.py"
-    source.write_text("from apposedpairs import tech\n"
-                      "def value():\n    from apposedpairs.sizing import resistor\n")
-    assert "apposedpairs.sizing.resistor" in imported(source)
-    source.write_text("import apposedpairs.checks.allowance as allowance\n")
-    assert "apposedpairs.checks.allowance" in imported(source)
