@@ -8,10 +8,11 @@ import re
 import subprocess
 import time
 
+import numpy
 import pytest
 
 from apposedpairs.sizing import gmid
-from conftest import CASES
+from conftest import CASES, ROOT
 
 SMALL = CASES / "gmid_small.csv"
 NFET = "nfet_g5v0d10v5"
@@ -637,9 +638,19 @@ COX_NHV   = 3.9 * 8.8541878e-12 / 11.6e-9 * 1e-12  # F/um2
 OVERLAP   = (0.2754679 + 0.0449025) * 11.6 / 11.1 * 1e-15
 CGDO_PHV  = 0.194171 * 11.6 / 12.1 * 1e-15
 CJSWG_PHV = 0.147314 * (0.0007408 + 0.0000463) / 0.00073802 * 1e-15
+U0_NHV    = 4.12945e-2 * 1e12                     # um2/Vs
+VT_NFET   = 0.97
+GAMMA_NHV = math.sqrt(2 * 1.602176634e-19 * 11.7 * 8.8541878e-14 * 1.7e17) / (COX_NHV * 1e8)
+
+
+def ideal_saturated(l, vds, vgs):
+    """Square-law current a um of width, slope factor 1, both ends of the channel inverted."""
+    return U0_NHV * COX_NHV / (2 * l) * ((vgs - VT_NFET) ** 2 - (vgs - VT_NFET - vds) ** 2)
+
 
 # (row: l, vds, vgs), the value of the edge from that row's fields
 EDGES = {
+    ("id_w", "low"):    ((2.0, 1.0, 3.6), lambda row: 0.2 * ideal_saturated(2.0, 1.0, 3.6)),
     ("id_w", "high"):   ((2.0, 1.0, 3.6), lambda row: COX_NHV * 1e11 * 3.6),
     ("gm_id", "low"):   ((1.0, 0.6, 3.6), lambda row: 1 / 7.2),
     ("gm_id", "high"):  ((1.0, 0.6, 0.0), lambda row: 1 / KT_Q_TT),
@@ -653,6 +664,7 @@ EDGES = {
     ("cdd_w", "high"):  ((1.0, 0.6, 3.6), lambda row: COX_NHV * 1.0 + OVERLAP + CJSWG_PHV),
     ("cdg_w", "low"):   ((2.0, 1.0, 0.0), lambda row: CGDO_PHV),
     ("cdg_w", "high"):  ((1.0, 1.0, 1.0), lambda row: COX_NHV * 1.0 + OVERLAP),
+    ("gmb_gm", "low"):  ((1.0, 1.0, 1.0), lambda row: 0.25 * GAMMA_NHV / (2 * 0.819 ** 0.5)),
     ("gmb_gm", "high"): ((1.0, 0.6, 0.0), lambda row: 1.0),
 }
 
@@ -675,7 +687,10 @@ def set_value(tmp_path, point, column, value):
 
 @pytest.mark.parametrize("column, edge", list(EDGES))
 @pytest.mark.parametrize("side", ["just past", "just inside"])
-def test_window_edge(tmp_path, column, edge, side):
+def test_window_edge(tmp_path, monkeypatch, column, edge, side):
+    # a value moved to an edge is often off its neighbours' line too, so only
+    # the windows are judged here
+    monkeypatch.setattr(gmid, "check_neighbours", lambda *arguments: None)
     point, value = EDGES[(column, edge)]
     outward = 1e-5 if edge == "high" else -1e-5
     factor = 1 + outward if side == "just past" else 1 - outward
@@ -687,26 +702,65 @@ def test_window_edge(tmp_path, column, edge, side):
             gmid.load(path)
 
 
-@pytest.mark.parametrize("value", [0.0, -1e-12])
-def test_current_not_above_zero(tmp_path, value):
+@pytest.mark.parametrize("value", [0.0, -1e-12, 1e-30])
+def test_current_below_its_floor(tmp_path, value):
     path, line = set_value(tmp_path, (2.0, 1.0, 0.0), "id_w", value)
-    with pytest.raises(gmid.TableError, match=rf"line {line}: id_w = .* A/um is outside above 0"):
+    with pytest.raises(gmid.TableError, match=rf"line {line}: id_w = .* A/um is outside "
+                                              r".* \(0\.2 of the ideal current with VT = 0\.97 V"):
         gmid.load(path)
 
 
-def test_smallest_current_above_zero(tmp_path):
-    gmid.load(set_value(tmp_path, (2.0, 1.0, 0.0), "id_w", 1e-30)[0])
-
-
-@pytest.mark.parametrize("value", [0.0, -1e-6, -0.37])
-def test_body_factor_not_above_zero(tmp_path, value):
+@pytest.mark.parametrize("value", [0.0, -1e-6, -0.37, 1e-30])
+def test_body_factor_below_its_floor(tmp_path, value):
     path, line = set_value(tmp_path, (1.0, 1.0, 1.0), "gmb_gm", value)
-    with pytest.raises(gmid.TableError, match=rf"line {line}: gmb_gm = .* is outside above 0 to 1 "):
+    with pytest.raises(gmid.TableError, match=rf"line {line}: gmb_gm = .* is outside 0\.1102 to 1 "):
         gmid.load(path)
 
 
-def test_smallest_body_factor_above_zero(tmp_path):
-    gmid.load(set_value(tmp_path, (1.0, 1.0, 1.0), "gmb_gm", 1e-30)[0])
+def line_of(point):
+    """The line of the small table's row at point (l, vds, vgs)."""
+    fields = [tuple(float(field) for field in text.split(",")[2:5]) for text in small_rows()[2]]
+    return fields.index(point) + 4
+
+
+def scaled_sweep(tmp_path, l, vds, column, factor):
+    """The small table with one column of one VGS sweep scaled, so its shape is kept."""
+    names = small_rows()[1].split(",")
+
+    def change(index, fields):
+        if (float(fields[2]), float(fields[3])) == (l, vds):
+            fields[names.index(column)] = f"{float(fields[names.index(column)]) * factor:.10g}"
+    return small_copy(tmp_path, change=change)
+
+
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+def test_current_floor_of_a_whole_sweep(tmp_path, side):
+    # the top of the sweep is nearest the floor, 3.8 times above it
+    top = by_vgs(gmid.load(SMALL), 2.0, 1.0)[3.6]
+    factor = 0.2 * ideal_saturated(2.0, 1.0, 3.6) / top["id_w"]
+    assert 0.2 < factor < 0.3
+    path = scaled_sweep(tmp_path, 2.0, 1.0, "id_w", factor * (1 - 1e-5 if side == "just past"
+                                                                else 1 + 1e-5))
+    if side == "just inside":
+        gmid.load(path)
+    else:
+        with pytest.raises(gmid.TableError, match=rf"line {line_of((2.0, 1.0, 3.6))}: id_w = "
+                                                  r".* A/um is outside"):
+            gmid.load(path)
+
+
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+def test_body_floor_of_a_whole_sweep(tmp_path, side):
+    lowest = min(gmid.load(SMALL).curve(NFET, TT, 1.0, 1.0), key=lambda row: row["gmb_gm"])
+    factor = 0.25 * GAMMA_NHV / (2 * 0.819 ** 0.5) / lowest["gmb_gm"]
+    path = scaled_sweep(tmp_path, 1.0, 1.0, "gmb_gm", factor * (1 - 1e-5 if side == "just past"
+                                                                  else 1 + 1e-5))
+    if side == "just inside":
+        gmid.load(path)
+    else:
+        line = line_of((1.0, 1.0, lowest["vgs"]))
+        with pytest.raises(gmid.TableError, match=rf"line {line}: gmb_gm = .* is outside 0\.1102"):
+            gmid.load(path)
 
 
 def test_negative_gate_capacitance(tmp_path):
@@ -740,8 +794,6 @@ def test_column_off_by_a_unit(tmp_path, column, factor):
         gmid.load(scaled(tmp_path, column, factor))
 
 
-@pytest.mark.xfail(strict=True, reason="id_w and gmb_gm have no floor above zero, so a value "
-                                       "too small by any factor passes")
 @pytest.mark.parametrize("column", ["id_w", "gmb_gm"])
 @pytest.mark.parametrize("factor", [0.1, 1e-6])
 def test_column_too_small(tmp_path, column, factor):
@@ -749,8 +801,6 @@ def test_column_too_small(tmp_path, column, factor):
         gmid.load(scaled(tmp_path, column, factor))
 
 
-@pytest.mark.xfail(strict=True, reason="the windows judge each value alone, so one value doubled "
-                                       "inside its column's window passes")
 def test_one_value_doubled(tmp_path):
     names = small_rows()[1].split(",")
     column = names.index("cgg_w")
@@ -759,8 +809,136 @@ def test_one_value_doubled(tmp_path):
         # the off-state row at l = 1 um, 1.69 fF/um against a ceiling of 3.65 fF/um
         if fields[2] == "1" and fields[3] == "1" and fields[4] == "0":
             fields[column] = f"{float(fields[column]) * 2:.7g}"
-    with pytest.raises(gmid.TableError, match="cgg_w"):
+    with pytest.raises(gmid.TableError, match=r"line 77: cgg_w = 3\.38058e-15 F/um of "
+                                              r"nfet_g5v0d10v5 at tt_27_3v3, l = 1 um, vds = 1 V, "
+                                              r"vgs = 0 V is 2\.01 times the line its neighbours "
+                                              r"draw \(1\.682e-15 F/um\), beyond a factor of 1\.4$"):
         gmid.load(small_copy(tmp_path, change=change))
+
+
+# ------------------------------------------------------------------
+# Values against their neighbours along VGS
+# ------------------------------------------------------------------
+
+# column: a middle and an end VGS of the sweep l = 1 um, vds = 0.6 V where the
+# value doubled and halved stays inside its window
+OFF_LINE = {
+    "id_w":   (1.5, 0.0),
+    "gm_id":  (1.5, 0.0),
+    "gm_gds": (1.5, 0.0),
+    "vdsat":  (1.5, 3.6),
+    "cgg_w":  (0.2, 0.0),
+    "cdd_w":  (1.5, 3.6),
+    "cdg_w":  (1.5, 3.6),
+    "gmb_gm": (1.5, 3.6),
+}
+
+
+def edited(tmp_path, column, edits, l=1.0, vds=0.6):
+    """The small table with edits[vgs](value) applied to column in one sweep; the line of
+    each edited row by VGS."""
+    names = small_rows()[1].split(",")
+    lines = {}
+
+    def change(index, fields):
+        vgs = float(fields[4])
+        if (float(fields[2]), float(fields[3])) == (l, vds) and vgs in edits:
+            value = float(fields[names.index(column)])
+            fields[names.index(column)] = f"{edits[vgs](value):.10g}"
+            lines[vgs] = index + 4
+    path = small_copy(tmp_path, change=change)
+    assert sorted(lines) == sorted(edits)
+    return path, lines
+
+
+def off_line_error(path, column, vgs, l=1.0, vds=0.6):
+    """The message of the neighbour check and the factor it gives."""
+    with pytest.raises(gmid.TableError) as error:
+        gmid.load(path)
+    message = str(error.value)
+    match = re.search(rf": {column} = \S+ \S* ?of nfet_g5v0d10v5 at tt_27_3v3, l = {l:g} um, "
+                      rf"vds = {vds:g} V, vgs = {vgs:g} V is (\S+) times the line its neighbours "
+                      r"draw \(.*\), beyond a factor of 1\.4$", message)
+    assert match, message
+    return message, float(match[1])
+
+
+@pytest.mark.parametrize("column", list(OFF_LINE))
+@pytest.mark.parametrize("position", ["middle", "end"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_value_off_its_neighbours(tmp_path, column, position, factor):
+    vgs = OFF_LINE[column][position == "end"]
+    row = dict(by_vgs(gmid.load(SMALL), 1.0, 0.6)[vgs])
+    row[column] *= factor
+    assert gmid.implausible(row, gmid.parse_plan(small_rows()[0][1])) is None
+    path, lines = edited(tmp_path, column, {vgs: lambda value: value * factor})
+    message, found = off_line_error(path, column, vgs)
+    assert f"line {lines[vgs]}: " in message
+    assert found == pytest.approx(factor, rel=0.15)
+
+
+@pytest.mark.parametrize("vgs", [0.05, 3.55])
+def test_value_next_to_an_end(tmp_path, vgs):
+    # the end value's line is drawn through this one, so it moves twice as far
+    path, lines = edited(tmp_path, "id_w", {vgs: lambda value: value * 2})
+    message, found = off_line_error(path, "id_w", vgs)
+    assert f"line {lines[vgs]}: " in message
+    assert found == pytest.approx(2, rel=0.15)
+
+
+@pytest.mark.parametrize("factors, named", [((2.0, 3.0), 2.0), ((3.0, 2.0), 1.0)])
+def test_larger_of_two_values_off_the_line(tmp_path, factors, named):
+    first, second = factors
+    path, _ = edited(tmp_path, "gm_gds", {1.0: lambda value: value * first,
+                                          2.0: lambda value: value * second})
+    assert off_line_error(path, "gm_gds", named)[1] == pytest.approx(3, rel=0.15)
+
+
+def on_the_line(rows, vgs, step=0.05):
+    """The id_w that the neighbours' line gives at vgs, from the rows of one sweep by VGS."""
+    if vgs + step > 3.6:
+        return rows[round(vgs - step, 2)]["id_w"] ** 2 / rows[round(vgs - 2 * step, 2)]["id_w"]
+    return (rows[round(vgs - step, 2)]["id_w"] * rows[round(vgs + step, 2)]["id_w"]) ** 0.5
+
+
+@pytest.mark.parametrize("vgs", [1.5, 3.6])
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("side", ["just past", "just inside"])
+def test_neighbour_limit(tmp_path, vgs, direction, side):
+    expected = on_the_line(by_vgs(gmid.load(SMALL), 1.0, 0.6), vgs)
+    power = direction * (1 + 1e-4 if side == "just past" else 1 - 1e-4)
+    path, _ = edited(tmp_path, "id_w", {vgs: lambda value: expected * 1.4 ** power})
+    if side == "just inside":
+        gmid.load(path)
+    else:
+        assert off_line_error(path, "id_w", vgs)[1] == pytest.approx(1.4 ** direction, rel=1e-3)
+
+
+def test_sweep_too_short_to_judge(tmp_path):
+    plan = "# plan: device nfet_g5v0d10v5, corner tt_27_3v3, l 1 2 um, vds 0.6 1 V, " \
+           "vgs 0 to 3.6 V by 3.6 V"
+    path = small_copy(tmp_path, keep=lambda l, vds, vgs: vgs in (0.0, 3.6), plan=plan)
+    with pytest.raises(gmid.TableError, match=r"gives 2 VGS points a sweep, too few to judge a "
+                                              r"value against its neighbours \(3 needed\)"):
+        gmid.load(path)
+
+
+def test_built_tables_keep_their_margins():
+    tables = gmid.load(ROOT / "build" / "gmid")
+    departure, current, body = 0.0, math.inf, math.inf
+    for (device, corner, l, vds), curve in tables.curves.items():
+        plan = gmid.Plan(device, corner)
+        for column in gmid.UNITS:
+            logs = [math.log(row[column]) for row in curve.rows]
+            departure = max(departure, max(abs(gmid.off_line(numpy.array(logs)))))
+        for row in curve.rows:
+            spans = gmid.windows(row, plan)
+            current = min(current, row["id_w"] / spans["id_w"][0])
+            body = min(body, row["gmb_gm"] / spans["gmb_gm"][0])
+    assert len(tables.curves) == 144
+    assert math.exp(departure) < 1.01
+    assert current > 1.85
+    assert body > 1.85
 
 
 # ------------------------------------------------------------------

@@ -76,6 +76,18 @@ JUNCTION     = 0.147314 * 0.7871 / 0.73802 * 1e-15            # F/um, 0.157 fF/u
 CGG_FLOOR    = 0.2                                          # of COX l
 DEGRADED     = 0.5                                          # of the ideal linear region
 VA_PER_L     = 150.0                                        # V/um of channel length
+EPSILON_SI   = 11.7 * 8.8541878e-18                         # F/um
+CHARGE       = 1.602176634e-19                              # C
+NDEP         = 1.7e5                                        # /um3, 1.7e17 cm-3
+GAMMA        = math.sqrt(2 * CHARGE * EPSILON_SI * NDEP) / COX
+SURFACE      = 0.819                                        # V, 2 phi_F of BSIM4
+BODY         = GAMMA / (2 * math.sqrt(SURFACE))             # 0.441 with GAMMA 0.798
+BODY_FLOOR   = 0.25                                         # of BODY
+ID_FLOOR     = 0.2                                          # of the ideal current
+
+# highest threshold in V and low-field mobility in um2/Vs
+THRESHOLD = {"nfet_g5v0d10v5": 0.97,       "pfet_g5v0d10v5": 1.19}
+MOBILITY  = {"nfet_g5v0d10v5": 4.12945e10, "pfet_g5v0d10v5": 2.18988e10}
 
 # COX is from toxe 11.6 nm of nhv (phv has 11.75 nm).  VSAT is the electron
 # saturation velocity in silicon, 1e7 cm/s, so Cox vsat VGS bounds the
@@ -101,6 +113,42 @@ VA_PER_L     = 150.0                                        # V/um of channel le
 # modulation and DIBL give tens of V a um of length.  The built tables
 # reach 78 V/um (nfet_g5v0d10v5 at ss_m40_3v0, L = 1 um, weak inversion),
 # and the bound is twice that.
+#
+# ID_FLOOR: id_w must reach a fifth of the EKV current of an ideal
+# device, id = Is (F(VGS - VT) - F(VGS - VT - VDS)) with F(v) =
+# ln^2(1 + exp(v / 2UT)) and Is = 2 mu Cox UT^2 / L, taken with slope
+# factor 1, the highest threshold and the low-field mobility.  Below VT the
+# ideal slope q/kT is the steepest any device has, so the ideal current
+# lies under the real one there by orders of magnitude.  Above VT the slope
+# factor, mobility degradation and the source resistance lower the real
+# current, and the built tables reach 0.38 of the ideal figure
+# (pfet_g5v0d10v5 at ff_125_3v6, L = 8 um, VDS = 1.65 V, VGS = 3.6 V).
+# THRESHOLD is the highest operating-point vth of the kit's models over the
+# three corners and the swept lengths at VDS = 0.1 V, VGS = 1 V (0.962 V for
+# nfet_g5v0d10v5 at ss_m40_3v0, L = 0.5 um; 1.181 V for pfet_g5v0d10v5 at
+# ss_m40_3v0, L = 2 um), rounded up.  MOBILITY is u0 of the long-channel
+# bin of nhv and phv at W = 5 um.
+#
+# BODY_FLOOR: gmb/gm at VSB = 0 is the slope of VT against VSB,
+# gamma / (2 sqrt(2 phi_F)).  GAMMA is from ndep and the nhv oxide, which
+# is the thinner one and gives the smaller gamma.  SURFACE is the BSIM4
+# surface potential 0.4 V + (kT/q) ln(ndep/ni) at tnom = 30 C.  Charge
+# sharing at short L and the high-field mobility terms lower the ratio in
+# strong inversion, and the built tables reach 0.47 of BODY
+# (nfet_g5v0d10v5 at tt_27_3v3, L = 0.5 um, VDS = 1.65 V, VGS = 3.33 V),
+# so the floor is a quarter.
+
+# NEIGHBOUR_FACTOR: on a log scale every value must lie within this factor
+# of the line through its two neighbours along VGS, and an end value within
+# it of the line through the next two, so one value doubled or halved is
+# refused.  The built tables (make tables, 0.01 V steps) depart from the
+# line by at most a factor of 1.0073 (nfet_g5v0d10v5 at tt_27_3v3,
+# L = 2 um, VDS = 1.65 V, id_w at VGS = 0 V), 1/46 of the limit on a log
+# scale.  The small test table with 0.05 V steps reaches 1.187 at its
+# VGS = 0 V end, where the off-state current bends into the subthreshold
+# slope.
+NEIGHBOUR_FACTOR  = 1.4
+NEIGHBOURS_NEEDED = 3
 
 UNITS = {"id_w": " A/um", "gm_id": " /V", "gm_gds": "", "vdsat": " V",
          "cgg_w": " F/um", "cdd_w": " F/um", "cdg_w": " F/um",
@@ -599,13 +647,29 @@ class Tables:
 # Table reading
 # ------------------------------------------------------------------
 
+def softplus(value):
+    return max(value, 0.0) + math.log1p(math.exp(-abs(value)))
+
+
+def ideal_current(device, celsius, l, vds, vgs):
+    """EKV drain current a um of width of an ideal device (slope factor 1, low-field mobility)."""
+    thermal = THERMAL * (celsius + 273.15)
+    specific = 2 * MOBILITY[device] * COX * thermal ** 2 / l
+    forward = (vgs - THRESHOLD[device]) / (2 * thermal)
+    reverse = forward - vds / (2 * thermal)
+    return specific * (softplus(forward) ** 2 - softplus(reverse) ** 2)
+
+
 def windows(row, table_plan):
-    """Plausible (low, high, figure) of each measured column of one row; a low of 0 is open."""
+    """Plausible (low, high, figure) of each measured column of one row."""
     celsius = CORNERS[table_plan.corner][1]
     thermal = THERMAL * (celsius + 273.15)
     vgs, l = table_plan.vgs_max, row["l"]
+    current = ID_FLOOR * ideal_current(table_plan.device, celsius, l, row["vds"], row["vgs"])
     return {
-        "id_w":   (0.0, COX * VSAT * vgs, f"Cox vsat VGS at VGS = {vgs:g} V"),
+        "id_w":   (current, COX * VSAT * vgs,
+                   f"{ID_FLOOR:g} of the ideal current with VT = "
+                   f"{THRESHOLD[table_plan.device]:g} V to Cox vsat VGS at VGS = {vgs:g} V"),
         "gm_id":  (DEGRADED / vgs, 1 / thermal,
                    f"1/(2 VGS) at VGS = {vgs:g} V to q/kT at {celsius} C"),
         "gm_gds": (DEGRADED * row["vds"] / vgs, row["gm_id"] * VA_PER_L * l,
@@ -618,7 +682,8 @@ def windows(row, table_plan):
                    f"the drain overlap to Cox l, overlap and junction at l = {l:g} um"),
         "cdg_w":  (OVERLAP_LOW, COX * l + OVERLAP_HIGH,
                    f"the drain overlap to Cox l and overlap at l = {l:g} um"),
-        "gmb_gm": (0.0, 1.0, "a body factor n - 1 above 0 and below 1"),
+        "gmb_gm": (BODY_FLOOR * BODY, 1.0,
+                   f"{BODY_FLOOR:g} of the body factor {BODY:.3g} at VSB = 0 to 1"),
     }
 
 
@@ -628,12 +693,10 @@ def implausible(row, table_plan, columns=UNITS):
     for column in columns:
         low, high, figure = spans[column]
         value = row[column]
-        inside = (value > low if low == 0 else value >= low) and value <= high
-        if not inside:
+        if not low <= value <= high:
             unit = UNITS[column]
-            span = "above 0" if low == 0 else f"{low:.4g}{unit}"
-            return (f"{column} = {value:.6g}{unit} is outside {span} to {high:.4g}{unit} "
-                    f"({figure})")
+            return (f"{column} = {value:.6g}{unit} is outside {low:.4g}{unit} to "
+                    f"{high:.4g}{unit} ({figure})")
     return None
 
 
@@ -648,6 +711,59 @@ def check_values(path, table_plan, numbered):
             fault = implausible(row, table_plan, (column,))
             if fault:
                 raise TableError(f"gm/ID table {path} line {number}: {fault}")
+
+
+def off_line(logs):
+    """Each log value less the line through its neighbours, or at an end through the next two."""
+    line = numpy.empty_like(logs)
+    line[1:-1] = (logs[:-2] + logs[2:]) / 2
+    line[0] = 2 * logs[1] - logs[2]
+    line[-1] = 2 * logs[-2] - logs[-3]
+    return logs - line
+
+
+def outlier(logs, limit):
+    """Index of the value most likely off its neighbours' line; None when all are within limit."""
+    departure = off_line(logs)
+    flagged = numpy.flatnonzero(numpy.abs(departure) > limit)
+    if not flagged.size:
+        return None
+
+    # A value off the line also moves its neighbours' lines, by half as much
+    # or twice as much next to an end, so each flagged value is put back in
+    # turn and the one that leaves the sweep smoothest is named.
+    def left(index):
+        trial = logs.copy()
+        trial[index] -= departure[index]
+        return numpy.abs(off_line(trial)).max()
+    return int(min(flagged, key=lambda index: (left(index), index)))
+
+
+def check_neighbours(path, table_plan, found):
+    """Every value of each VGS sweep of found, (number, row) by grid point, near its neighbours."""
+    points = table_plan.steps + 1
+    if points < NEIGHBOURS_NEEDED:
+        raise TableError(f"gm/ID table {path}: its plan gives {points} VGS points a sweep, too "
+                         f"few to judge a value against its neighbours ({NEIGHBOURS_NEEDED} "
+                         "needed)")
+    limit = math.log(NEIGHBOUR_FACTOR)
+    for length, l in enumerate(table_plan.lengths):
+        for index, vds in enumerate(table_plan.vds):
+            entries = [found[(length, index, step)] for step in range(points)]
+            for column, unit in UNITS.items():
+                # the windows come first, so every value is above zero here
+                logs = numpy.log([row[column] for _, row in entries])
+                worst = outlier(logs, limit)
+                if worst is None:
+                    continue
+                number, row = entries[worst]
+                departure = off_line(logs)[worst]
+                raise TableError(
+                    f"gm/ID table {path} line {number}: {column} = {row[column]:.6g}{unit} of "
+                    f"{table_plan.device} at {table_plan.corner}, l = {l:g} um, vds = {vds:g} V, "
+                    f"vgs = {row['vgs']:g} V is {math.exp(departure):.3g} times the line its "
+                    f"neighbours draw ({math.exp(logs[worst] - departure):.4g}{unit}), beyond "
+                    f"a factor of {NEIGHBOUR_FACTOR:g}")
 
 
 def spans_missing(steps, last):
@@ -738,7 +854,7 @@ def read_table(path, sweep=None):
     if missing:
         raise TableError(f"gm/ID table {path} lacks columns: {', '.join(missing)}")
     position = {column: header.index(column) for column in COLUMNS}
-    numbered, found = [], set()
+    numbered, found = [], {}
     for (number, _), fields in zip(data[1:], fields_list[1:]):
         where = f"gm/ID table {path} line {number}"
         if len(fields) != len(header):
@@ -763,10 +879,11 @@ def read_table(path, sweep=None):
         if point in found:
             raise TableError(f"{where} repeats the point l = {row['l']:g} um, "
                              f"vds = {row['vds']:g} V, vgs = {row['vgs']:g} V")
-        found.add(point)
+        found[point] = (number, row)
         numbered.append((number, row))
     check_values(path, table_plan, numbered)
     check_grid(path, table_plan, found)
+    check_neighbours(path, table_plan, found)
     return [row for _, row in numbered]
 
 
