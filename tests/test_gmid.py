@@ -5,6 +5,7 @@ import csv
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
 
@@ -939,6 +940,27 @@ def test_built_tables_keep_their_margins():
     assert math.exp(departure) < 1.01
     assert current > 1.85
     assert body > 1.85
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the gm_gds window reaches gm_id times 150 V/um of l, "
+                                        "which a short pfet (Early voltage below 15 V/um) stays under at ten "
+                                        "times its gain, and a sweep scaled whole keeps its shape, so the "
+                                        "neighbour check does not see it")
+def test_short_pfet_gain_ten_times_too_large(tmp_path):
+    for path in (ROOT / "build" / "gmid").glob("*.csv"):
+        shutil.copy(path, tmp_path / path.name)
+    table = tmp_path / "pfet_g5v0d10v5_tt_27_3v3.csv"
+    lines = table.read_text().splitlines()
+    names = lines[2].split(",")
+    gain, length = names.index("gm_gds"), names.index("l")
+    for index in range(3, len(lines)):
+        fields = lines[index].split(",")
+        if float(fields[length]) == 0.5:
+            fields[gain] = f"{float(fields[gain]) * 10:.7g}"
+        lines[index] = ",".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmid.TableError, match="gm_gds"):
+        gmid.load(tmp_path)
 
 
 # ------------------------------------------------------------------
