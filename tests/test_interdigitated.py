@@ -103,3 +103,65 @@ def test_ring_encloses_the_array():
     assert len(polygons) == 1 and polygons[0].holes() == 1
     hole = kdb.Region(kdb.Polygon(list(polygons[0].each_point_hole(0))))
     assert gate_region(drawing).not_inside(hole).is_empty()
+
+
+# ------------------------------------------------------------------
+# Drains kept apart from the gate
+# ------------------------------------------------------------------
+
+def strip_licons(drawing, x):
+    """licons inside the diffusion on the strip whose centre is x."""
+    inside = flatten(drawing, "licon") & flatten(drawing, "diff")
+    return [box for box in (polygon.bbox() for polygon in inside.each()) if box.left < x < box.right]
+
+
+def drain_centres(drawing, net):
+    """Centres of the drain strips whose via lands on a port's met2 track."""
+    track = next(port.box for port in drawing.ports if port.net == net and port.layer == "met2")
+    vias = flatten(drawing, "via").each()
+    return sorted(box.center().x for box in (via.bbox() for via in vias)
+                  if track.y1 <= box.bottom and box.top <= track.y2 and box.top < 0)
+
+
+def test_output_drains_contacted_once_at_the_lower_end():
+    drawing = current_mirror(new_layout(), NFET, 2.0, 2.0, "ABBA")
+    centres = drain_centres(drawing, "DB")
+    assert len(centres) == 2
+    for x in centres:
+        licons = strip_licons(drawing, x)
+        assert len(licons) == 1 and licons[0].bottom == 40
+
+
+def test_sources_keep_their_contact_column():
+    drawing = current_mirror(new_layout(), NFET, 2.0, 2.0, "ABBA")
+    source = next(port.box for port in drawing.ports if port.net == "S")
+    vias = [box for box in (via.bbox() for via in flatten(drawing, "via").each())
+            if source.y1 <= box.bottom and box.top <= source.y2]
+    assert len(vias) == 7
+    for via in vias:
+        assert len(strip_licons(drawing, via.center().x)) == 6
+
+
+def test_diode_drain_joins_the_gate_strap_in_li1():
+    drawing = current_mirror(new_layout(), PFET, 2.0, 3.0, "ABBA")
+    column = next(port.box for port in drawing.ports if port.net == "G")
+    strap = flatten(drawing, "li1").merged().interacting(
+        kdb.Region(kdb.Box(column.x1, column.y1, column.x2, column.y2)))
+    diode_licons = (flatten(drawing, "licon") & flatten(drawing, "diff")).interacting(strap)
+    # two A units, one drain contact each, and no output or source strip
+    assert diode_licons.count() == 2
+    assert not flatten(drawing, "mcon").interacting(diode_licons).count()
+
+
+def test_source_track_between_the_gates_and_the_output_tracks():
+    drawing = interdigitated_array(new_layout(), NFET, 2.0, 2.0, "ABCCBA", diode="C")
+    met2 = [box for box in (p.bbox() for p in flatten(drawing, "met2").each()) if box.top < 0]
+    tracks = {port.net: port.box for port in drawing.ports if port.net.startswith("D")}
+    assert sorted(tracks) == ["DA", "DB"]
+    shield = max(met2, key=lambda box: box.top)
+    gates = gate_region(drawing).bbox()
+    assert all(track.y2 < shield.bottom for track in tracks.values())
+    # every unit's fingers lie over the shield; the end dummies need none
+    units = sorted(gate_region(drawing).each(), key=lambda polygon: polygon.bbox().left)[1:-1]
+    assert shield.left < units[0].bbox().left and units[-1].bbox().right < shield.right
+    assert len(met2) == 3 and gates.bottom == 0
