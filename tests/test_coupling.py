@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
-# tests/test_coupling.py  Bias-line coupling from an extracted netlist
+# tests/test_coupling.py  Coupling between nets from an extracted netlist
 # ------------------------------------------------------------------
 import math
 import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -18,6 +19,9 @@ UNDER = CASES / "coupling_under_tenth.spice"
 SHIELDED = ["--shielded", "NB_S", "SIG_S"]
 UNSHIELDED = ["--unshielded", "NB_U", "SIG_U"]
 LINES = ["--cell", "routed_bias", *SHIELDED, *UNSHIELDED]
+PAIR_OVER = CASES / "coupling_pair_over.spice"
+PAIR_UNDER = CASES / "coupling_pair_under.spice"
+PAIRS = ["--cell", "routed_bias", "--pair", "OUT_S", "NB_S", "--pair", "PG_S", "NB_S"]
 
 
 def run(capsys, *argv):
@@ -272,6 +276,112 @@ def test_unshielded_without_coupling(card, tmp_path, capsys):
 
 
 # ------------------------------------------------------------------
+# Pairs of nets
+# ------------------------------------------------------------------
+
+def test_pairs_by_hand(capsys):
+    # Cw1 and Cw3 of the case, in fF
+    code, out, err = run(capsys, PAIR_OVER, *PAIRS)
+    assert code == 0 and err == ""
+    assert printed(out) == pytest.approx({"out_s_nb_s_ff": 0.18601, "pg_s_nb_s_ff": 0.15998}, rel=1e-9)
+
+
+def test_pair_just_past_the_sink_limit(capsys):
+    code, out, _ = run(capsys, PAIR_OVER, *PAIRS)
+    assert code == 0
+    assert printed(out)["out_s_nb_s_ff"] > 0.186
+
+
+def test_pair_just_inside_the_sink_limit(capsys):
+    code, out, _ = run(capsys, PAIR_UNDER, *PAIRS)
+    assert code == 0
+    assert printed(out)["out_s_nb_s_ff"] < 0.186
+
+
+def test_pair_in_either_order(capsys):
+    _, forward, _ = run(capsys, PAIR_OVER, "--cell", "routed_bias", "--pair", "OUT_S", "NB_S")
+    code, backward, _ = run(capsys, PAIR_OVER, "--cell", "routed_bias", "--pair", "nb_s", "out_s")
+    assert code == 0
+    assert printed(forward) == {"out_s_nb_s_ff": pytest.approx(0.18601)}
+    assert printed(backward) == {"nb_s_out_s_ff": printed(forward)["out_s_nb_s_ff"]}
+
+
+def test_pair_cards_add(tmp_path, capsys):
+    text = PAIR_OVER.read_text().replace("Cw5 SIG_S VSS", "Cw6 nb_s OUT_S 1e-17\nCw5 SIG_S VSS")
+    code, out, _ = run(capsys, variant(tmp_path, text), *PAIRS)
+    assert code == 0
+    assert printed(out)["out_s_nb_s_ff"] == pytest.approx(0.19601)
+
+
+def test_pair_without_a_card_between(tmp_path, capsys):
+    # both nets keep other cards, so the pair reads as screened
+    text = PAIR_OVER.read_text().replace("Cw1 OUT_S nb_s 1.8601e-16\n", "")
+    code, out, _ = run(capsys, variant(tmp_path, text), *PAIRS)
+    assert code == 0
+    assert printed(out)["out_s_nb_s_ff"] == 0
+
+
+def test_pairs_beside_the_lines(capsys):
+    code, out, _ = run(capsys, ROUTED, *LINES, "--pair", "PG_S", "NB_S")
+    assert code == 0
+    assert printed(out) == pytest.approx({"shielded_ff": 0.43, "unshielded_ff": 12.57,
+                                          "shield_ratio": 0.0342084, "pg_s_nb_s_ff": 0.23}, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("OUT_X", "NB_S", "no net OUT_X"),
+    ("OUT_S", "NB_U", "no net NB_U"),
+    ("OUT_S", "OUT_S", "given twice"),
+    ("NB_S", "nb_s", "given twice"),
+])
+def test_pair_refused(first, second, message, capsys):
+    refused(capsys, [PAIR_OVER, "--cell", "routed_bias", "--pair", first, second], message)
+
+
+def test_pair_asked_twice(capsys):
+    refused(capsys, [PAIR_OVER, *PAIRS, "--pair", "NB_S", "OUT_S"], "pair NB_S OUT_S is given twice")
+
+
+def test_pair_net_without_capacitance(tmp_path, capsys):
+    text = "\n".join(line for line in PAIR_OVER.read_text().splitlines()
+                     if not (line.startswith("C") and " OUT_S " in f" {line} "))
+    refused(capsys, [variant(tmp_path, text + "\n"), *PAIRS], "net OUT_S has no capacitance")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw1 OUT_S nb_s 1.8601e-16", "Cw1 OUT_S nb_s 1.8601e-16x", "unreadable capacitance"),
+    ("Cw1 OUT_S nb_s 1.8601e-16", "Cw1 OUT_S nb_s", "too few fields"),
+    ("Cw1 OUT_S nb_s 1.8601e-16", "Cw1 OUT_S nb_s -1.8601e-16", "negative capacitance"),
+    ("Cw1 OUT_S nb_s 1.8601e-16", "Cw1 OUT_S nb_s 1.8601e-16\n+ 2e-16", "continued"),
+    (".ends routed_bias", "", "no subcircuit routed_bias"),
+], ids=["suffix", "few_fields", "negative", "continued", "other_cell"])
+def test_pair_garbled_netlist(old, new, message, tmp_path, capsys):
+    text = PAIR_OVER.read_text()
+    if old == ".ends routed_bias":
+        text = text.replace(".subckt routed_bias", ".subckt routed")
+    else:
+        text = text.replace(old, new)
+    refused(capsys, [variant(tmp_path, text), *PAIRS], message)
+
+
+@pytest.mark.parametrize("argv, message", [
+    ([], "give --shielded and --unshielded, or at least one --pair"),
+    ([*SHIELDED], "must be given together"),
+    ([*UNSHIELDED, "--pair", "OUT_S", "NB_S"], "must be given together"),
+])
+def test_nothing_or_half_asked(argv, message, capsys):
+    refused(capsys, [PAIR_OVER, "--cell", "routed_bias", *argv], message)
+
+
+def test_pair_missing_netlist(tmp_path, capsys):
+    refused(capsys, [tmp_path / "none.spice", *PAIRS], "does not exist")
+
+
+def test_pair_empty_netlist(capsys):
+    refused(capsys, [CASES / "coupling_empty.spice", *PAIRS], "no subcircuit routed_bias")
+
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 
@@ -286,6 +396,19 @@ def test_command_line():
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout) == pytest.approx({"shielded_ff": 0.43, "unshielded_ff": 12.57,
                                                     "shield_ratio": 0.0342084}, rel=1e-6)
+
+
+def test_bench_command_of_the_configuration():
+    # the routed_pairs bench's own command line, run on a case
+    configuration = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    bench = next(entry for entry in configuration["bench"] if entry["name"] == "routed_pairs")
+    row = next(entry for entry in configuration["spec"] if entry["name"] == "routed_sink_coupling")
+    words = bench["command"].split()
+    assert words[:3] == ["python3", "-m", "apposedpairs.checks.coupling"]
+    result = command(PAIR_OVER, *words[3:])
+    assert result.returncode == 0, result.stderr
+    assert set(printed(result.stdout)) == {"out_s_nb_s_ff", "pg_s_nb_s_ff"}
+    assert row["figure"] == "routed_pairs.out_s_nb_s_ff"
 
 
 def test_command_line_refusal():

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# checks/coupling.py  Bias-line coupling read from an extracted netlist
+# checks/coupling.py  Coupling between nets read from an extracted netlist
 # ------------------------------------------------------------------
 import argparse
 import math
@@ -35,17 +35,27 @@ def coupling(pairs, names, first, second):
     return pairs.get(frozenset((first.lower(), second.lower())), 0.0)
 
 
-def figures(text, cell, shielded, unshielded):
-    """Coupling of each bias line to its signal net, and their ratio."""
-    table, nets = parasitics.read_cell(text, cell)
-    names = _names(nets)
+def read_pairs(text, cell, nets):
+    """Capacitance of each pair of nets by lower-case name, and the names of the nets.
+
+    A named net that is in the subcircuit but has no card at all is refused,
+    because a zero read from it would mean nothing.
+    """
+    table, found = parasitics.read_cell(text, cell)
+    names = _names(found)
     pairs = {}
     for key, value in table.items():
         pair = frozenset(name.lower() for name in key)
         pairs[pair] = pairs.get(pair, 0.0) + value
-    for net in (*shielded, *unshielded):
+    for net in nets:
         if net.lower() in names and not any(net.lower() in pair for pair in pairs):
             raise CouplingError(f"net {net} has no capacitance in the netlist")
+    return pairs, names
+
+
+def figures(text, cell, shielded, unshielded):
+    """Coupling of each bias line to its signal net, and their ratio."""
+    pairs, names = read_pairs(text, cell, (*shielded, *unshielded))
     near = coupling(pairs, names, *shielded)
     far = coupling(pairs, names, *unshielded)
     if far <= 0:
@@ -56,6 +66,24 @@ def figures(text, cell, shielded, unshielded):
         "unshielded_ff": far * 1e15,
         "shield_ratio": near / far,
     }
+
+
+def pair_name(first, second):
+    return f"{first}_{second}_ff".lower()
+
+
+def pair_figures(text, cell, asked):
+    """Coupling in fF of each asked pair of nets, named after the pair."""
+    pairs, names = read_pairs(text, cell, [net for pair in asked for net in pair])
+    result, seen = {}, set()
+    for first, second in asked:
+        value = coupling(pairs, names, first, second)
+        key = frozenset((first.lower(), second.lower()))
+        if key in seen:
+            raise CouplingError(f"pair {first} {second} is given twice")
+        seen.add(key)
+        result[pair_name(first, second)] = value * 1e15
+    return result
 
 
 def parallel_wire_ff(layer, length_um, spacing_um):
@@ -70,14 +98,29 @@ def parallel_wire_ff(layer, length_um, spacing_um):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Coupling of a shielded and an unshielded bias line "
-                                                 "to their signal nets.", allow_abbrev=False)
+                                                 "to their signal nets, or between named pairs of nets.",
+                                     allow_abbrev=False)
     parser.add_argument("netlist", nargs="?", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--cell", required=True)
-    parser.add_argument("--shielded", nargs=2, required=True, metavar=("BIAS", "SIGNAL"))
-    parser.add_argument("--unshielded", nargs=2, required=True, metavar=("BIAS", "SIGNAL"))
+    parser.add_argument("--shielded", nargs=2, metavar=("BIAS", "SIGNAL"))
+    parser.add_argument("--unshielded", nargs=2, metavar=("BIAS", "SIGNAL"))
+    parser.add_argument("--pair", nargs=2, action="append", default=[], metavar=("NET", "NET"))
     args = parser.parse_args(argv)
-    return parasitics.print_figures("coupling", args.netlist, parasitics.ParasiticError,
-                                    lambda text: figures(text, args.cell, args.shielded, args.unshielded))
+
+    lines = (args.shielded, args.unshielded)
+    if any(lines) and not all(lines):
+        print("coupling: --shielded and --unshielded must be given together", file=sys.stderr)
+        return 1
+    if not any(lines) and not args.pair:
+        print("coupling: give --shielded and --unshielded, or at least one --pair", file=sys.stderr)
+        return 1
+
+    def measure(text):
+        result = figures(text, args.cell, *lines) if all(lines) else {}
+        result.update(pair_figures(text, args.cell, args.pair))
+        return result
+
+    return parasitics.print_figures("coupling", args.netlist, parasitics.ParasiticError, measure)
 
 
 if __name__ == "__main__":
