@@ -219,3 +219,50 @@ Each search walks the whole grid, so the time a net grows with the number of nod
 328050 nodes, so its 40 or so nets should route in about 9 s. Repeated runs differ by about 10
 percent. The synthetic block's GDS was also run once through the kit's KLayout deck and
 Magic's full rules, with no violation.
+
+6. Array drains
+===============
+
+The arrays of ``routed_bias`` keep their output drains away from the gate net, as every array
+drawn by ``interdigitated_array`` does. The diode device has its drains tied to the gate strap
+above the row in li1, so it has no drain track. Below the row a source track runs under all of
+the units, and the output drain tracks lie below it, one for each output device in letter
+order. Each drain strip is contacted once, at its lower end for an output and at its upper end
+for the diode, while the source strips keep their full contact columns.
+
+Before this change each device had its own drain track in letter order, so the diode's track
+ran 0.14 um from the output's track and the output's strips crossed it. The sink array alone,
+extracted by Magic with the settings of the sign-off extraction and with layers left out in
+turn, gave 1.07 fF of the 1.86 fF from the two met2 tracks, 0.13 fF from the met1 strips and
+vias, and 0.66 fF from the output drains' contact columns beside their own gate fingers. The
+router's wires added nothing.
+
+The coupling of each array's output to its gate net is listed in the following table. The
+figures are read by the bench routed_pairs (``python3 -m apposedpairs.checks.coupling --cell
+routed_bias --pair OUT_S NB_S --pair PG_S NB_S``) from the extracted netlist of ``signoff run
+signoff/primitives.toml``, on commit c7adb6a before the change and on commit 7d7bde3 after it.
+The row routed_sink_coupling holds OUT_S to NB_S to at most 0.186 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Array
+     - Before (fF)
+     - After (fF)
+   * - OUT_S to NB_S
+     - NMOS sinks, output to gate
+     - 1.861
+     - 0.146
+   * - PG_S to NB_S
+     - PMOS mirror, gate to output
+     - 2.382
+     - 0.160
+
+The source track adds capacitance from each output to its supply. In the same runs OUT_S to
+VSS rose from 2.04 to 3.13 fF and NB_S to VDD from 1.64 to 3.08 fF. A unit's drain current
+now flows along its 0.28 um drain strip to the one contact. For a 2 um unit the strip is 7.1
+squares of the kit's 114 ohm (n) or 191 ohm (p) diffusion, so its far end lies at most 0.4 mV
+(n) or 0.7 mV (p) per uA of unit current from the contact. The devices are in saturation, so
+their current hardly changes, and the extraction carries no resistance, so the benches do not
+show this drop. The mirror and sink rows read the same figures before and after.
