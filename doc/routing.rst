@@ -231,17 +231,18 @@ order. Each drain strip is contacted once, at its lower end for an output and at
 for the diode, while the source strips keep their full contact columns.
 
 Before this change each device had its own drain track in letter order, so the diode's track
-ran 0.14 um from the output's track and the output's strips crossed it. The sink array alone,
-extracted by Magic with the settings of the sign-off extraction and with layers left out in
-turn, gave 1.07 fF of the 1.86 fF from the two met2 tracks, 0.13 fF from the met1 strips and
+ran 0.14 um from the output's track and the output's strips crossed it. The sink array of
+commit c7adb6a alone, extracted by Magic with the settings of the sign-off extraction and with
+layers left out in turn, gave 1.07 fF of the 1.86 fF from the two met2 tracks, 0.13 fF from the met1 strips and
 vias, and 0.66 fF from the output drains' contact columns beside their own gate fingers. The
 router's wires added nothing.
 
-The coupling of each array's output to its gate net is listed in the following table. The
-figures are read by the bench routed_pairs (``python3 -m apposedpairs.checks.coupling --cell
-routed_bias --pair OUT_S NB_S --pair PG_S NB_S``) from the extracted netlist of ``signoff run
-signoff/primitives.toml``, on commit c7adb6a before the change and on commit 7d7bde3 after it.
-The row routed_sink_coupling holds OUT_S to NB_S to at most 0.186 fF.
+The coupling of each array's output to its gate net is listed in the following table, from
+the extracted netlist of ``signoff run signoff/primitives.toml``. The figures before the change
+are the netlist's cards on commit c7adb6a. Those after it are read on commit 7d7bde3 by the
+bench routed_pairs (``python3 -m apposedpairs.checks.coupling --cell routed_bias --pair OUT_S
+NB_S --pair PG_S NB_S``), whose figure out_s_nb_s_ff the row routed_sink_coupling holds to at
+most 0.186 fF.
 
 .. list-table::
    :header-rows: 1
