@@ -287,12 +287,100 @@ counted as such by pytest.
      - Case that still passes
      - Test
    * - 1
-     - A gm/ID table whose current density is too small by any factor, because ``id_w`` has
-       no physical floor above zero.
-     - ``test_current_too_small`` in the gm/ID tests.
-   * - 2
-     - A single table value doubled while staying inside its column's window, and ``gm_gds``
-       ten times too large in the pfet rows whose Early voltage is below 15 V/um. A whole
-       column off by a unit is refused.
-     - ``test_one_value_doubled`` in the gm/ID tests (one off-state ``cgg_w`` doubled).
+     - A gm/ID table value ten times too large in ``gm_gds`` over the whole sweeps of the
+       short pfet (L = 0.5 um, Early voltage below 15 V/um), because the column's window reaches
+       gm_id times 150 V/um of L and a sweep scaled whole keeps its shape. A current density or
+       body factor too small, and a single value doubled or halved, are refused since the repair
+       of section 7.
+     - ``test_short_pfet_gain_ten_times_too_large`` in the gm/ID tests.
 
+7. Findings of the router, array and input repair
+=================================================
+
+The router's test cell, the arrays and the project's inputs were read again before the op-amp
+layout, and ten cases were found. Each is listed below with its fix and the run or test that
+covers it. The runs are ``signoff run signoff/primitives.toml`` on the commits named, and the
+figures of the extracted netlists are given in apposedpairs routing, sections 4 and 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The shields covered the bias line's wires but not its via stacks, and left the outer
+       corner of each bend open.
+     - medium
+     - Every node of a bias line is shielded on its own layer, diagonals included, and the
+       search only takes nodes whose shield nodes are free. ``finish()`` refuses a drawing in
+       which any net but the shield supply lies beside a bias line.
+     - The router tests count those nodes on a line with a bend and a layer change, on a met1
+       to met3 stack, on a via alone, on n and p lines in both orders and on routed_bias (0 in
+       each), and a shield node given to another net fails. Sign-off on 97ebce8 is clean and
+       shield_removed is caught.
+   * - 2
+     - The extracted coupling of each bias line to the other nets was not recorded.
+     - low
+     - The figures before and after are recorded.
+     - Runs on c7adb6a, 97ebce8 and 42e3619 (apposedpairs routing, section 4).
+   * - 3
+     - In the NMOS sink array the output drain track ran beside the diode's drain track, and
+       extraction read 1.86 fF from OUT_S to NB_S. The PMOS mirror read 2.38 fF from PG_S to
+       NB_S.
+     - medium
+     - The diode's drains join the gate strap above the row, a source track runs between the
+       row and the output tracks, and each drain strip is contacted once.
+     - The row routed_sink_coupling (at most 0.186 fF) reads 0.146 fF on 42e3619, and the
+       mirror's figure is 0.160 fF. The mirror and sink rows read the same figures as before.
+   * - 4
+     - The guard-ring generator with the right side's mcon row left out passed sign-off and the
+       own checks.
+     - medium
+     - The ring check requires the licon and mcon rows along every side of every ring at the
+       rule pitch, and names the cell, the ring, the side and the row.
+     - The mcon_right fault (a patch in the faults folder) fails the check in its tests and in
+       the sign-off's fault list.
+   * - 5
+     - The router took a pin at NaN or given as text, raised a bare KeyError for the length of
+       an unknown net, and routed a bias net of one pin or only a via with no shield.
+     - low
+     - Each is refused with a message naming the net. A bias net needs two terminals, and a
+       via alone is shielded.
+     - Router tests on the cases in ``tests/cases/router_inputs.toml``.
+   * - 6
+     - The wiring allowance took "60f", a missing node and negative values, or refused them
+       without naming the node.
+     - low
+     - The allowance is checked once, before any use, by the rules of the allowance check.
+     - Sizing and allowance tests on the wiring cases in ``tests/cases``.
+   * - 7
+     - Corners at -100, 150 and 200 C were taken.
+     - low
+     - Corner temperatures are bounded to -40 to 125 C in the technology module, because the
+       kit's models give no range.
+     - Corner tests just inside and just outside each bound.
+   * - 8
+     - R(T) took 300 and 1000 C, the model took a 0.2 um resistor, and the sizing gave 0.5 um,
+       below xres.l_min.
+     - low
+     - Both bounds come from the technology module.
+     - Resistor and sizing tests at each bound.
+   * - 9
+     - A current density or body factor too small by any factor, and one value doubled inside
+       its window, passed the table reader.
+     - medium
+     - ``id_w`` and ``gmb_gm`` have floors from the device physics (a fifth of the ideal
+       current at the highest threshold, a quarter of the body factor), and every value is
+       judged against the line its neighbours along VGS draw (within a factor of 1.4).
+     - The gm/ID tests; the real tables lie within a factor of 1.0073 of that line. The short
+       pfet's gain too large stays a listed miss (section 6).
+   * - 10
+     - The router benchmark imported the test cell, and the drawn resistor array imported the
+       sizing.
+     - low
+     - The benchmark moved beside the blocks, and the array's value moved to the sizing.
+     - The layer test of the package.

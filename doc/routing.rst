@@ -203,40 +203,49 @@ between NB_S and SIG_S. The ratio is therefore 0 with the shields and 0.526 with
 
 The shields were extended from the wires of the line to every node of it (via stacks, wire ends
 and the outer corners of bends). The extracted coupling from each bias line to every other net
-of routed_bias is given in the following table, from ``signoff run signoff/primitives.toml``
-(the extracted netlist of routed_bias) on the commit that added the router and on the commit
-that shielded every node. VSS is the shield supply of NB_S, and PG, VDD, OUT and VSS are the
-nets of the devices that the line joins. SIG_S is the only other net, and no card joins it to
-NB_S in either run.
+of routed_bias is given in the following table, from the extracted netlist of routed_bias in
+``signoff run signoff/primitives.toml`` on three commits: c7adb6a (shields on the wires),
+97ebce8 (shields at every node) and 42e3619 (shields at every node and the array drains of
+section 6). VSS is the shield supply of NB_S, and PG, VDD, OUT and VSS are the nets of the
+devices that the line joins. SIG_S is the only other net, and no card joins it to NB_S in any
+of the three runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Nets
-     - Shields on the wires (fF)
-     - Shields at every node (fF)
+     - c7adb6a (fF)
+     - 97ebce8 (fF)
+     - 42e3619 (fF)
    * - NB_S to VSS (shield supply and sink sources)
      - 32.401
      - 32.388
+     - 31.072
    * - NB_S to PG_S (mirror diode)
      - 2.382
      - 2.382
+     - 0.160
    * - NB_S to OUT_S (sink output)
      - 1.861
      - 1.861
+     - 0.146
    * - NB_S to VDD (mirror sources)
      - 1.638
      - 1.597
+     - 3.062
    * - NB_S to SIG_S
+     - 0
      - 0
      - 0
    * - NB_U to SIG_U (unshielded copy)
      - 9.714
      - 9.714
+     - 9.715
 
-Only the coupling to VDD moved: the via stack where NB_S leaves the mirror's drain track is now
-ringed by VSS on met3. The couplings to PG_S and OUT_S lie inside the two arrays, beside the
-port pieces where the line enters its devices, which the router does not draw.
+The shields at every node moved only the coupling to VDD, because the via stack where NB_S
+leaves the mirror's drain track is now ringed by VSS on met3. The couplings to PG_S and OUT_S
+lie inside the two arrays, beside the port pieces where the line enters its devices, which the
+router does not draw, and fell once the arrays' drains were rearranged (section 6).
 
 5. Cost
 =======
@@ -275,6 +284,9 @@ Each search walks the whole grid, so the time a net grows with the number of nod
 328050 nodes, so its 40 or so nets should route in about 9 s. Repeated runs differ by about 10
 percent. The synthetic block's GDS was also run once through the kit's KLayout deck and
 Magic's full rules, with no violation.
+
+The same benchmark on commit 97ebce8, with the shields at every node, routed every net of both
+cases, routed_bias in 0.57 s and the 50 nets in 14.66 s (0.615 us a node).
 
 6. Array drains
 ===============

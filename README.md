@@ -47,7 +47,7 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays, two MiM capacitor arrays and the router's test cell `routed_bias`, with the finger_shift, ring_open and shield_removed faults |
+| `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays, two MiM capacitor arrays and the router's test cell `routed_bias`, with the finger_shift, ring_open, mcon_right and shield_removed faults |
 
 The op-amp's and the monitor's configurations are not written yet; their rows stand in
 `signoff/pending`.
@@ -102,12 +102,14 @@ past the kit's limits or the technology module's bounds, and a value that is not
 number are refused with a message naming the cell.
 
 The router (`apposedpairs/route`) joins placed primitives on a fixed track grid of met1, met2
-and met3, routes one net at a time by a shortest-path search, and gives each bias line shield
-tracks tied to VSS (NMOS bias) or VDD (PMOS bias). Its test cell, `routed_bias`, is built with
-the other cells by `make layouts`; the row routed_shield_ratio holds its shielded bias line's
-coupling to the signal net beside it to a tenth of the unshielded copy's, read from the
-extracted netlist by `python3 -m apposedpairs.checks.coupling`. The document apposedpairs routing
-(in `doc`) gives the grid, the refusals and the router's cost (`python3 -m
+and met3, routes one net at a time by a shortest-path search, and shields every node of each
+bias line on its layer (wires, via stacks and the outer corners of bends) with its supply, VSS
+for an NMOS bias and VDD for a PMOS bias. Its test cell, `routed_bias`, is built with the other
+cells by `make layouts`. The row routed_shield_ratio holds its shielded bias line's coupling to
+the signal net beside it to a tenth of the unshielded copy's, and the row routed_sink_coupling
+holds the sink array's output to its bias net at most 0.186 fF, both read from the extracted
+netlist by `python3 -m apposedpairs.checks.coupling`. The document apposedpairs routing (in
+`doc`) gives the grid, the refusals, the coupling figures and the router's cost (`python3 -m
 apposedpairs.blocks.route_benchmark`).
 
 ## 5. Tools
