@@ -571,11 +571,11 @@ def test_port_on_the_tracks_needs_no_stub():
 # Shields
 # ------------------------------------------------------------------
 
-def shielded_case(polarity, supply_first):
+def shielded_case(polarity, supply_first, start=("met3", 2, 3)):
     """A bias line with a bend and its supply, routed in either order."""
     supply = {"n": "VSS", "p": "VDD"}[polarity]
     drawing, router = case()
-    pin(router, "NB", "met3", 2, 3)
+    pin(router, "NB", *start)
     pin(router, "NB", "met3", 14, 9)
     pin(router, supply, "met3", 18, 1)
     if supply_first:
@@ -775,17 +775,7 @@ def bends(router, name):
 
 def stacked_case(polarity, supply_first):
     """A bias line from a met1 pin to a met3 pin, over a stack of both cuts."""
-    supply = {"n": "VSS", "p": "VDD"}[polarity]
-    drawing, router = case()
-    pin(router, "NB", "met1", 4, 6)
-    pin(router, "NB", "met3", 14, 9)
-    pin(router, supply, "met3", 18, 1)
-    if supply_first:
-        router.route(supply, "supply")
-    router.route("NB", "bias", polarity)
-    if not supply_first:
-        router.route(supply, "supply")
-    return drawing, router, supply
+    return shielded_case(polarity, supply_first, start=("met1", 4, 6))
 
 
 @pytest.mark.parametrize("make", [shielded_case, stacked_case])
