@@ -320,7 +320,7 @@ figures of the extracted netlists are given in apposedpairs routing, sections 4 
        which any net but the shield supply lies beside a bias line.
      - The router tests count those nodes on a line with a bend and a layer change, on a met1
        to met3 stack, on a via alone, on n and p lines in both orders and on routed_bias (0 in
-       each), and a shield node given to another net fails. Sign-off on 97ebce8 is clean and
+       each), and a shield node given to another net fails. Sign-off on 42e3619 is clean and
        shield_removed is caught.
    * - 2
      - The extracted coupling of each bias line to the other nets was not recorded.
@@ -342,8 +342,8 @@ figures of the extracted netlists are given in apposedpairs routing, sections 4 
      - medium
      - The ring check requires the licon and mcon rows along every side of every ring at the
        rule pitch, and names the cell, the ring, the side and the row.
-     - The mcon_right fault (a patch in the faults folder) fails the check in its tests and in
-       the sign-off's fault list.
+     - The mcon_right fault (a patch in the faults folder) fails the check in its tests, and
+       sign-off on 42e3619 catches it among its four faults.
    * - 5
      - The router took a pin at NaN or given as text, raised a bare KeyError for the length of
        an unknown net, and routed a bias net of one pin or only a via with no shield.
