@@ -68,38 +68,35 @@ without ``--samples 2``, and includes the model load.
      - 2 readings of the extracted netlists
      -
      - within the sign-off
-   * - routed_coupling bench
-     - 19 readings of the extracted netlist of routed_bias, one a corner
+   * - routed_coupling and routed_pairs benches
+     - 19 readings each of the extracted netlist of routed_bias, one a corner
      -
      - within the sign-off
-   * - faults finger_shift, ring_open and shield_removed
-     - 3 rebuilds of the layouts, 2 own checks, and the extraction of the rebuilt routed_bias
+   * - faults finger_shift, ring_open, mcon_right and shield_removed
+     - 4 rebuilds of the layouts, 3 own checks, and the extraction of the rebuilt routed_bias
        with its coupling row
      -
      - within the sign-off
    * - sign-off of the primitives
      - the benches, DRC, LVS and extraction of 14 cells, the faults
      -
-     - 149 s
+     - 132 s
 
 3. Timed run
 ============
 
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1`` on
-the commit "Own track-grid router with shielded bias lines, the routed_bias test cell, its
-coupling row and the shield_removed fault". The commits after it change only this text, the
-README's times and its reference to the routing document, the times in the reason of the pending
-row on signoff's progress, one comment in a test, unused names in the router and the test cell,
-and the line numbers in the shield_removed patch. They also merge checks that the router made
-twice, read each pair of nets once in the coupling reader, and share the follower's lines between
-the hand model's and the allowance check's loop decks, whose text is unchanged; the built GDS and
-netlist of routed_bias are the same byte for byte. The run installed nothing new, ran 1497
-tests (5 more are expected to fail and did) and the hand-model comparison, built the tables, the
-sizing, the bias corner report and the allowance check, ran the centroid check on every pair, array and mirror and on the matched MiM
-pair and the guard-ring check on every pair, array and mirror, and signed off
-``signoff/primitives.toml`` whole, with the router's test cell and the shield_removed fault, in
-7 min 42 s. The sign-off's checks took 149 s of it, 105 s of them in its bench check. That is 19
-percent of the 40 minutes. The op-amp's estimate in the architecture (about 11 decks at 19
-corners, 40 samples and about 6 fault reruns) is counted here when its benches exist. The
-router itself adds little: its test cell routes in under a second (apposedpairs routing, section
-5), and the op-amp's 40 or so nets are predicted to take about 9 s.
+the commit "Docs: coupling of the bias lines on three commits, the router's cost with shields
+at every node, the repair's findings in the design review, README on the shields and the new
+row and fault". The commits after it change one router test, which now builds its stacked case
+from the shielded case, and the text of the design review and of this budget. The run
+installed nothing new, ran 1780 tests (1 more is expected to fail and did) and the hand-model
+comparison, built the tables, the sizing, the bias corner report and the allowance check, ran
+the centroid check on every pair, array and mirror and on the matched MiM pair and the
+guard-ring check on every pair, array and mirror, and signed off ``signoff/primitives.toml``
+whole, with the router's test cell, its two coupling rows and the four faults, in 6 min 40 s.
+The sign-off's checks took 132 s of it, 90 s of them in its bench check. That is 17 percent of
+the 40 minutes. The op-amp's estimate in the architecture (about 11 decks at 19 corners, 40
+samples and about 6 fault reruns) is counted here when its benches exist. The router itself
+adds little: its test cell routes in under a second (apposedpairs routing, section 5), and the
+op-amp's 40 or so nets are predicted to take about 8 s.
