@@ -603,9 +603,10 @@ def test_shield_supply_and_ties(polarity, supply_first):
 
 
 @pytest.mark.parametrize("order", [("NB", "PB"), ("PB", "NB")])
-def test_n_and_p_bias_in_either_order(order):
+@pytest.mark.parametrize("rows", [(3, 9), (5, 8)])
+def test_n_and_p_bias_in_either_order(order, rows):
     drawing, router = case()
-    for net, row in (("NB", 3), ("PB", 9)):
+    for net, row in zip(("NB", "PB"), rows):
         pin(router, net, "met3", 2, row)
         pin(router, net, "met3", 14, row)
     pin(router, "VSS", "met3", 18, 1)
@@ -622,6 +623,8 @@ def test_n_and_p_bias_in_either_order(order):
     for net in order:
         for track, (wires, above, below) in shield_counts(router, net).items():
             assert above == below == wires, (net, track)
+        assert foreign_beside(router, net) == [] and router.exposed(net) == []
+        assert unshielded(router, net) == []
     assert not router.nets["VSS"].nodes & router.nets["VDD"].nodes
     router.finish()
 
@@ -820,25 +823,6 @@ def test_bias_of_only_a_via_is_shielded():
     router.route("VSS", "supply")
     assert not router.nets["NB"].wires and router.nets["NB"].vias
     assert router.shields and unshielded(router, "NB") == []
-    router.finish()
-
-
-@pytest.mark.parametrize("order", [("NB", "PB"), ("PB", "NB")])
-def test_n_and_p_bias_on_near_rows_in_either_order(order):
-    drawing, router = case()
-    for net, row in (("NB", 5), ("PB", 8)):
-        pin(router, net, "met3", 3, row)
-        pin(router, net, "met3", 14, row)
-    pin(router, "VSS", "met3", 18, 1)
-    pin(router, "VDD", "met3", 18, 12)
-    polarity = {"NB": "n", "PB": "p"}
-    for net in order:
-        router.route(net, "bias", polarity[net])
-    router.route("VDD", "supply")
-    router.route("VSS", "supply")
-    for net in order:
-        assert foreign_beside(router, net) == [] and router.exposed(net) == []
-        assert unshielded(router, net) == []
     router.finish()
 
 
