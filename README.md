@@ -19,19 +19,20 @@ Two commands then do all of it, from the repository's root, in this order:
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | 3.7 min on a fresh clone, 2.8 min once the tables exist |
-| `make` | sizes the op-amp, checks the committed views, the bias corner report and the allowance check, draws every layout and netlist into `build/`, runs the own layout checks, and runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) | 3.3 min |
+| `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | 3.8 min on a fresh clone, 2.2 min once the tables exist |
+| `make` | sizes the op-amp, checks the committed views, the bias corner report and the allowance check, draws every layout and netlist into `build/`, runs the own layout checks, and runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) | 2.4 min |
 
-The times were measured on a fresh clone with an empty HOME under `taskset -c 0,1`, each
-command on its own (223 s, 166 s and 198 s), on the commit that the CI time budget in `doc`
-names for its timed run; the budget counts the same steps.
+The times were measured on a fresh clone with an empty HOME under `taskset -c 0,1`, one
+command after the other (227 s, 132 s and 145 s), on the commit "Design review: name the
+sign-off run of the repair's first and fourth findings". The CI time budget in `doc` counts the
+same steps in its own timed run.
 `make` fails when a configuration ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 `.ci/run` runs `make test`, the same steps as `make`, and prints the open items.
 
 Each long step prints a line as it goes: the gm/ID sweep, the hand model, the bias corner
 report and the allowance check one line as each ngspice run finishes, and `signoff run` one
 line as each of its checks (lock, DRC, LVS, extraction, benches, faults) finishes. `signoff`
-prints no line for each corner within its bench check, which took 102 of the 141 s of its checks
+prints no line for each corner within its bench check, which took 74 of the 111 s of its checks
 in the timed `make`.
 
 `make clean` removes `build/` whole, including the gm/ID tables, so the next `make test` sweeps
