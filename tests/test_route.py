@@ -5,6 +5,7 @@ import re
 import tomllib
 
 import klayout.db as kdb
+import numpy as np
 import pytest
 
 from apposedpairs import tech
@@ -840,6 +841,22 @@ def test_shield_node_taken_by_another_net_fails():
                                          r"may be; terminals pin NB at"):
         router.finish()
     assert shape_count(drawing) == before
+
+
+def test_line_past_another_net_refused_before_drawing(monkeypatch):
+    # with the search's shield condition lifted, the line runs along row 6
+    # past a pin of A on row 7, and the check before taking the path refuses it
+    drawing, router = case()
+    pin(router, "NB", "met3", 4, 6)
+    pin(router, "NB", "met3", 14, 6)
+    pin(router, "A", "met3", 9, 7)
+    pin(router, "VSS", "met3", 18, 1)
+    monkeypatch.setattr(router, "_shieldable", lambda *args: np.ones(router.grid.size, bool))
+    monkeypatch.setattr(router, "_shielded", lambda *args: np.ones(router.wires, bool))
+    with pytest.raises(RouteError, match=r"net NB: no shield can be placed at \(.*\) um on met3, which net A "
+                                         r"takes; terminals pin NB at"):
+        router.route("NB", "bias", "n")
+    assert not router.nets["NB"].routed and not router.nets["NB"].nodes and not router.shields
 
 
 def test_bias_pin_beside_another_pin_refused():

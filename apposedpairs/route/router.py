@@ -525,6 +525,8 @@ class Router:
             usable &= beside[self.edge_first] & beside[self.edge_second]
         graph = self._graph(usable)
         paths = self._connect(net, terminals, graph)
+        if supply is not None:
+            self._check_beside(net, supply, set(net.pins).union(*paths))
         for path in paths:
             self._take_path(net, path)
         net.nodes |= set(net.pins)
@@ -652,24 +654,28 @@ class Router:
     # Shields
     # ------------------------------------------------------------------
 
+    def _check_beside(self, bias, supply, line):
+        """Refuse a bias line with another net's node beside it on its layer."""
+        grid = self.grid
+        for node in sorted(line):
+            layer = grid.place(node)[0]
+            for other in self._beside(node, self._beside_steps(layer)):
+                owner = int(self.owner[other])
+                if other not in line and owner >= 0 and owner not in (bias.number, supply.number):
+                    _, column, row = grid.place(other)
+                    raise RouteError(f"net {bias.name}: no shield can be placed at ({grid.x(column) / 1000:g}, "
+                                     f"{grid.y(row) / 1000:g}) um on {layer}, which net {self._name_of(owner)} "
+                                     f"takes; terminals {' and '.join(bias.terminals)}")
+
     def _place_shields(self, bias, supply):
         """Shield every node of a bias line on its layer, beside wires, via stacks and bends."""
         grid = self.grid
         free, wire_free = self._shield_free(supply)
         nodes = set()
-        for node in sorted(bias.nodes):
+        for node in bias.nodes:
             layer = grid.place(node)[0]
-            for other in self._beside(node, self._beside_steps(layer)):
-                if other in bias.nodes:
-                    continue
-                owner = int(self.owner[other])
-                if owner >= 0 and owner != supply.number:
-                    _, column, row = grid.place(other)
-                    raise RouteError(f"net {bias.name}: no shield can be placed at ({grid.x(column) / 1000:g}, "
-                                     f"{grid.y(row) / 1000:g}) um on {layer}, which net {self._name_of(owner)} "
-                                     f"takes; terminals {' and '.join(bias.terminals)}")
-                if free[other]:
-                    nodes.add(other)
+            nodes.update(other for other in self._beside(node, self._beside_steps(layer))
+                         if other not in bias.nodes and free[other])
         wires, vias = set(), set()
         for node in nodes:
             layer, column, row = grid.place(node)
