@@ -88,13 +88,13 @@ without ``--samples 2``, and includes the model load.
 The whole ``.ci/run`` was timed on a fresh clone with an empty HOME under ``taskset -c 0,1`` on
 the commit "Docs: coupling of the bias lines on three commits, the router's cost with shields
 at every node, the repair's findings in the design review, README on the shields and the new
-row and fault". The commits after it merge three router tests into others and add one, move
-the router's refusal of another net beside a bias line to before the path is taken (every
-built GDS is the same byte for byte), and change the text of the design review, this budget,
-the README's times and the reason of the pending row on signoff's progress. The run
-installed nothing new, ran 1780 tests (1 more is expected to fail and did) and the hand-model
-comparison, built the tables, the sizing, the bias corner report and the allowance check, ran
-the centroid check on every pair, array and mirror and on the matched MiM pair and the
+row and fault". The commits after it fold one router test and one test case into others, add
+one router test, move the router's refusal of another net beside a bias line to before the path
+is taken (every built GDS is the same byte for byte), and change the text of the design review,
+this budget, the README's times and the reason of the pending row on signoff's progress. The
+run installed nothing new, ran 1780 tests (1 more is expected to fail and did) and the hand-
+model comparison, built the tables, the sizing, the bias corner report and the allowance check,
+ran the centroid check on every pair, array and mirror and on the matched MiM pair and the
 guard-ring check on every pair, array and mirror, and signed off ``signoff/primitives.toml``
 whole, with the router's test cell, its two coupling rows and the four faults, in 6 min 40 s.
 The sign-off's checks took 132 s of it, 90 s of them in its bench check. That is 17 percent of
