@@ -92,8 +92,8 @@ row and fault". The commits after it fold one router test and one test case into
 one router test, move the router's refusal of another net beside a bias line to before the path
 is taken (every built GDS is the same byte for byte), and change the text of the design review,
 this budget, the README's times and the reason of the pending row on signoff's progress. The
-run installed nothing new, ran 1780 tests (1 more is expected to fail and did) and the hand-
-model comparison, built the tables, the sizing, the bias corner report and the allowance check,
+run installed nothing new, ran 1780 tests (1 more is expected to fail and did) and the
+hand-model comparison, built the tables, the sizing, the bias corner report and the allowance check,
 ran the centroid check on every pair, array and mirror and on the matched MiM pair and the
 guard-ring check on every pair, array and mirror, and signed off ``signoff/primitives.toml``
 whole, with the router's test cell, its two coupling rows and the four faults, in 6 min 40 s.
