@@ -558,3 +558,91 @@ def test_make_target_does_not_start_sign_off(tmp_path):
     assert lines[0].endswith(" -m apposedpairs.checks.datasheet --run build/signoff/opamp "
                              "--limits signoff/opamp.limits.toml --out build/opamp_datasheet.rst")
     assert lines[1] == "cmp build/opamp_datasheet.rst doc/opamp_datasheet.rst"
+
+# ------------------------------------------------------------------
+# Figures read back from a committed page
+# ------------------------------------------------------------------
+
+PAGE = """\
+1. Specification
+================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+   * - ugb
+     - 18.26
+
+2. Figures at each corner
+=========================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iq (uA)
+     - ugb (MHz)
+   * - tt_27_3v3
+     - 104.1
+     - 22.63
+   * - ss_125_3v0
+     - 111.9
+     - {ugb_slow}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - slew (V/us)
+   * - tt_27_3v3
+     - 12.5
+"""
+
+
+def page(tmp_path, ugb_slow="18.26"):
+    path = tmp_path / "page.rst"
+    path.write_text(PAGE.format(ugb_slow=ugb_slow))
+    return path
+
+
+def test_page_figure_of_each_table(tmp_path):
+    path = page(tmp_path)
+    assert datasheet.page_figure(path, "ugb", "tt_27_3v3") == 22.63
+    assert datasheet.page_figure(path, "ugb", "ss_125_3v0") == 18.26
+    assert datasheet.page_figure(path, "iq", "ss_125_3v0") == 111.9
+    assert datasheet.page_figure(path, "slew", "tt_27_3v3") == 12.5
+
+
+def test_page_figure_of_the_committed_page():
+    assert datasheet.page_figure(ROOT / "doc" / "opamp_datasheet.rst", "iq", "tt_27_3v3") > 0
+
+
+@pytest.mark.parametrize("row, corner, message", [
+    ("noise_10k", "tt_27_3v3", "no column noise_10k"),
+    ("slew", "ss_125_3v0", "no figure of slew at ss_125_3v0"),
+    ("Worst", "ugb", "no column Worst"),
+])
+def test_page_figure_absent_fails(tmp_path, row, corner, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.page_figure(page(tmp_path), row, corner)
+
+
+@pytest.mark.parametrize("text, message", [("", "not a number"), ("nan", "not a finite number"),
+                                           ("18.2x", "not a number")])
+def test_page_figure_garbled_fails(tmp_path, text, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.page_figure(page(tmp_path, ugb_slow=text), "ugb", "ss_125_3v0")
+
+
+def test_page_figure_short_line_fails(tmp_path):
+    path = tmp_path / "page.rst"
+    path.write_text(PAGE.format(ugb_slow="18.26").replace("     - 111.9\n", ""))
+    with pytest.raises(DatasheetError, match="has 2 cells, not 3"):
+        datasheet.page_figure(path, "ugb", "ss_125_3v0")
+
+
+def test_page_figure_missing_page_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="does not exist"):
+        datasheet.page_figure(tmp_path / "absent.rst", "ugb", "tt_27_3v3")

@@ -553,6 +553,46 @@ def document(sheet, corners, monte_carlo, report, command=COMMAND):
 
 
 # ------------------------------------------------------------------
+# Committed page
+# ------------------------------------------------------------------
+
+def page_tables(text):
+    """The rows of every list-table in a page, each row a list of its cells."""
+    tables, rows = [], None
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[len("   * - "):].strip()])
+        elif rows is not None and rows and line.startswith("     -"):
+            rows[-1].append(line[len("     -"):].strip())
+        elif rows is not None and line and not line.startswith("   "):
+            rows = None
+    return tables
+
+
+def page_figure(path, row, corner):
+    """The figure of a row at a corner from the per-corner tables of a datasheet page."""
+    text = files.read_text(path, "datasheet page", DatasheetError)
+    for table in page_tables(text):
+        if not table or table[0][0] != "Corner":
+            continue
+        header = [cell.split(" (")[0] for cell in table[0]]
+        if row not in header:
+            continue
+        column = header.index(row)
+        for cells in table[1:]:
+            if cells[0] == corner:
+                if len(cells) != len(header):
+                    raise DatasheetError(f"{path}: the line of {corner} has {len(cells)} cells, "
+                                         f"not {len(header)}")
+                return parse_number(cells[column], f"{path}, {row} at {corner}")
+        raise DatasheetError(f"{path} has no figure of {row} at {corner}")
+    raise DatasheetError(f"{path} has no column {row} in a table of figures at each corner")
+
+
+# ------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------
 
