@@ -131,14 +131,17 @@ def test_page_of_a_good_run(capsys, run):
     assert table_row(text, "slew")[5:] == ["", "", "not measured yet (stretch)"]
 
 
-def test_corner_table(capsys, run):
+def test_corner_tables(capsys, run):
     code, out, err, sheet = main(capsys, run)
-    text = sheet.read_text()
-    header = table_row(text, "Corner")
-    assert header == ["Corner", "iq (uA)", "gain (dB)", "offset_sys (mV)", "psrr_1m (dB)"]
-    assert table_row(text, "tt_27_3v3") == ["tt_27_3v3", "104.1", "105.4", "-0.0916", "63.52"]
-    assert table_row(text, "ss_m40_3v0") == ["ss_m40_3v0", "77.0", "107.6", "-0.0465", "58.67"]
-    assert table_row(text, "ff_125_3v6") == ["ff_125_3v6", "156.1", "90.6", "-0.2048", "67.18"]
+    tables = [table for table in datasheet.page_tables(sheet.read_text()) if table[0][0] == "Corner"]
+    binding, stretch = tables
+    assert binding[0] == ["Corner", "iq (uA)", "gain (dB)", "offset_sys (mV)"]
+    assert binding[1] == ["tt_27_3v3", "104.1", "105.4", "-0.0916"]
+    assert ["ss_m40_3v0", "77.0", "107.6", "-0.0465"] in binding
+    assert ["ff_125_3v6", "156.1", "90.6", "-0.2048"] in binding
+    assert stretch[0] == ["Corner", "psrr_1m (dB)"]
+    assert stretch[1] == ["tt_27_3v3", "63.52"]
+    assert ["ff_125_3v6", "67.18"] in stretch
 
 
 def test_monte_carlo_against_a_hand_calculation(capsys, run):

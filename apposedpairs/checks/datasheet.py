@@ -481,19 +481,24 @@ def document(sheet, corners, monte_carlo, report, command=COMMAND):
                      fixed(value.value, places[row.name]), corner, f"{state} on the {NETLIST}{mark}"])
     lines += list_table(["Row", "Parameter", "Min", "Max", "Unit", "Worst", "Corner", "Status"], body)
 
-    columns = [figures for figures in sheet if figures.measured and not figures.row.statistic]
     lines += [
         "2. Figures at each corner",
         "=========================",
         "",
-        *wrap("The figures of every row measured at each corner are listed below, in the order of "
-              "the specification."),
-        "",
     ]
-    body = [[name] + [fixed(figures.by_corner[name].value, places[figures.row.name]) for figures in columns]
-            for name in corners]
-    lines += list_table(["Corner"] + [f"{figures.row.name} ({figures.row.unit})" for figures in columns],
-                        body)
+    for stretch, kind in ((False, "binding"), (True, "stretch")):
+        columns = [figures for figures in sheet
+                   if figures.measured and not figures.row.statistic and figures.row.stretch == stretch]
+        if not columns:
+            lines += [f"No {kind} row is measured at each corner yet.", ""]
+            continue
+        lines += [*wrap(f"The figures of every {kind} row measured at each corner are listed below, "
+                        "in the order of the specification."), ""]
+        body = [[name] + [fixed(figures.by_corner[name].value, places[figures.row.name])
+                          for figures in columns]
+                for name in corners]
+        lines += list_table(["Corner"] + [f"{figures.row.name} ({figures.row.unit})" for figures in columns],
+                            body)
 
     lines += ["3. Offset Monte Carlo", "=====================", ""]
     if not monte_carlo:
