@@ -62,21 +62,19 @@ def disturbance(time, out, vdd):
         raise AggressorError(f"the run spans {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, which does "
                              f"not hold the window from {WINDOW_START * 1e9:g} to {WINDOW_END * 1e9:g} ns")
 
-    figures = []
-    for name, values in (("OUT", out), ("VDD", vdd)):
-        bounds = [WINDOW_START + index * PERIOD for index in range(WINDOW_PERIODS)] + [WINDOW_END]
-        periods = [peak_to_peak(time, values, start, end) for start, end in zip(bounds, bounds[1:])]
-        spread = max(periods) - min(periods)
-        if spread > STEADY_TOLERANCE * max(periods):
-            swings = ", ".join(f"{swing * 1e3:.4g}" for swing in periods)
-            raise AggressorError(f"{name} swings {swings} mV in the periods of the window, more than "
-                                 f"{STEADY_TOLERANCE:.0%} apart; it has not reached its steady state")
-        figures.append(peak_to_peak(time, values, WINDOW_START, WINDOW_END) * 1e3)
-
-    vout_pp, vdd_pp = figures
+    vout_pp, vdd_pp = (peak_to_peak(time, values, WINDOW_START, WINDOW_END) * 1e3
+                       for values in (out, vdd))
     if vdd_pp < VDD_PP_MIN_MV:
         raise AggressorError(f"the rail swings {vdd_pp:.4g} mV, below {VDD_PP_MIN_MV:g} mV; "
                              "the inverter bank did not switch")
+
+    bounds = [WINDOW_START + index * PERIOD for index in range(WINDOW_PERIODS)] + [WINDOW_END]
+    for name, values in (("OUT", out), ("VDD", vdd)):
+        periods = [peak_to_peak(time, values, start, end) for start, end in zip(bounds, bounds[1:])]
+        if max(periods) - min(periods) > STEADY_TOLERANCE * max(periods):
+            swings = ", ".join(f"{swing * 1e3:.5g}" for swing in periods)
+            raise AggressorError(f"{name} swings {swings} mV in the periods of the window, more than "
+                                 f"{STEADY_TOLERANCE:.1%} apart; it has not reached its steady state")
     return vout_pp, vdd_pp
 
 
