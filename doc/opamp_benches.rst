@@ -160,3 +160,160 @@ Without the start-up the core stays off after both ramps at all 19 corners. The 
 reads 0.0002 to 0.006 uA, which meets the iq row, and OUT stays near VSS, which offset_sys
 catches. With vbn at VDD the sinks pull the stage-1 output low, M9 turns off and M8 ties OUT
 to VDD, so the supply reaches OUT directly.
+
+5. Aggressor
+============
+
+The aggressor testbench (``benches/aggressor.sp``) places the follower on a VDD rail that it
+shares with a bank of 32 thick-oxide inverters. The rail reaches the ideal ``vdd`` supply
+through 1 nH and 0.5 ohm in series and is held by 200 pF of on-chip decoupling to ground, and
+VSS is ground. Each inverter is an nfet_g5v0d10v5 of W = 1 um and a pfet_g5v0d10v5 of W = 2.5
+um, both at L = 0.5 um with 0.29 um source and drain diffusions, and drives its own 100 fF
+load. Run alone in ngspice on the kit's tt models at 27 C from an ideal 3.3 V supply, with the
+same input, one inverter pulls that load down in 1.01 ns and up in 1.06 ns (10 to 90 percent).
+The inverter is
+a subcircuit of the deck, placed 32 times, which sign-off keeps as written. One ideal pulse
+source drives every input at 50 MHz with 1 ns edges, so the whole bank switches at once.
+
+The run starts from the DC operating point and lasts 60 ns with a maximum step of 0.1 ns. The
+post (``apposedpairs.checks.aggressor``) reads OUT and VDD from 20 to 60 ns, two whole periods,
+and prints the peak-to-peak of each over that window as vout_pp_mv and vdd_pp_mv. The first
+period is skipped because the rail's ring decays with 2L/R = 4 ns and the follower's loop with
+about 7 ns, and the first edge starts from rest. At every corner of the run below, OUT and VDD
+swing 0.72 to 0.81 percent less in that period than in the next, and the two periods of the
+window agree within 0.007 percent. The post
+refuses a run when the two periods of the window differ by more than 0.1 percent in either
+figure, when the rail swings less than 5 mV (a bank that did not switch), when the data do not
+span the window, when the waveform is missing or garbled, and when the transient exceeds 1200
+timepoints.
+
+The figures at each corner are listed below. They come from ``signoff run
+signoff/opamp.toml`` on the schematic, on the commit "Aggressor bench: follower beside 32
+switching inverters on a shared rail, post with the window and step-count refusals", and every
+figure of this section is from that run unless another is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vout_pp_mv (mV)
+     - vdd_pp_mv (mV)
+   * - tt_27_3v3
+     - 4.560
+     - 46.75
+   * - ss_m40_3v0
+     - 4.305
+     - 40.97
+   * - ss_m40_3v6
+     - 5.399
+     - 56.55
+   * - ss_125_3v0
+     - 3.293
+     - 32.46
+   * - ss_125_3v6
+     - 4.236
+     - 45.56
+   * - ff_m40_3v0
+     - 4.832
+     - 46.28
+   * - ff_m40_3v6
+     - 5.902
+     - 61.75
+   * - ff_125_3v0
+     - 3.764
+     - 37.86
+   * - ff_125_3v6
+     - 4.694
+     - 51.33
+   * - sf_m40_3v0
+     - 4.408
+     - 40.99
+   * - sf_m40_3v6
+     - 5.580
+     - 57.20
+   * - sf_125_3v0
+     - 3.371
+     - 32.78
+   * - sf_125_3v6
+     - 4.352
+     - 46.41
+   * - fs_m40_3v0
+     - 4.648
+     - 45.86
+   * - fs_m40_3v6
+     - 5.631
+     - 60.91
+   * - fs_125_3v0
+     - 3.624
+     - 37.15
+   * - fs_125_3v6
+     - 4.506
+     - 50.18
+   * - ss_m40_3v0_rclow
+     - 4.416
+     - 40.96
+   * - ff_125_3v0_rchigh
+     - 3.702
+     - 37.86
+
+The aggressor row (vout_pp_mv at most 10 mV) is met at every corner. Its worst figure is
+5.90 mV at ff_m40_3v6, where the rail swings most (61.75 mV). Both figures rise with the
+supply, because the bank's charge does, and fall with temperature as the inverters' edges
+slow.
+
+5.1 Rail ripple
+---------------
+
+On each falling input every inverter charges its load from the rail, a charge of
+Q = 32 x 100 fF x 3.3 V = 10.56 pC at tt_27_3v3. The rising input only draws the crossover
+current and disturbs the rail far less. Two simple bounds frame the ripple.
+
+* If the decoupling supplied the whole edge, the rail would dip by Q/C = 52.8 mV and ring back
+  up by nearly as much, 90 mV peak to peak.
+* If the edge were slow against the rail, the rail would follow R i + L di/dt. The current
+  lasts for the input edge and the output edge together, so as a triangle of 2 ns it peaks at
+  10.56 mA, which gives R i = 5.3 mV and L di/dt = 10.6 mV. With the slope turning over at the
+  peak, the ripple would be 2 L di/dt + R i = 26 mV.
+
+The charge over the decoupling sets vdd_pp. L and the decoupling resonate at 356 MHz with a
+characteristic impedance of 2.24 ohm and a Q of 4.5, and the 2 ns pulse is not much longer
+than the tank's half period of 1.4 ns. The inductor supplies only part of the charge during
+the edge, and its current then overshoots and lifts the rail above the supply by about as
+much as it fell. The ring has decayed to 8 percent by the rising input edge 10 ns later. The
+inverters' own capacitance, mostly the 3.7 fF of the pfet's gate (1.25 um2 of the kit's 11.75
+nm oxide), which the falling input pulls from the rail, adds about 4 percent to Q and is left
+out.
+
+The hand figure (``rail_ripple_mv`` in the post module) convolves the 2 ns triangle of charge
+Q with the impulse response of the tank. It gives 43.8 mV against the run's 46.75 mV at
+tt_27_3v3, 6.3 percent low. The project's tests hold the two within 15 percent, reading the
+run's figure from the table above, and check that the same function reaches 90 mV for a very
+short edge and R i + 2 L di/dt for a very slow one.
+
+5.2 Output disturbance
+----------------------
+
+The ring at 356 MHz lies far above the follower's unity-gain bandwidth, so the loop does
+nothing to reject it. OUT is the gate of the input pair's M3b (INN). The pair's tail follows
+the n-well, which is VDD, and OUT follows the tail through the pair's gate capacitance against
+CL. At tt_27_3v3, vout_pp_mv over vdd_pp_mv is 0.098, and over the corners it lies between
+0.090 (fs_125_3v6) and 0.108 (ss_m40_3v0_rclow).
+
+The hand divider takes the gate capacitance of M3b from the gm/ID table of the pfet at
+tt_27_3v3 (2.96 fF for each um of width at L = 2 um and the pair's 41.7 nA/um, 569 fF in all)
+against the 2 pF of CL, driven by a tail that follows the bulk by gmb/(gm + gmb) = 0.25. It
+gives 0.056 of the rail, 2.45 mV against the datasheet's 4.56 mV, so it holds only about half
+the coupling. That comparison stays in the tests as a listed miss.
+
+5.3 Cost
+--------
+
+The transient takes 644 timepoints at 18 corners and 645 at ff_m40_3v6, and the post's cap
+is 1200. With ``taskset -c 2 signoff sim signoff/opamp.toml aggressor --corner CORNER
+--schematic --samples 0``, a run took 2.5 s of wall time at tt_27_3v3 and 2.5 s at
+ff_m40_3v6. Timed one after the other at all 19 corners while other work shared the machine,
+the runs took 2.3 to 7.2 s. The step count is the same at every corner, so the spread is the
+load of the machine. The 0.1 ns maximum step gives 28 points in a cycle of the ring. Halved
+to 0.05 ns it reads 4.584 mV and 46.98 mV at tt_27_3v3 (0.5 percent higher) for 1243
+timepoints, and doubled to 0.2 ns it reads 4.536 mV and 46.40 mV for 348, in runs of the
+sign-off deck of this section with only the maximum step changed.
