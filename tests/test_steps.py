@@ -10,6 +10,7 @@ from conftest import ROOT
 
 from apposedpairs.checks import datasheet, steps
 from apposedpairs.checks.steps import StepError
+from apposedpairs.sizing import spice
 
 NS = 1e-9
 RISE = 100 * NS
@@ -20,7 +21,7 @@ VCM = 1.0
 
 
 def grid(*corners):
-    """A 1 ns time grid with every corner of the shapes on it, so linear shapes interpolate exactly."""
+    """A 1 ns time grid holding every corner of the shapes, so that they interpolate exactly."""
     points = numpy.concatenate((numpy.arange(0, STOP + NS / 2, NS), numpy.array(corners)))
     return numpy.unique(numpy.round(points / 1e-15)) * 1e-15
 
@@ -157,7 +158,7 @@ def test_ringing_settles_at_its_last_exit(tmp_path):
     vout = vout + numpy.where(after, ring, 0)
     found = steps.step_figures(steps.waveform.read_columns(
         write_step(tmp_path, time, vin, vout)[0], steps.STEP_COLUMNS))
-    # the last exit lies on the last peak of the ring above the band, within a period of the envelope
+    # the last exit lies on the ring's last peak above the band, within a period of the envelope
     envelope = 20 + 30 * math.log(0.05 / 0.005)
     assert envelope - 20 < found[0].settle_ns <= envelope + 0.1
 
@@ -217,7 +218,8 @@ def test_recovery_just_past_its_limit_reads_above_it(tmp_path):
     ((25.0, 22.0), (45.0, 60.0)),
 ])
 def test_worse_edge_in_either_order(tmp_path, droop_mv, recover_ns):
-    found = steps.figures("loadstep", *load_files(tmp_path, droop_mv=droop_mv, recover_ns=recover_ns))
+    files = load_files(tmp_path, droop_mv=droop_mv, recover_ns=recover_ns)
+    found = steps.figures("loadstep", *files)
     assert found["droop_mv"] == pytest.approx(25.0, rel=1e-6)
     assert found["recover_ns"] == pytest.approx(59.99, abs=1e-6)
 
@@ -357,3 +359,181 @@ def test_main_reads_named_files(tmp_path, monkeypatch, capsys):
 def test_main_refuses_an_unknown_bench(capsys):
     with pytest.raises(SystemExit):
         steps.main(["ramp"])
+
+
+# ------------------------------------------------------------------
+# Hand calculations against the datasheet page
+# ------------------------------------------------------------------
+
+PAGE = ROOT / "doc" / "opamp_datasheet.rst"
+CORNER = "tt_27_3v3"
+PAIR_FINGERS = 64
+MOS = "@m.x1.x{}.msky130_fd_pr__{}_g5v0d10v5[{}]"
+OPERATING_POINT = {
+    "tail_a":      (7, MOS.format("m1_1", "pfet", "id")),
+    "m8_a":        (24, MOS.format("m8_1", "pfet", "id")),
+    "gm1_s":       (32, MOS.format("m3a_1", "pfet", "gm")),
+    "gm9_s":       (3, MOS.format("m9_1", "nfet", "gm")),
+    "junction_f":  (PAIR_FINGERS, MOS.format("m3a_1", "pfet", "cbs")),
+    "cc_f":        (4, "@c.x1.xcc_1.c1[capacitance]"),
+}
+
+
+def slew_hand(tail_a, cc_f, cl_f, junction_f, m8_a):
+    """Slew rate of the rising and the falling edge, V/us.
+
+    Stage 1 drives its tail current into Cc on both edges.  On the rising edge
+    the tail follows INN up and charges the pair's source junctions as well,
+    and M8 must also carry CL and Cc.
+    """
+    rising = min(tail_a / (cc_f + junction_f), m8_a / (cl_f + cc_f))
+    falling = tail_a / cc_f
+    return rising / 1e6, falling / 1e6
+
+
+def settle_hand(slew_vus, cc_f, gm1_s, step_v=0.5, band_v=0.005):
+    """Slewing until the error is SR tau, then a pole of tau = Cc/gm1 down to the band, ns."""
+    tau = cc_f / gm1_s
+    slew = slew_vus * 1e6
+    linear = slew * tau
+    if linear >= step_v:
+        return tau * math.log(step_v / band_v) * 1e9
+    return ((step_v - linear) / slew + tau * math.log(linear / band_v)) * 1e9
+
+
+def output_tank(gm1_s, gm9_s, cc_f, cl_f):
+    """The closed follower's output as a parallel G, L and CL: G = gm9 - gm1, L = Cc/(gm1 gm9)."""
+    conductance = gm9_s - gm1_s
+    inductance = cc_f / (gm1_s * gm9_s)
+    alpha = conductance / (2 * cl_f)
+    omega = math.sqrt(1 / (inductance * cl_f) - alpha ** 2)
+    return alpha, omega
+
+
+def droop_hand(load_a, gm1_s, gm9_s, cc_f, cl_f):
+    """Peak of the tank's response to a load step, mV."""
+    alpha, omega = output_tank(gm1_s, gm9_s, cc_f, cl_f)
+    peak = math.atan(omega / alpha) / omega
+    return load_a / (cl_f * omega) * math.exp(-alpha * peak) * math.sin(omega * peak) * 1e3
+
+
+def recover_hand(load_a, gm1_s, gm9_s, cc_f, cl_f, band_v=1e-3):
+    """Time for the envelope of the tank's response to fall to the band, ns."""
+    alpha, omega = output_tank(gm1_s, gm9_s, cc_f, cl_f)
+    return math.log(load_a / (cl_f * omega * band_v)) / alpha * 1e9
+
+
+def operating_point(corner_name, folder):
+    """Inputs of the hand calculations from an operating point of the follower at a corner."""
+    corner = spice.corners(ROOT / spice.LIMITS)[corner_name]
+    assert corner["params"]["cl"] == "2p"
+    deck = ("* follower at vcm\n" + spice.header(corner)
+            + (ROOT / "apposedpairs" / "sizing" / "opamp.spice").read_text()
+            + "Vdd VDD 0 {vdd}\nVss VSS 0 0\nVin INP 0 dc {vcm}\nX1 VDD VSS INP OUT OUT opamp\n"
+            + "CL OUT 0 {cl}\n.control\nsave all "
+            + " ".join(vector for _, vector in OPERATING_POINT.values()) + "\nop\n"
+            + "\n".join(f"let {name} = abs({count} * {vector})"
+                        for name, (count, vector) in OPERATING_POINT.items())
+            + "\nprint " + " ".join(OPERATING_POINT) + "\n.endc\n.end\n")
+    found = spice.need(spice.run(deck, folder), list(OPERATING_POINT),
+                       f"operating point at {corner_name}")
+    found["cl_f"] = 2e-12
+    return found
+
+
+@pytest.fixture(scope="module")
+def operating_points(tmp_path_factory):
+    found = {}
+
+    def at(corner_name):
+        if corner_name not in found:
+            found[corner_name] = operating_point(corner_name, tmp_path_factory.mktemp(corner_name))
+        return found[corner_name]
+    return at
+
+
+def test_operating_point_of_the_hand_inputs(operating_points):
+    # the size table's tail and second-stage currents, Cc and M9 near its gm/ID of 11
+    point = operating_points(CORNER)
+    assert point["cc_f"] == pytest.approx(1.26e-12, rel=0.01)
+    assert point["tail_a"] == pytest.approx(15.75e-6, rel=0.05)
+    assert point["m8_a"] == pytest.approx(54e-6, rel=0.1)
+    assert point["gm9_s"] / point["m8_a"] == pytest.approx(11, rel=0.1)
+    assert point["gm1_s"] == pytest.approx(134.2e-6, rel=0.05)
+    assert 0 < point["junction_f"] < 0.2 * point["cc_f"]
+
+
+def test_hand_slew_against_the_page(operating_points):
+    point = operating_points(CORNER)
+    rising, falling = slew_hand(point["tail_a"], point["cc_f"], point["cl_f"], point["junction_f"],
+                                point["m8_a"])
+    page = datasheet.page_figure(PAGE, "slew", CORNER)
+    # stage 1, not M8, sets the rising edge, and the falling edge is the faster one; the
+    # run's falling edge, 13 percent above the hand figure, would fail the comparison
+    assert rising == pytest.approx(point["tail_a"] / (point["cc_f"] + point["junction_f"]) / 1e6)
+    assert rising < falling
+    assert rising == pytest.approx(page, rel=0.06)
+
+
+def test_hand_settling_against_the_page(operating_points):
+    point = operating_points(CORNER)
+    rising, _ = slew_hand(point["tail_a"], point["cc_f"], point["cl_f"], point["junction_f"],
+                          point["m8_a"])
+    expected = settle_hand(rising, point["cc_f"], point["gm1_s"])
+    assert expected == pytest.approx(datasheet.page_figure(PAGE, "settle", CORNER), rel=0.2)
+
+
+def test_hand_droop_against_the_page(operating_points):
+    point = operating_points(CORNER)
+    expected = droop_hand(20e-6, point["gm1_s"], point["gm9_s"], point["cc_f"], point["cl_f"])
+    assert expected == pytest.approx(datasheet.page_figure(PAGE, "load_droop", CORNER), rel=0.25)
+
+
+def test_hand_recovery_against_the_page(operating_points):
+    point = operating_points(CORNER)
+    expected = recover_hand(20e-6, point["gm1_s"], point["gm9_s"], point["cc_f"], point["cl_f"])
+    assert expected == pytest.approx(datasheet.page_figure(PAGE, "load_recover", CORNER), rel=0.3)
+
+
+def test_hand_slew_where_the_row_is_missed(operating_points):
+    # the constant-gm tail falls with Rbias high and cold, and Cc is at its high corner
+    point = operating_points("ss_m40_3v0")
+    rising, falling = slew_hand(point["tail_a"], point["cc_f"], point["cl_f"], point["junction_f"],
+                                point["m8_a"])
+    page = datasheet.page_figure(PAGE, "slew", "ss_m40_3v0")
+    assert rising < falling < 10
+    assert rising == pytest.approx(page, rel=0.06)
+
+
+@pytest.mark.parametrize("function, arguments, expected", [
+    # 15.75 uA into 1.26 pF is 12.5 V/us; 0.14 pF of junctions take it to 11.25 V/us
+    (slew_hand, (15.75e-6, 1.26e-12, 2e-12, 0.14e-12, 100e-6), (11.25, 12.5)),
+    # 40 uA from M8 into 3.26 pF is 12.27 V/us, below the tail's 12.5
+    (slew_hand, (15.75e-6, 1.26e-12, 2e-12, 0.0, 40e-6), (40 / 3.26, 12.5)),
+    # tau of 10 ns: 10 V/us slews 0.4 V in 40 ns, then 10 ns ln(0.1/0.005)
+    (settle_hand, (10.0, 1e-12, 100e-6), (40 + 10 * math.log(20),)),
+    (settle_hand, (100.0, 1e-12, 100e-6), (10 * math.log(100),)),
+])
+def test_hand_functions_on_round_numbers(function, arguments, expected):
+    found = function(*arguments)
+    found = found if isinstance(found, tuple) else (found,)
+    assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_tank_against_its_step_response():
+    # the tank's peak and envelope against a fine integration of the same circuit
+    gm1, gm9, cc, cl, load = 134e-6, 600e-6, 1.26e-12, 2e-12, 20e-6
+    conductance, inductance = gm9 - gm1, cc / (gm1 * gm9)
+    step = 1e-12
+    voltage = current = 0.0
+    trace = []
+    for _ in range(200000):
+        current += voltage / inductance * step
+        voltage += (-load - conductance * voltage - current) / cl * step
+        trace.append(voltage)
+    trace = numpy.abs(numpy.array(trace))
+    assert trace.max() * 1e3 == pytest.approx(droop_hand(load, gm1, gm9, cc, cl), rel=1e-3)
+    last = numpy.flatnonzero(trace > 1e-3)[-1] * step * 1e9
+    assert last <= recover_hand(load, gm1, gm9, cc, cl)
+    half_period = math.pi / output_tank(gm1, gm9, cc, cl)[1] * 1e9
+    assert last > recover_hand(load, gm1, gm9, cc, cl) - half_period

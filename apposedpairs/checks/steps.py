@@ -54,7 +54,7 @@ class StepError(ValueError):
 
 @dataclass(frozen=True)
 class Edge:
-    """An edge of the stimulus, with its last sample at rest, its start and the end of its window."""
+    """An edge of the stimulus: its last sample at rest, its start and the end of its window."""
     rising: bool
     rest: float
     start: float
@@ -95,7 +95,7 @@ def crossing(time, values, level, start=0):
 
 
 def edges(time, stimulus, size, tolerance, what, unit, symbol):
-    """The rising edge and then the falling edge of a stimulus of two levels, each with its window."""
+    """The rising and then the falling edge of a stimulus of two levels, with their windows."""
     low, high = float(numpy.min(stimulus)), float(numpy.max(stimulus))
     if abs(high - low - size) > tolerance * size:
         raise StepError(f"{what} spans {(high - low) / unit:.4g} {symbol}, not a step of "
@@ -119,7 +119,7 @@ def edges(time, stimulus, size, tolerance, what, unit, symbol):
         starts.append(crossing(time, stimulus, target, rests[-1]))
     # each window ends where the stimulus last rests before the next edge
     ends = [float(time[rests[1]]), float(time[-1])]
-    return [Edge(rising, float(time[rest]), start, end, low if rising else high, high if rising else low)
+    return [Edge(rising, float(time[rest]), start, end, *((low, high) if rising else (high, low)))
             for rising, rest, start, end in zip((True, False), rests, starts, ends)]
 
 
@@ -145,7 +145,8 @@ def last_exit(times, values, final, band):
 def settled_in_time(edge, moment, name):
     if moment > edge.end - QUIET_S:
         raise StepError(f"the output is still outside its band on the {name} "
-                        f"{(edge.end - moment) * 1e9:.0f} ns before its window ends; it never settles")
+                        f"{(edge.end - moment) * 1e9:.0f} ns before its window ends; "
+                        "it never settles")
 
 
 # ------------------------------------------------------------------
@@ -203,8 +204,8 @@ def load_edge(time, output, edge):
                         "in the wrong sense")
     settled = last_exit(times, values, final, RECOVER_BAND_V)
     if settled is None:
-        raise StepError(f"the output never leaves {RECOVER_BAND_V * 1e3:g} mV of its final value on "
-                        f"the {name}; the step did not load it")
+        raise StepError(f"the output never leaves {RECOVER_BAND_V * 1e3:g} mV of its final value "
+                        f"on the {name}; the step did not load it")
     settled_in_time(edge, settled, name)
     return LoadEdge(name.split()[0], abs(droop) * 1e3,
                     (settled - edge.start) * 1e9)
@@ -247,7 +248,8 @@ def figures(bench, data, log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Slew, settling, droop and recovery of the follower.")
+    parser = argparse.ArgumentParser(description="Slew, settling, droop and recovery of the "
+                                                 "follower.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--data", help="wrdata file (default: the bench's file in $SIGNOFF_DIR)")
     parser.add_argument("--log", help=f"ngspice output (default $SIGNOFF_DIR/{LOG_FILE})")
