@@ -160,3 +160,248 @@ Without the start-up the core stays off after both ramps at all 19 corners. The 
 reads 0.0002 to 0.006 uA, which meets the iq row, and OUT stays near VSS, which offset_sys
 catches. With vbn at VDD the sinks pull the stage-1 output low, M9 turns off and M8 ties OUT
 to VDD, so the supply reaches OUT directly.
+
+5. Input step
+=============
+
+The tran testbench steps the follower's input by 0.5 V and back. INP rests at vcm - 0.25 V,
+rises to vcm + 0.25 V in 1 ns at 0.1 us and falls back in 1 ns at 1.1 us, and the run stops at
+2.1 us, so each edge has 1 us of its own. The run starts from the DC operating point with a
+time step of 1 ns, and the deck writes v(inp) and v(out). The post
+(``python3 -m apposedpairs.checks.steps tran``) finds both edges on v(inp) and judges each one
+in its window, which runs from the last sample at which the input rests before the edge to the
+last such sample before the next edge (or the end of the run). The figures are defined in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Figure
+     - Definition
+   * - slew_vus
+     - 60 percent of the output's swing over the time between its first crossings of 20 and
+       80 percent of the swing, the swing running from the output at rest before the edge to
+       its value at the window's end. The slower edge is printed.
+   * - settle_ns
+     - Time from the start of the input edge, where the input has moved 1 percent of the
+       step, to the last exit of the output from a band of 5 mV (1 percent of the step) around
+       its value at the window's end. The later edge is printed.
+
+The post refuses a run whose input does not span 0.5 V within 1 percent, does not rise once and
+then fall once, or whose output moves by more than 5 percent away from the input's step. It
+also refuses an edge whose output never crosses 80 percent of its swing, never leaves the band,
+or is still outside the band in the last 250 ns of its window, because its final value would
+then not be a settled one. In the sign-off run of section 5.2 every edge settles within 110 ns,
+so the refusal is far from the figures.
+
+5.1 Hand calculation
+--------------------
+
+During slewing the pair carries its whole tail current to one side, and the folded cascode
+delivers it to the stage-1 output o1, which sits nearly still while Cc carries the current. On
+the falling edge the tail is held by INP, so the slew rate is I_tail/Cc. On the rising edge the
+tail follows INN up, and the source junctions of the 64 pair fingers (cbs) take their share, so
+the rate is I_tail/(Cc + 64 cbs). The rising output also needs M8 to carry (CL + Cc) times the
+rate, and M8's bias current allows 17.6 V/us at tt_27_3v3 and 12.1 V/us at ss_m40_3v0, so
+stage 1 sets both edges at both corners. The settling time is the slewing time down to an error
+of SR tau, plus a single pole of tau = Cc/gm1 from there to the 5 mV band.
+
+The inputs are the operating point of the follower at vcm, taken with the project's simulator
+options by the tests of the post (``python3 -m pytest tests/test_steps.py``) on the committed
+schematic. The following table compares the hand figures with the run of section 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Figure
+     - Inputs
+     - Hand
+     - Run
+     - Error
+   * - slew, rising, tt_27_3v3
+     - I_tail 15.85 uA, Cc 1.260 pF, 64 cbs 0.111 pF
+     - 11.56 V/us
+     - 11.82 V/us
+     - -2.2 %
+   * - slew, falling, tt_27_3v3
+     - I_tail 15.85 uA, Cc 1.260 pF
+     - 12.58 V/us
+     - 13.05 V/us
+     - -3.6 %
+   * - settle, tt_27_3v3
+     - rising slew, gm1 135.8 uS, tau 9.28 ns
+     - 62.4 ns
+     - 72.5 ns
+     - -14 %
+   * - slew, rising, ss_m40_3v0
+     - I_tail 11.15 uA, Cc 1.426 pF, 64 cbs 0.118 pF
+     - 7.22 V/us
+     - 7.55 V/us
+     - -4.3 %
+
+The figures of each edge were read from the run's waveforms with the post's own functions, of
+which the post prints only the worse. The test compares the hand slew rate of the rising edge
+with the datasheet's slew figure within 6 percent, so a page that carried the falling edge,
+13 percent above the hand figure, would fail it. It compares the settling time within 20
+percent. The run settles later than the hand figure because its last 50 mV decay with a time
+constant of about 12.5 ns at tt_27_3v3, not 9.28 ns.
+
+5.2 Figures and the missed corners
+----------------------------------
+
+The run of ``signoff run signoff/opamp.toml`` on the commit "Op-amp tran and loadstep benches
+with their post: slew, settling, droop and recovery over both edges", on the schematic, gave
+the figures below. The rising edge is the slower one at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Range over the 19 corners
+     - Limit
+   * - slew_vus
+     - 7.546 (ss_m40_3v0) to 19.65 (ff_125_3v6)
+     - at least 10
+   * - settle_ns
+     - 45.12 (ff_125_3v6) to 108.4 (ss_m40_3v0)
+     - at most 200
+
+The slew row is missed at four cold corners, listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - slew_vus
+   * - ss_m40_3v0
+     - 7.546
+   * - ss_m40_3v6
+     - 7.981
+   * - sf_m40_3v0
+     - 9.670
+   * - fs_m40_3v0
+     - 9.826
+
+The tail current follows the constant-gm core, which Rbias sets. At ss_m40_3v0 the tail carries
+11.15 uA, against 15.85 uA at tt_27_3v3, into Cc at its high corner (1.426 pF) and 0.118 pF of
+junctions, and the hand figure of 7.22 V/us matches the run. The same process and temperature
+with low resistors and capacitors (ss_m40_3v0_rclow) reads 13.54 V/us, so the resistor and
+capacitor corner accounts for most of the loss. Meeting 10 V/us at ss_m40_3v0 needs a tail of
+15.4 uA there, about 1.4 times the present one, which is a change of the sizing and not of the
+bench.
+
+5.3 Cost
+--------
+
+A run at tt_27_3v3 takes 3.9 s of wall time on one core (``taskset -c 5 signoff sim
+signoff/opamp.toml tran --corner tt_27_3v3 --schematic --samples 0``, the median of three, while
+a sign-off run held two other cores) and 2120 timepoints. The time step holds the count at 2120
+at every corner, and the post refuses a run of more than 4000.
+
+6. Load step
+============
+
+The loadstep testbench holds the follower at vcm and draws 20 uA from OUT through a 0 V source
+(Vsense). The load current rises in 1 ns at 0.1 us and falls in 1 ns at 1.1 us, and the run
+stops at 2.1 us, so each edge has 1 us of its own. The run starts from the DC operating point
+with a time step of 1 ns, and the deck writes i(vsense) and v(out). The post
+(``python3 -m apposedpairs.checks.steps loadstep``) finds both edges on the load current and
+judges each in its window as in section 5. The figures are defined in the following table. Each
+is the worse of the two edges, the load applied and the load removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Figure
+     - Definition
+   * - droop_mv
+     - The largest excursion of the output from its value at rest before the edge, in either
+       direction. The larger of the two edges is printed.
+   * - recover_ns
+     - Time from the start of the load edge, where the current has moved 1 percent of 20 uA,
+       to the last exit of the output from a band of 1 mV around its value at the window's end.
+       The later of the two edges is printed.
+
+The post refuses a run whose load current does not start at zero, does not span 20 uA within 1
+percent, or does not rise once and then fall once. It also refuses an edge whose largest
+excursion has the wrong sense (the output must fall when the load is applied and rise when it
+is removed), whose output never leaves the 1 mV band, or whose output is still outside the band
+in the last 250 ns of its window.
+
+6.1 Hand calculation
+--------------------
+
+For the fast part of the step the follower's output is a tank. With o1 tied to OUT through Cc,
+M9 answers at once as a conductance gm9, stage 1 returns gm1 through Cc, and the loop's
+integrator (gm1/Cc into M9) acts as an inductance. The output node is then a parallel G, L and
+CL with G = gm9 - gm1 and L = Cc/(gm1 gm9). The droop is the peak of its response to a current
+step, I/(CL wd) exp(-alpha tp) sin(wd tp) at tp = atan(wd/alpha)/wd, with alpha = G/(2 CL). The
+recovery is the time for the envelope I/(CL wd) exp(-alpha t) to fall to 1 mV. Rc is left out
+of the tank. With its direct path, gm1 Rc on top of gm9, the same tank peaks at 14.0 mV, 38
+percent below the run, while without it the tank peaks 18 percent above, and the run lies
+between the two.
+
+Two simpler figures miss the run by more than the tolerance. The charge that the load draws
+from CL in the loop's response time, 20 uA / (2 pi UGB) / 2 pF with the UGB of 22.63 MHz that
+the ac testbench reads at tt_27_3v3, gives 70.3 mV, because M9 answers through Cc long before
+the loop does. The second stage's resistance alone, 20 uA / gm9, gives 33.2 mV, because CL
+takes up the first nanoseconds of the step while the loop pulls the output back.
+
+The inputs come from the same operating point as in section 5.1, and the following table
+compares the hand figures with the run of section 6.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Figure
+     - Inputs
+     - Hand
+     - Run
+     - Error
+   * - droop, tt_27_3v3
+     - gm1 135.8 uS, gm9 601.8 uS, Cc 1.260 pF, CL 2 pF
+     - 26.61 mV
+     - 22.59 mV
+     - +18 %
+   * - recover, tt_27_3v3
+     - the same tank, alpha 116.5 per us, wd 137.3 rad per us
+     - 36.8 ns
+     - 49.9 ns
+     - -26 %
+
+The test compares the droop within 25 percent and the recovery within 30 percent. The run
+recovers later than the hand figure because its output returns from 5 mV to 1 mV with a time
+constant of 13 to 15 ns, against the tank's 1/alpha of 8.6 ns.
+
+6.2 Figures
+-----------
+
+The run named in section 5.2 gave the figures below. The removed load gives the larger droop
+and the later recovery at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Range over the 19 corners
+     - Limit
+   * - droop_mv
+     - 17.98 (ff_m40_3v6) to 26.66 (ff_125_3v0_rchigh)
+     - at most 50
+   * - recover_ns
+     - 33.74 (ff_m40_3v6) to 67.87 (ss_m40_3v0)
+     - at most 500
+
+6.3 Cost
+--------
+
+A run at tt_27_3v3 takes 3.3 s of wall time on one core (``taskset -c 5 signoff sim
+signoff/opamp.toml loadstep --corner tt_27_3v3 --schematic --samples 0``, measured as in section
+5.3) and 2120 timepoints. The count is 2120 at every corner, and the post refuses a run of
+more than 4000.
