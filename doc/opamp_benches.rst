@@ -160,3 +160,183 @@ Without the start-up the core stays off after both ramps at all 19 corners. The 
 reads 0.0002 to 0.006 uA, which meets the iq row, and OUT stays near VSS, which offset_sys
 catches. With vbn at VDD the sinks pull the stage-1 output low, M9 turns off and M8 ties OUT
 to VDD, so the supply reaches OUT directly.
+
+5. Common-mode rejection
+========================
+
+The cmrr testbench (``benches/cmrr.sp``) opens the follower's loop for AC and keeps it closed for
+DC. A 1e15 H inductor (L1) from OUT to INN holds the operating point of the follower, and a 1 F
+capacitor (C1) ties INN to a second source (Vcm). Two AC analyses run from 100 Hz to 10 MHz at
+10 points a decade. The first drives INP alone, which gives the differential gain Adm, and the
+second drives INP and Vcm together, which gives the common-mode gain Acm. The deck writes both
+magnitudes and the magnitude of v(INN) in each analysis to ``cmrr.txt``. The post
+(``apposedpairs.checks.cmrr``) interpolates each gain in dB over log frequency and prints the
+figures listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - cmrr_10k_db
+     - 20 log10(Adm/Acm) at 10 kHz, the figure of the row cmrr_10k
+   * - adm_10k_db
+     - Adm at 10 kHz
+   * - acm_10k_db
+     - Acm at 10 kHz
+
+The post refuses a run that did not measure what it names. Adm must be at least 100 at
+10 kHz, because the open loop reads 1250 to 2220 there over the corners and a loop left
+closed reads 1. v(INN) must
+stay below 1e-3 of the drive in the differential analysis and within 1e-3 of it in the
+common-mode analysis. A gain that is zero or negative anywhere in the sweep, a sweep that does
+not reach 10 kHz and a missing or garbled file are refused as well.
+
+Acm falls with frequency as Adm does, since both currents of the first stage reach OUT through
+the Miller-compensated second stage. The CMRR is therefore flat at low frequency (103.75 dB at
+100 Hz and 103.76 dB at 10 kHz in the run at tt_27_3v3) and is the ratio of the first stage's differential
+and common-mode transconductances. A common-mode input moves the tail node, and the tail's
+output resistance turns that into a current that divides equally between the fold nodes.
+With r_tail = 1.22 Mohm for M1 (gds from the gm/ID tables at 15.75 uA) and gm3 = 134.2 uS,
+2 gm3 r_tail is 329 (50.3 dB), which is the rejection the stage would have if each side's
+current reached the output alone. The mirror load subtracts the two halves, and its
+cancellation supplies the rest of the 103.76 dB. The figure is large at every corner, and the
+row has about 29 dB of margin at its worst corner.
+
+The sign-off run named at the end of section 6 gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Corner
+   * - cmrr_10k_db, tt_27_3v3
+     - 103.76 dB
+     - tt_27_3v3
+   * - cmrr_10k_db, least
+     - 98.97 dB
+     - sf_m40_3v6
+   * - cmrr_10k_db, greatest
+     - 118.70 dB
+     - ss_m40_3v0_rclow
+   * - adm_10k_db and acm_10k_db, tt_27_3v3
+     - 64.13 dB and -39.63 dB
+     - tt_27_3v3
+
+A run of the deck at tt_27_3v3 takes 1.1 s of wall time on one core (ngspice alone, on the
+deck that ``signoff sim signoff/opamp.toml cmrr --corner tt_27_3v3 --schematic --samples 0``
+writes). The bench has no transient, so it has no timepoint cap. The project's tests run the
+deck on an ideal amplifier with Adm = 10000.05 and Acm = 0.1, where it reads 100.0000 dB.
+
+6. Noise
+========
+
+The noise testbench (``benches/noise.sp``) runs the ngspice noise analysis of the follower from
+Vin at INP to OUT, 5 points a decade from 10 Hz to 10 MHz, with a summary at every point. It sets
+``sqrnoise``, so every vector is a power in V^2/Hz, and writes every vector of the noise plot
+to ``noise.txt`` (about 1.7 MB at each corner). The post (``apposedpairs.checks.noise``) reads
+the input-referred density in log-log interpolation and prints the figures listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Meaning
+   * - vn_10k_nv
+     - input-referred density at 10 kHz in nV/rtHz, the figure of the row noise_10k
+   * - vn_1m_nv
+     - the same at 1 MHz, where channel thermal noise dominates
+   * - vn_thermal_10k_nv
+     - the channel thermal generators of every MOS device at 10 kHz, referred to the input
+   * - vn_flicker_10k_nv
+     - the flicker generators of every MOS device at 10 kHz, referred to the input
+   * - gain_10k
+     - gain from INP to OUT at 10 kHz, the output over the input-referred density
+
+The kit gives a fully-on nfet_g5v0d10v5 of short channel a negative channel thermal noise,
+and a noise analysis that contains one reads low, or nan without ``sqrnoise``. The post refuses a run in which any generator has a negative power at any
+frequency, naming the lowest, and a run whose input-referred or output density is zero or
+negative. It also refuses a gain outside 0.9 to 1.1, because an op-amp that does not follow
+(a dead bias or a false operating point) would read its own output noise against a small
+gain. The project's tests place a fully-on 0.42/0.5 um nfet in the input of an ideal follower,
+where its thermal generator reads negative and the post refuses the run, and a 10 kohm
+resistor in the same place, where the post reads its 4kTR within 0.1 percent.
+
+One device of the op-amp is a fully-on nfet. In the operating point of the noise deck at
+tt_27_3v3, the start-up's sense device MS2 (four fingers of 3/8 um) holds su at 11.8 mV with
+1.08 V on its gate, deep in the linear region. Its channel is 8 um long, and its thermal generator reads positive at every corner.
+The junction devices MC1, MC2, MB17 and MB18 have their gates on their sources and are off,
+and the start-up switches MS1 are held off by su. No generator of the sign-off run is
+negative at any corner or frequency.
+
+The hand calculation (``apposedpairs.checks.noise.hand_density``) refers the drain current noise of the pair
+(M3), the sinks (M7) and the mirror load (M4) to the input through gm3, both sides of each.
+The thermal part is 4kT gamma gm with gamma = 2/3, which gives the familiar
+(8kT gamma/gm3)(1 + gm7/gm3 + gm4/gm3). The flicker part is the kit's unified model
+(fnoimod = 1) with its noia, noib, noic and ef, taken in strong inversion with the drain end
+pinched off and the overdrive 2 ID/gm of the square law. For a group of gate area W L this
+gives a gate density of kT q^2 (noia ln(1 + N0/N*) + noib N0 + noic N0^2/2) / (2 Cox^2 W L
+f^ef 1e10), with N0 = Cox Vov/q and N* = n kT Cox/q^2, combined with the model's weak-inversion
+term. gm, the currents and n = 1 + gmb/gm come from the gm/ID tables through the sizing at
+tt_27_3v3 (gm3 = 134.2 uS, gm7 = 118.5 uS, gm4 = 35.1 uS). The mirror load's and the sinks'
+flicker noise sets the 10 kHz figure, and channel thermal noise sets the figure at 1 MHz.
+
+The hand figures are compared below with the sign-off run at tt_27_3v3. The group figures of
+the run are the sums of the ``.id`` and ``.1overf`` generators of each group in its
+``noise.txt`` at 10 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt_27_3v3
+     - Hand
+     - Run
+     - Error
+   * - vn_10k_nv
+     - 37.59 nV/rtHz
+     - 37.53 nV/rtHz
+     - +0.2 %
+   * - vn_1m_nv
+     - 19.27 nV/rtHz
+     - 20.73 nV/rtHz
+     - -7.0 %
+   * - thermal at 10 kHz
+     - 18.79 nV/rtHz
+     - 20.09 nV/rtHz
+     - -6.5 %
+   * - flicker at 10 kHz
+     - 32.56 nV/rtHz
+     - 31.69 nV/rtHz
+     - +2.7 %
+   * - pair, thermal and flicker
+     - 12.83, 6.74 nV/rtHz
+     - 9.98, 8.01 nV/rtHz
+     -
+   * - sinks, thermal and flicker
+     - 12.06, 22.07 nV/rtHz
+     - 16.40, 19.47 nV/rtHz
+     -
+   * - mirror load, thermal and flicker
+     - 6.56, 22.96 nV/rtHz
+     - 5.90, 23.38 nV/rtHz
+     -
+
+The thermal total agrees better than its parts. The kit's holistic thermal model gives the pair
+in moderate inversion (gm/ID = 16.8 /V) about 0.4 times 4kT gm, and the 8 um sinks about 1.2
+times, against 2/3 for both in the hand calculation. The cascodes M5 and M6 add 3.8 nV/rtHz of
+flicker noise, which the hand calculation leaves out. The project's tests compare the hand
+figure at 10 kHz with the noise_10k figure of the datasheet page at tt_27_3v3 within 15
+percent.
+
+The figures of this section and the last come from ``signoff run signoff/opamp.toml`` on the
+committed schematic, on the commit "Op-amp cmrr and noise testbenches, their posts and
+datasheet rows". noise_10k lies between 32.48 nV/rtHz
+(ff_m40_3v6) and 43.07 nV/rtHz (ff_125_3v0_rchigh), so the row is met at every corner with
+at least 6.9 nV/rtHz of margin. A run of the deck at tt_27_3v3 takes 0.9 s of wall time on
+one core (ngspice alone, on the deck of ``signoff sim``), and the bench has no transient and no
+timepoint cap.
