@@ -186,20 +186,19 @@ figures listed below.
    * - acm_10k_db
      - Acm at 10 kHz
 
-The post refuses a run that did not measure what it names. Adm must be at least 100 at
-10 kHz, because the open loop reads 1250 to 2220 there over the corners and a loop left
-closed reads 1. v(INN) must
-stay below 1e-3 of the drive in the differential analysis and within 1e-3 of it in the
-common-mode analysis. A gain that is zero or negative anywhere in the sweep, a sweep that does
-not reach 10 kHz and a missing or garbled file are refused as well.
+The post refuses a run that did not measure what it names. Adm must be at least 100 at 10 kHz,
+because the open loop reads 1250 to 2220 there over the corners and a loop left closed reads 1.
+v(INN) must stay below 1e-3 of the drive in the differential analysis and within 1e-3 of it in
+the common-mode analysis. A gain that is zero or negative anywhere in the sweep, a sweep that
+does not reach 10 kHz and a missing or garbled file are refused as well.
 
 Acm falls with frequency as Adm does, since both currents of the first stage reach OUT through
 the Miller-compensated second stage. The CMRR is therefore flat at low frequency (103.75 dB at
-100 Hz and 103.76 dB at 10 kHz in the run at tt_27_3v3) and is the ratio of the first stage's differential
-and common-mode transconductances. A common-mode input moves the tail node, and the tail's
-output resistance turns that into a current that divides equally between the fold nodes.
-With r_tail = 1.22 Mohm for M1 (gds from the gm/ID tables at 15.75 uA) and gm3 = 134.2 uS,
-2 gm3 r_tail is 329 (50.3 dB), which is the rejection the stage would have if each side's
+100 Hz and 103.76 dB at 10 kHz in the run at tt_27_3v3) and is the ratio of the first stage's
+differential and common-mode transconductances. A common-mode input moves the tail node, and
+the tail's output resistance turns that into a current that divides equally between the fold
+nodes. With r_tail = 1.22 Mohm for M1 (gds from the gm/ID tables at 15.75 uA) and
+gm3 = 134.2 uS, 2 gm3 r_tail is 329 (50.3 dB), which is the rejection the stage would have if each side's
 current reached the output alone. The mirror load subtracts the two halves, and its
 cancellation supplies the rest of the 103.76 dB. The figure is large at every corner, and the
 row has about 29 dB of margin at its worst corner.
