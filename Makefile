@@ -8,7 +8,7 @@ CELLS   := cells/primitives.toml
 TABLES  := $(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5,\
                $(foreach corner,tt_27_3v3 ss_m40_3v0 ff_125_3v6,build/gmid/$(device)_$(corner).csv))
 
-.PHONY: all deps tools tables sizing views hand-model bias-corners allowance probe layouts checks signoff datasheet test clean
+.PHONY: all deps tools tables sizing views hand-model bias-corners allowance probe layouts checks signoff datasheet crossings resistor-study test clean
 
 all: sizing views bias-corners allowance probe checks signoff datasheet
 
@@ -81,6 +81,33 @@ signoff: layouts
 datasheet:
 	$(PYTHON) -m apposedpairs.checks.datasheet --run build/signoff/opamp --limits signoff/opamp.limits.toml --out build/opamp_datasheet.rst
 	cmp build/opamp_datasheet.rst doc/opamp_datasheet.rst
+
+# ------------------------------------------------------------------
+# Studies outside CI: the op-amp's benches at more corners
+# ------------------------------------------------------------------
+
+# A missed row ends a run in SIGNOFF FAIL, which a study lists; only a
+# run that did not end at all stops the target.  The run folder is
+# removed first, so the page is never written from an earlier run.
+STUDY_VERDICT := '^SIGNOFF \(PARTIAL\|FAIL\)'
+
+crossings: deps tools
+	rm -rf build/signoff/opamp-crossings
+	$(SIGNOFF) run studies/crossings/opamp.toml --only spec | tee build/opamp-crossings.signoff.txt
+	tail -n 1 build/opamp-crossings.signoff.txt | grep -q $(STUDY_VERDICT)
+	$(PYTHON) -m apposedpairs.studies.crossings --run build/signoff/opamp-crossings --out build/crossings.rst
+	cmp build/crossings.rst doc/crossings.rst
+
+resistor-study: deps tools
+	rm -rf build/signoff/opamp-modeled build/signoff/opamp-rt
+	$(PYTHON) -m apposedpairs.studies.resistor_tc prepare --out build/studies/resistor
+	@for variant in modeled rt; do \
+	    log=build/opamp-$$variant.signoff.txt; \
+	    $(SIGNOFF) run build/studies/resistor/$$variant/opamp.toml --only spec | tee $$log; \
+	    tail -n 1 $$log | grep -q $(STUDY_VERDICT) || exit 1; \
+	done
+	$(PYTHON) -m apposedpairs.studies.resistor_tc page --modeled build/signoff/opamp-modeled --rt build/signoff/opamp-rt --out build/resistor_study.rst
+	cmp build/resistor_study.rst doc/resistor_study.rst
 
 # ------------------------------------------------------------------
 # Tests of the project's own code
