@@ -52,6 +52,15 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 | `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays, two MiM capacitor arrays and the router's test cell `routed_bias`, with the finger_shift, ring_open, mcon_right and shield_removed faults |
 | `signoff/opamp.toml` | the two-stage op-amp on its schematic (`apposedpairs/sizing/opamp.spice`), with the dc, ac and psrr testbenches at the 19 locked corners, the 40-sample offset Monte Carlo and five circuit faults; its layout is not built yet, so every row stays open with its figure on the schematic |
 
+Two studies rerun the op-amp's benches outside CI, each from one make target, and neither is
+part of `make` or CI. `make crossings` runs `signoff run studies/crossings/opamp.toml --only spec`,
+which takes every bench of `signoff/opamp.toml` at the 19 locked corners and at 24 crossings of
+process with resistor and capacitor corners, and writes the crossing study page. `make
+resistor-study` writes a copy of the schematic with Rc and Rbias as plain resistors that carry the
+kit's temperature coefficients, runs every bench on it and on the committed schematic, and writes
+the resistor study page. Each target fails when its page differs from the one in `doc`. signoff
+starts one ngspice run for each core that it may use, so a study is best run under `taskset -c`.
+
 The monitor's configuration is not written yet; its rows stand in `signoff/pending`. The
 op-amp's testbenches, the probe check of its loop gain and its faults are described in the
 document apposedpairs op-amp testbenches (in `doc`).
@@ -147,11 +156,13 @@ are older, and the project has not been run with them.
 | `apposedpairs/blocks` | cells assembled from primitives and the router (`routed_bias`), and the router's benchmark |
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
 | `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic, bias corner report |
+| `apposedpairs/studies` | crossing and resistor studies: configurations, the schematic with R(T), the study pages |
 | `apposedpairs/checks` | hand model against ngspice, allowance and probe checks, the op-amp testbenches' post scripts (loop gain, power-up ramps), the datasheet generator, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair, coupling of the routed bias lines |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
 | `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read, one file a cell |
 | `benches` | ngspice testbench decks of the primitives and the op-amp |
 | `signoff` | configurations, locked limits, open items |
+| `studies` | configurations of the studies run outside CI |
 | `tests` | pytest, with own inputs in `tests/cases` and fault patches in `tests/faults` |
-| `doc` | design review table, op-amp sizing, bias corner report, allowance report, op-amp testbenches, op-amp datasheet (first page), routing, reference study, CI budget |
+| `doc` | design review table, op-amp sizing, bias corner report, allowance report, op-amp testbenches, op-amp datasheet (first page), crossing study, resistor study, routing, reference study, CI budget |
