@@ -272,9 +272,9 @@ def document(runs, study_corners, report, commit, cell_names, resistors, coeffic
     tnom = coefficients[0][2].tnom
     error, error_name, error_temp = head_error(resistors, temps)
     lines = [
-        "=======================================",
+        "==================================",
         "apposedpairs op-amp resistor study",
-        "=======================================",
+        "==================================",
         "",
         "1. Resistors with R(T)",
         "======================",
