@@ -21,6 +21,7 @@ RANKS = {
     "blocks":     4,
     "checks":     5,
     "build":      5,
+    "studies":    6,
 }
 
 

@@ -2,7 +2,10 @@
 # tests/test_studies.py  Crossing and resistor study generators
 # ------------------------------------------------------------------
 import json
+import os
 import re
+import shutil
+import subprocess
 import tomllib
 
 import pytest
@@ -403,7 +406,6 @@ HAND_TC2 = 2.7e-6
 HAND_TNOM = 25.0
 HAND_TEMP = 125.0
 HAND_R0 = HAND_RS * (34.365 - 0.0592) / (1.41 - 0.056) + 2 * 188.2 / (1.41 - 0.056 + 1.41) * HAND_HEAD_FACTOR
-KIT = resistor.kit_directory()
 
 DECK = """* rbias_rt  R(T) of the plain Rbias at ss_125_3v0
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
@@ -435,13 +437,49 @@ def test_plain_rbias_in_ngspice_follows_the_hand_r_of_t(tmp_path):
     text = resistor_tc.substitute(COMMITTED)
     model = re.search(r"^\.model rxhigh_rt .*$", text, re.M)[0]
     line = re.search(r"^RRbias .*$", text, re.M)[0]
-    figures_printed = spice.run(DECK.format(kit=KIT, model=model, line=line, temp=HAND_TEMP), tmp_path)
+    figures_printed = spice.run(DECK.format(kit=resistor.kit_directory(), model=model, line=line, temp=HAND_TEMP), tmp_path)
     simulated = figures_printed["r_ohm"]
 
     hand = resistor_tc.hand_resistance(HAND_R0, HAND_TC1, HAND_TC2, HAND_TNOM, HAND_TEMP)
     assert simulated == pytest.approx(hand, rel=1e-4)
 
-    # the tolerance parts tnom 25 from 27 and the sign of tc1 many times over
+    # a tnom of 27 C or a tc1 of the wrong sign lies far outside the tolerance
     assert abs(resistor_tc.hand_resistance(HAND_R0, HAND_TC1, HAND_TC2, 27.0, HAND_TEMP) / hand - 1) > 4e-3
     assert abs(resistor_tc.hand_resistance(HAND_R0, -HAND_TC1, HAND_TC2, HAND_TNOM, HAND_TEMP) / hand - 1) > 0.5
     assert hand / HAND_R0 == pytest.approx(0.765, abs=1e-3)
+
+
+# ------------------------------------------------------------------
+# Make targets
+# ------------------------------------------------------------------
+
+def planned(tmp_path, target):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    # a make that runs these tests passes its flags down through the environment
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "--no-print-directory", "-n", target], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True, check=True)
+    return result.stdout
+
+
+def test_crossings_target_runs_the_study_and_compares_its_page(tmp_path):
+    plan = planned(tmp_path, "crossings")
+    assert "rm -rf build/signoff/opamp-crossings" in plan
+    assert "signoff run studies/crossings/opamp.toml --only spec" in plan
+    assert plan.rstrip().endswith("cmp build/crossings.rst doc/crossings.rst")
+
+
+def test_resistor_target_runs_both_variants_and_compares_its_page(tmp_path):
+    plan = planned(tmp_path, "resistor-study")
+    assert "apposedpairs.studies.resistor_tc prepare --out build/studies/resistor" in plan
+    assert "signoff run build/studies/resistor/$variant/opamp.toml --only spec" in plan
+    assert "for variant in modeled rt" in plan
+    assert plan.rstrip().endswith("cmp build/resistor_study.rst doc/resistor_study.rst")
+
+
+def test_studies_stay_out_of_the_default_target():
+    goals = next(line for line in (ROOT / "Makefile").read_text().splitlines() if line.startswith("all:"))
+    assert "crossings" not in goals.split() and "resistor-study" not in goals.split()
+    ci = (ROOT / ".ci" / "run").read_text()
+    assert "crossings" not in ci and "resistor-study" not in ci
