@@ -19,7 +19,7 @@ LIMITS = ROOT / "signoff" / "opamp.limits.toml"
 SOURCE = ROOT / "signoff" / "opamp.toml"
 CONFIG = ROOT / "studies" / "crossings" / "opamp.toml"
 SCHEMATIC = ROOT / "apposedpairs" / "sizing" / "opamp.spice"
-BENCHES = ("dc", "ac", "psrr")
+BENCHES = tuple(bench["name"] for bench in tomllib.loads(SOURCE.read_text())["bench"])
 SIGMA_ROW = 'offset_sigma,"tt_27_3v3, sigma of 40 samples",2.06,mV,schematic'
 
 LOCKED = list(spice.corners(LIMITS))
@@ -39,15 +39,15 @@ def good_value(row):
     return row.high / 5
 
 
-def bench_rows():
+def bench_rows(benches=BENCHES):
     return [row for row in figures.rows(LIMITS)
-            if not row.statistic and figures.bench_of(row) in BENCHES]
+            if not row.statistic and figures.bench_of(row) in benches]
 
 
-def values_text(corner_names, changed=None):
+def values_text(corner_names, changed=None, benches=BENCHES):
     changed = changed or {}
     lines = ["row,where,value,unit,netlist"]
-    for row in bench_rows():
+    for row in bench_rows(benches):
         for corner in corner_names:
             value = changed.get((row.name, corner), good_value(row))
             lines.append(f"{row.name},{corner},{value},{row.unit},schematic")
@@ -55,9 +55,10 @@ def values_text(corner_names, changed=None):
     return "\n".join(lines) + "\n"
 
 
-def make_run(folder, name, corner_names, changed=None, text=None):
+def make_run(folder, name, corner_names, changed=None, text=None, benches=BENCHES):
     (folder / "spec").mkdir(parents=True)
-    (folder / "spec" / "values.csv").write_text(text if text is not None else values_text(corner_names, changed))
+    (folder / "spec" / "values.csv").write_text(
+        text if text is not None else values_text(corner_names, changed, benches))
     report = {"name": name, "version": "1.6c", "verdict": "PARTIAL",
               "inputs": {"benches/dc.sp": "0" * 64, "apposedpairs/sizing/opamp.spice": "1" * 64}}
     (folder / "report.json").write_text(json.dumps(report))
@@ -131,11 +132,28 @@ def test_wrong_crossing_corner_fails(tmp_path, entry, message):
 # Crossing page
 # ------------------------------------------------------------------
 
+def source_without(tmp_path, bench):
+    """A copy of the op-amp configuration with one [[bench]] table left out."""
+    parts = SOURCE.read_text().split("[[bench]]")
+    kept = [part for part in parts[1:] if f'name = "{bench}"' not in part]
+    assert len(kept) == len(parts) - 2
+    path = tmp_path / "opamp.toml"
+    path.write_text("[[bench]]".join([parts[0], *kept]))
+    return path
+
+
 def test_page_of_a_run_that_meets_every_row(tmp_path):
     page = crossing_page(tmp_path)
     assert "No measured row is missed at an added corner." in page
     assert summary(page, "2. Rows at the added corners", "iq")[-1] == "met at every added corner"
     assert "layout figure" in summary(page, "2. Rows at the added corners", "area")[-1]
+
+
+def test_row_of_a_bench_not_built_is_named(tmp_path):
+    source = source_without(tmp_path, "tran")
+    benches = tuple(bench for bench in BENCHES if bench != "tran")
+    run = make_run(tmp_path / "run", crossings.NAME, LOCKED + ADDED, benches=benches)
+    page, _, _ = crossings.build(run, CONFIG, LIMITS, source, ROOT)
     assert "no tran bench yet (stretch)" in page
 
 
@@ -233,11 +251,10 @@ def test_run_folder_missing_fails(tmp_path):
 
 
 def test_new_bench_is_picked_up_and_must_give_values(tmp_path):
-    source = tmp_path / "opamp.toml"
-    source.write_text(SOURCE.read_text() + '\n[[bench]]\nname = "tran"\ndeck = "benches/tran.sp"\n')
-    run = make_run(tmp_path / "run", crossings.NAME, LOCKED + ADDED)
+    benches = tuple(bench for bench in BENCHES if bench != "tran")
+    run = make_run(tmp_path / "run", crossings.NAME, LOCKED + ADDED, benches=benches)
     with pytest.raises(StudyError, match="no value of the row slew .* bench tran"):
-        crossings.build(run, CONFIG, LIMITS, source, ROOT)
+        crossings.build(run, CONFIG, LIMITS, SOURCE, ROOT)
 
 
 def test_commit_names_the_last_change_of_the_inputs(monkeypatch):
