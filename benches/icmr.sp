@@ -1,0 +1,109 @@
+* icmr  open-loop gain of the follower over its input common mode
+* ------------------------------------------------------------------
+* L1 closes the loop for DC only and C1 ties INN to AC ground, so OUT
+* follows INP in DC and v(OUT) at 1 Hz for 1 V on INP is the open-loop
+* gain.  INP is walked up from vcm in strides of 320, 80 and 20 mV.  A
+* stride that lands below 60 dB or past VDD is taken again from the
+* last point above in the next finer stride, and the walk ends at the
+* first 20 mV stride below 60 dB.  Only the points kept are written.
+* The point at vcm is kept whatever it reads and the walk goes on past
+* it, so a walk that starts below 60 dB still writes two points.
+* ------------------------------------------------------------------
+
+* Every operating point is found by gmin stepping from zero with a
+* 1 Tohm shunt on every node, as in the sizing.  Newton from the junction
+* guesses can settle in the negative-resistance region of the Rc body
+* model: the swing walk at ff_125_3v0 without these settings (OUT at
+* 2.68 V) and the icmr walk at ff_m40_3v0 with the shunt alone (INP at
+* 2.08 V) each found a point with cm tens of volts outside the rails.
+* Even so the swing walk at ff_125_3v6 found one at 2.28 V, so a point
+* whose supply current lies outside 10 uA to 1 mA is solved once more by
+* spice3 gmin stepping in ten steps.
+.option rshunt=1e12 noopiter
+
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+Vin INP 0 dc {vcm} ac 1
+X1 VDD VSS INP INN OUT opamp
+CL OUT 0 {cl}
+L1 OUT INN 1G
+C1 INN 0 1
+
+* DC reader: Vread has no DC, so the AC output of Bsupply is the DC
+* supply current
+Vread read 0 dc 0 ac 1
+Bsupply supply_dc 0 v = -i(Vdd) * 1e6 * v(read)
+
+.control
+let floor = 60
+let top = @vdd[dc]
+let middle = @vin[dc]
+
+setplot const
+compose strides values 0.32 0.08 0.02
+let inputs = vector(200)
+let gains = vector(200)
+let supplies = vector(200)
+let gain = 0
+let supply = 0
+let tries = 0
+let working = 0
+
+* walk up from vcm
+let level = 0
+let kept = 0
+let next = 0
+let count = 0
+let walking = 1
+dowhile walking = 1 & count < 200
+  let target = middle + next
+  let gain = floor - 1
+  if target <= top
+    alter vin dc = target
+    let tries = 0
+    let working = 0
+    dowhile working = 0 & tries < 2
+      if tries = 1
+        option gminsteps=10
+      end
+      ac lin 1 1 1
+      let gain = vdb(out)
+      let supply = real(v(supply_dc))
+      destroy all
+      if supply > 10 & supply < 1000
+        let working = 1
+      end
+      let tries = tries + 1
+    end
+    option gminsteps=1
+  end
+  if gain < floor & count > 0 & level < 2
+    let level = level + 1
+    let next = kept + strides[level]
+  else
+    if target <= top
+      let inputs[count] = target
+      let gains[count] = gain
+      let supplies[count] = supply
+      let count = count + 1
+    end
+    if gain < floor & count > 1
+      let walking = 0
+    else
+      let kept = next
+      let next = kept + strides[level]
+    end
+  end
+end
+
+setplot new
+let step = vector(count)
+let in_v = const.inputs[0,count-1]
+let gain_db = const.gains[0,count-1]
+let supply_ua = const.supplies[0,count-1]
+setscale step
+set wr_singlescale
+set wr_vecnames
+wrdata icmr.txt in_v gain_db supply_ua
+.endc
+.end
