@@ -10,11 +10,13 @@
 
 * Gear rather than trapezoidal integration, because the trapezoidal
 * rule rings by about 1 percent in i(Vdd) from step to step on the ramp.
-* The 10 Gohm shunt on every node carries the hot corners through the
-* first microvolts of the slow ramp, where only leakage sets the nodes.
-* Without it ss_125_3v6 took 3276 steps and 62000 iterations on that
-* ramp.  Each shunt draws at most 0.36 nA.
-.option method=gear rshunt=1e10
+* A 1 Tohm shunt on every node, as in the sizing, helps through the first
+* 50 us of the slow ramp, where VDD is below 20 mV and only leakage sets
+* the nodes.  At ss_125_3v6 that ramp took 3328 timepoints without it and
+* 1046 with it, and the hot sf, fs and ff corners still take up to 3000.
+* It moves the supply current at tt_27_3v3 by 0.03 percent, where a
+* 10 Gohm shunt moved it by 3 percent.
+.option method=gear rshunt=1e12
 
 Vdd VDD 0 pwl(0 0 {ramp} {vdd})
 Vss VSS 0 0

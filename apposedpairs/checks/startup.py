@@ -22,9 +22,9 @@ SUPPLY_MIN_A = 10e-6
 # after the ramp, so the value at the end of the run is taken as final.
 HOLD_FRACTION = 0.5
 
-# The largest counts over the 19 corners were 1265 on the 10 us ramp
-# (fs_125_3v6) and 1638 on the 10 ms ramp (ff_125_3v0).
-TIMEPOINTS_CAP = 3000
+# The largest counts over the 19 corners were 1269 on the 10 us ramp
+# (ff_125_3v0) and 2997 on the 10 ms ramp (sf_125_3v6).
+TIMEPOINTS_CAP = 5000
 
 
 class StartupError(ValueError):
