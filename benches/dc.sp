@@ -17,6 +17,7 @@ CL OUT 0 {cl}
 .control
 * 10 us ramp
 tran 50n 110u
+rusage tranpoints
 meas tran iq_10us_a avg i(vdd) from=100u to=110u
 meas tran out_10us_v find v(out) at=110u
 meas tran inp_10us_v find v(inp) at=110u
@@ -28,6 +29,7 @@ print iq_10us_ua vos_10us_mv
 alterparam ramp=10m
 reset
 tran 10u 10.1m
+rusage tranpoints
 meas tran iq_10ms_a avg i(vdd) from=10.05m to=10.1m
 meas tran out_10ms_v find v(out) at=10.1m
 meas tran inp_10ms_v find v(inp) at=10.1m

@@ -7,12 +7,14 @@ apposedpairs op-amp testbenches
 
 The op-amp is signed off by ``signoff run signoff/opamp.toml`` on its schematic, the committed
 netlist of the sizing (``apposedpairs/sizing/opamp.spice``), until its layout is built. Every
-testbench is a plain ngspice deck in ``benches`` that places the op-amp as a unity-gain follower
-with ``cl`` = 2 pF on OUT and INP at ``vcm`` = 1.0 V, and runs at each of the 19 locked corners.
-The dc and ac testbenches each have a post script that reads what the deck wrote and prints
-the figures. It exits non-zero on a missing, repeated or garbled figure, so the run fails
-rather than giving a value. The psrr deck measures its figures itself, and a measurement that
-fails voids its run.
+testbench is a plain ngspice deck in ``benches`` that runs at each of the 19 locked corners and
+places the op-amp as a unity-gain follower with ``cl`` = 2 pF on OUT and INP at ``vcm`` = 1.0 V,
+unless its entry below says otherwise. Every testbench but psrr has a post script in
+``apposedpairs.checks`` that reads what the deck wrote and prints the figures. A post exits
+non-zero on a missing, repeated or garbled figure and on a run that did not exercise what it
+measures, so the run fails rather than giving a value. The psrr deck measures its figures
+itself, and a measurement that fails voids its run. Every transient is followed by ngspice's
+count of its timepoints, and the post refuses a run over the cap of its testbench.
 
 The testbenches are listed in the following table.
 
@@ -39,6 +41,38 @@ The testbenches are listed in the following table.
      - AC on VDD and then on VSS with the loop closed. PSRR is the inverse of the gain from
        the rail to OUT.
      - psrr_10k_db, psrr_1m_db, psrr_vss_10k_db
+   * - cmrr
+     - The loop held closed for DC by a 1e15 H inductor and opened for AC, with INP driven
+       alone and then with INN (section 8).
+     - cmrr_10k_db, adm_10k_db, acm_10k_db
+   * - noise
+     - Noise analysis of the follower, referred to INP, with every device's contribution
+       (section 9).
+     - vn_10k_nv, vn_1m_nv, the thermal and flicker parts at 10 kHz
+   * - tran
+     - A 0.5 V step at INP from vcm - 0.25 V and back, 1 ns edges (section 5). The slower
+       edge's slew and the later edge's settling are printed.
+     - slew_vus, settle_ns
+   * - loadstep
+     - 20 uA drawn from OUT in 1 ns and released again (section 6). The larger excursion and
+       the later recovery of the two edges are printed.
+     - droop_mv, recover_ns
+   * - aggressor
+     - The follower on a VDD rail shared with 32 thick-oxide inverters switching at 50 MHz,
+       fed through 1 nH and 0.5 ohm with 200 pF of decoupling (section 7).
+     - vout_pp_mv, vdd_pp_mv
+   * - swing
+     - The open-loop gain at 1 Hz at DC output levels walked up and down from vcm, the loop
+       closed for DC through a source that shifts OUT from INN (section 10).
+     - vout_high_v, vout_low_v
+   * - icmr
+     - The same gain reading with INP walked up from vcm (section 10).
+     - vcm_high_v
+   * - startup
+     - The two VDD ramps of the dc testbench, with the supply current recorded (section 10).
+       The later time after a ramp's end at which the current stays within 1 percent of its
+       final value is printed.
+     - settle_us
    * - loop_lc
      - Loop gain broken by a large L and C with a replica load, run only by the probe check
        of section 2.

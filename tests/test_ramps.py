@@ -10,10 +10,12 @@ from apposedpairs.checks.ramps import RampError
 
 LOG = """\
 No. of Data Rows : 2217
+Transient timepoints = {points_10us}
 iq_10us_a           =  -1.040661e-04 from=  1.000000e-04 to=  1.100000e-04
 iq_10us_ua = {iq_10us}
 vos_10us_mv = {vos_10us}
 Reset re-loads circuit * run at tt, 3.3 v, 27 c
+Transient timepoints = {points_10ms}
 iq_10ms_ua = {iq_10ms}
 vos_10ms_mv = {vos_10ms}
 Note: Simulation executed from .control section
@@ -21,10 +23,12 @@ Note: Simulation executed from .control section
 
 
 def log(tmp_path, iq_10us="1.0406610000e+02", vos_10us="-9.1600000000e-02",
-        iq_10ms="1.0406620000e+02", vos_10ms="-9.1700000000e-02", text=None):
+        iq_10ms="1.0406620000e+02", vos_10ms="-9.1700000000e-02", text=None,
+        points_10us="2217", points_10ms="1960"):
     path = tmp_path / ramps.LOG_FILE
     path.write_text(text if text is not None else
-                    LOG.format(iq_10us=iq_10us, vos_10us=vos_10us, iq_10ms=iq_10ms, vos_10ms=vos_10ms))
+                    LOG.format(iq_10us=iq_10us, vos_10us=vos_10us, iq_10ms=iq_10ms, vos_10ms=vos_10ms,
+                               points_10us=points_10us, points_10ms=points_10ms))
     return path
 
 
@@ -81,13 +85,15 @@ def test_garbled_values(tmp_path, changes, message):
 ])
 def test_missing_value(tmp_path, dropped, message):
     text = "\n".join(line for line in LOG.splitlines() if not line.startswith(dropped))
-    path = log(tmp_path, text=text.format(iq_10us="104", vos_10us="0.1", iq_10ms="104", vos_10ms="0.1"))
+    path = log(tmp_path, text=text.format(iq_10us="104", vos_10us="0.1", iq_10ms="104", vos_10ms="0.1",
+                                           points_10us="2217", points_10ms="1960"))
     with pytest.raises(RampError, match=message):
         ramps.read_figures(path)
 
 
 def test_repeated_value(tmp_path):
-    text = LOG.format(iq_10us="104", vos_10us="0.1", iq_10ms="104", vos_10ms="0.1") + "vos_10us_mv = 0.2\n"
+    text = LOG.format(iq_10us="104", vos_10us="0.1", iq_10ms="104", vos_10ms="0.1", points_10us="2217",
+                      points_10ms="1960") + "vos_10us_mv = 0.2\n"
     with pytest.raises(RampError, match="prints vos_10us_mv twice"):
         ramps.read_figures(log(tmp_path, text=text))
 
@@ -131,6 +137,33 @@ def test_main_fails_on_missing_or_garbled_log(tmp_path, monkeypatch, capsys, tex
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("ramps: ")
+
+
+@pytest.mark.parametrize("points_10us, points_10ms", [("6001", "1960"), ("2217", "6001")])
+def test_main_fails_on_a_ramp_over_the_step_cap(tmp_path, monkeypatch, capsys, points_10us, points_10ms):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log(tmp_path, points_10us=points_10us, points_10ms=points_10ms)
+    assert ramps.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "6001 timepoints, over its cap of 6000" in captured.err
+
+
+def test_main_passes_at_the_step_cap(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    log(tmp_path, points_10us="6000", points_10ms="6000")
+    assert ramps.main([]) == 0
+
+
+@pytest.mark.parametrize("points", ["", "x"])
+def test_main_fails_on_a_missing_or_garbled_step_count(tmp_path, monkeypatch, capsys, points):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = log(tmp_path)
+    text = path.read_text().replace("Transient timepoints = 1960", f"Transient timepoints = {points}"
+                                    if points else "")
+    path.write_text(text)
+    assert ramps.main([]) == 1
+    assert "transient" in capsys.readouterr().err
 
 
 def test_main_without_a_log_or_folder(monkeypatch, capsys):

@@ -7,11 +7,16 @@ import re
 import sys
 
 from apposedpairs import files
+from apposedpairs.checks import waveform
 
 RAMPS = ("10us", "10ms")
 LOG_FILE = "run.log"
 FIGURE = re.compile(r"^\s*(iq|vos)_(\w+?)_(ua|mv)\s*=\s*(\S+)\s*$")
 UNITS = {"iq": "ua", "vos": "mv"}
+
+# each ramp is a transient of its own after the reset; the 10 ms ramp at
+# sf_125_3v0 took the most, 3716
+TIMEPOINT_CAP = 6000
 
 
 class RampError(ValueError):
@@ -68,6 +73,7 @@ def main(argv=None):
         return 1
     try:
         iq, vos = worse(read_figures(path))
+        waveform.read_timepoints(path, len(RAMPS), TIMEPOINT_CAP, RampError)
     except RampError as error:
         print(f"ramps: {error}", file=sys.stderr)
         return 1
