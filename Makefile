@@ -93,6 +93,7 @@ STUDY_VERDICT := '^SIGNOFF \(PARTIAL\|FAIL\)'
 
 crossings: deps tools
 	rm -rf build/signoff/opamp-crossings
+	mkdir -p build
 	$(SIGNOFF) run studies/crossings/opamp.toml --only spec | tee build/opamp-crossings.signoff.txt
 	tail -n 1 build/opamp-crossings.signoff.txt | grep -q $(STUDY_VERDICT)
 	$(PYTHON) -m apposedpairs.studies.crossings --run build/signoff/opamp-crossings --out build/crossings.rst

@@ -484,6 +484,8 @@ def test_crossings_target_runs_the_study_and_compares_its_page(tmp_path):
     plan = planned(tmp_path, "crossings")
     assert "rm -rf build/signoff/opamp-crossings" in plan
     assert "signoff run studies/crossings/opamp.toml --only spec" in plan
+    # its log is written into build, which a fresh clone does not have yet
+    assert plan.index("mkdir -p build") < plan.index("signoff run")
     assert plan.rstrip().endswith("cmp build/crossings.rst doc/crossings.rst")
 
 
