@@ -16,9 +16,13 @@
 * model: the swing walk at ff_125_3v0 without these settings (OUT at
 * 2.68 V) and the icmr walk at ff_m40_3v0 with the shunt alone (INP at
 * 2.08 V) each found a point with cm tens of volts outside the rails.
-* Even so the swing walk at ff_125_3v6 found one at 2.28 V, so a point
-* whose supply current lies outside 10 uA to 1 mA is solved once more by
-* spice3 gmin stepping in ten steps.
+* Even so the swing walk at ff_125_3v6 found one at 2.28 V.  A point whose
+* supply current lies outside 10 uA to 1 mA, or whose gain is below -40 dB,
+* is solved again, first with ngspice's Newton iteration ahead of its gmin
+* stepping and then by spice3 gmin stepping in ten steps.  At the crossing
+* corner ff_m40_3v0_rchigh with INP at 2.06 V, gmin stepping alone left cm
+* at 40 V and spice3 gmin stepping at 11 mV with a gain of -345 dB, and
+* only the first retry found the working point.
 .option rshunt=1e12 noopiter
 
 Vdd VDD 0 {vdd}
@@ -62,20 +66,23 @@ dowhile walking = 1 & count < 200
     alter vin dc = target
     let tries = 0
     let working = 0
-    dowhile working = 0 & tries < 2
+    dowhile working = 0 & tries < 3
       if tries = 1
-        option gminsteps=10
+        option noopiter=0
+      end
+      if tries = 2
+        option noopiter=1 gminsteps=10
       end
       ac lin 1 1 1
       let gain = vdb(out)
       let supply = real(v(supply_dc))
       destroy all
-      if supply > 10 & supply < 1000
+      if supply > 10 & supply < 1000 & gain > -40
         let working = 1
       end
       let tries = tries + 1
     end
-    option gminsteps=1
+    option noopiter=1 gminsteps=1
   end
   if gain < floor & count > 0 & level < 2
     let level = level + 1

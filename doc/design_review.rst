@@ -7,8 +7,8 @@ apposedpairs design review
 
 This table follows every finding of the design review of the plan (architecture and
 specification), every case of the second review of the plan, and the findings of the review of
-the monitor plan, of the sized schematic, of the repairs and of the op-amp's sign-off on its
-schematic. For each it gives the failing case in short, its severity, the fix, and the test or
+the monitor plan, of the sized schematic, of the repairs, of the op-amp's sign-off on its
+schematic and of its stretch testbenches and studies. For each it gives the failing case in short, its severity, the fix, and the test or
 run that covers it. A finding whose part is not built yet names the row of ``signoff/pending``
 that holds it open. Runs named here are ``signoff run signoff/primitives.toml``, ``signoff sim
 signoff/primitives.toml pair_offset --samples 40``, ``make hand-model`` and ``python3 -m
@@ -58,8 +58,13 @@ The findings of the first review are listed below in its order.
        cold corners with the coefficients applied.
      - The sizing's resistor model gives R(T), compared with a hand calculation at
        -40 and 125 C in its tests; the sizing and the bias corner report apply it to the
-       supply current. The rerun of the other benches is not built yet:
-       ``apposedpairs:study:resistor_tc``.
+       supply current. The resistor study (``make resistor-study``, outside CI) reruns every
+       testbench at the 18 hot and cold corners with Rc and Rbias as plain resistors carrying
+       the kit's coefficients, and its tests compare R(T) of Rbias at ss_125_3v0 with
+       ngspice's plain resistor. With R(T) the supply current reaches 202.4 uA at ff_125_3v6
+       and the phase margin falls to 74.6 deg at ff_125_3v0. Every binding row is met, and
+       the stretch row slew is missed at the six -40 C corners where R(T) lowers the core
+       current: ``apposedpairs:study:resistor_tc:slew`` (apposedpairs op-amp resistor study).
    * - 4
      - A bias core without start-up stays at 0.4 nA from a 10 us ramp and still meets the iq
        row.
@@ -123,7 +128,10 @@ The findings of the first review are listed below in its order.
      - A class-A output cannot meet a 100 uA load step.
      - medium
      - The stretch row uses a 20 uA step.
-     - Not built yet: ``apposedpairs:bench:load_step``.
+     - The loadstep testbench, in the sign-off run of section 9, applies and removes 20 uA in
+       1 ns at every corner. The larger excursion is at most 26.66 mV (ff_125_3v0_rchigh)
+       against 50 mV, and recovery to 1 mV takes at most 67.9 ns (ss_m40_3v0) against
+       500 ns. Removing the load is the worse edge at every corner.
    * - 11
      - The CI time was guessed.
      - medium
@@ -439,3 +447,68 @@ described in apposedpairs op-amp testbenches.
      - ``make probe``, which CI runs: the probe is within 0.154 percent in UGB and 0.07 degrees
        in phase margin of the L/C break with the replica (apposedpairs op-amp testbenches,
        section 2).
+
+9. Findings of the stretch testbenches and the studies
+======================================================
+
+The testbenches of the stretch rows, the crossing study and the resistor study found the cases
+below. The testbenches run in ``signoff run signoff/opamp.toml`` at all 19 corners, and their
+figures here are those of the sign-off run that the apposedpairs op-amp datasheet names in its
+section 4 by its inputs. The studies run outside CI (``make crossings`` and ``make resistor-study``). Their methods and
+figures are in apposedpairs op-amp testbenches, apposedpairs op-amp crossing study and
+apposedpairs op-amp resistor study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The slew rate misses 10 V/us at the cold corners, 7.55 V/us at ss_m40_3v0. It is the
+       tail current over Cc, 2 gm3/Cc over the pair's gm/ID of about 17, and at ss_m40_3v0 the
+       tail carries 11.15 uA into Cc at its high corner, 1.426 pF. The crossing study misses it
+       at seven corners of high res and cap, least 7.28 V/us, and with R(T) it falls to
+       6.28 V/us.
+     - medium (stretch row)
+     - Not made. About 1.4 times the tail current at the cold corners is needed, which is a
+       change of the sizing (a lower gm/ID of the pair at the same area) that moves every
+       figure of it.
+     - The tran testbench, whose hand slew rate agrees with the run within 4.3 percent at
+       ss_m40_3v0. Open: ``apposedpairs:bench:corner_sweep:slew``,
+       ``apposedpairs:study:crossings:slew`` and ``apposedpairs:study:resistor_tc:slew``.
+   * - 2
+     - The gain walks of the swing and icmr testbenches solve each operating point afresh, and
+       some solutions lie where the Rc body model's resistance is negative, with cm tens of
+       volts outside the rails. One at ff_m40_3v0_rchigh drew 24 uA, inside the supply window
+       of the post, and read -345 dB, which put the crossing 61 mV low.
+     - medium
+     - A point with its supply current outside 10 uA to 1 mA or its gain below -40 dB is solved
+       again, first with Newton's iteration ahead of gmin stepping, and the post refuses such a
+       point if it remains.
+     - The gain-walk tests refuse the false point of ff_m40_3v0_rchigh and accept one at
+       -40 dB. Apposedpairs op-amp testbenches, section 10.1.
+   * - 3
+     - The trapezoidal rule rang by about 1 percent of the supply current from step to step on
+       the power-up ramps, which is the whole band of the startup row.
+     - medium
+     - The startup testbench integrates by Gear's method with the sizing's 1 Tohm shunt.
+     - Apposedpairs op-amp testbenches, section 10.2.
+   * - 4
+     - The kit gives a short fully-on nfet_g5v0d10v5 negative thermal noise (0.42/0.5 um reads
+       -9e-18 V^2/Hz), so the noise analysis reads low or nan with such a switch.
+     - medium
+     - The op-amp's only fully-on nfet is the start-up sense device MS2, whose 8 um channel
+       reads positive at every corner. The noise post refuses any negative contribution.
+     - The noise tests run a fully-on 0.42/0.5 um nfet and the post refuses it. Apposedpairs
+       op-amp testbenches, section 9.
+   * - 5
+     - A divider of the input pair's gate capacitance against CL accounts for only about half
+       of the aggressor's disturbance at OUT (2.45 mV against 4.56 mV at tt_27_3v3).
+     - note
+     - The rail ripple itself agrees with its hand figure within 6.3 percent.
+     - A listed miss of the aggressor tests (the output's hand divider against the
+       datasheet). Apposedpairs op-amp testbenches, section 7.2.

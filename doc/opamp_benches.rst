@@ -807,10 +807,17 @@ guesses can settle where the body model of Rc has a negative resistance, with cm
 outside the rails. Without both settings the swing walk at ff_125_3v0 found such a point with
 OUT at 2.68 V and read -279 dB there, and with the shunt alone the icmr walk at ff_m40_3v0
 found one with INP at 2.08 V. With both settings the swing walk at ff_125_3v6 still found one
-with OUT at 2.28 V, so a point whose supply current lies outside 10 uA to 1 mA is solved once
-more, with spice3 gmin stepping in ten steps and ngspice's source stepping after it. In the
-sign-off run of section 10.4 this happened twice, both at ff_125_3v6, where spice3 gmin stepping
-failed and source stepping found the working point.
+with OUT at 2.28 V, so a point whose supply current lies outside 10 uA to 1 mA, or whose gain
+is below -40 dB, is solved again. The first retry runs ngspice's Newton iteration ahead of its
+gmin stepping, and the second spice3 gmin stepping in ten steps with source stepping after it.
+The gain bound was added after the crossing study's icmr walk at ff_m40_3v0_rchigh met a false
+state with INP at 2.06 V that drew 24 uA, inside the window, and read -345 dB. There gmin
+stepping alone left cm at 40 V and spice3 gmin stepping at 11 mV, and only Newton's iteration
+found the working point (69.0 dB), which moved that corner's vcm_high_v from 2.041 V to
+2.102 V in ``signoff sim studies/crossings/opamp.toml icmr --corner ff_m40_3v0_rchigh
+--schematic --samples 0``. With the retries as they are now, ``signoff sim signoff/opamp.toml
+swing`` and ``icmr`` (``--schematic --samples 0``) gave the same figures at all 19 corners as
+the sign-off run of section 10.4.
 
 The post (``python3 -m apposedpairs.checks.gain_sweep swing``, or ``icmr``) prints the
 figures listed below.
@@ -854,6 +861,9 @@ The post refuses a walk, and the run gives no figure, in the cases below.
    * - supply current outside 10 uA to 1 mA at any point
      - a bias core that is off, or a state outside the rails (the follower draws 77 to 156 uA
        at vcm)
+   * - gain below -40 dB at any point
+     - a state outside the rails; every working point of the walks read at least 4 dB over the
+       corners of the sign-off run and of both studies
    * - the two points around the crossing more than 25 mV apart
      - a crossing interpolated over a coarse stride
    * - missing file, columns other than step, level, gain_db and supply_ua, fewer than two

@@ -135,10 +135,20 @@ def test_swapped_sides_are_refused(tmp_path):
      "supply current is -1.061e[+]05 uA at point 2 .*not at a working point"),
     (UP, [1.0, 2.66, 2.68], [105.0, 82.7, 50.0], [153.8, 146.6, 1001.0],
      "supply current is 1001 uA at point 2"),
+    # a false state that drew a supply current inside the window, as the icmr walk once did
+    # at ff_m40_3v0_rchigh
+    (ICMR, [1.0, 2.04, 2.06], [105.7, 72.98, -345.4], [75.8, 73.2, 24.1],
+     "gain is -345.4 dB at point 2 .*below -40 dB; the follower is not at a working point"),
+    (ICMR, [1.0, 2.04, 2.06], [105.7, 72.98, -40.01], [75.8, 73.2, 72.0], "below -40 dB"),
 ])
 def test_refused_walks(walk, levels, gains, supplies, message):
     with pytest.raises(SweepError, match=message):
         cross(walk, levels, gains, supplies)
+
+
+def test_gain_at_the_false_state_bound_is_a_working_point():
+    assert cross(ICMR, [1.0, 2.04, 2.06], [105.7, 72.98, -40.0], [75.8, 73.2, 72.0]) == \
+        pytest.approx(2.04 + 0.02 * 12.98 / 112.98)
 
 
 def test_exactly_at_the_floor_is_above():

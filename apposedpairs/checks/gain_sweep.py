@@ -24,6 +24,11 @@ BRACKET_MAX_V = 0.025
 SUPPLY_MIN_UA = 10.0
 SUPPLY_MAX_UA = 1000.0
 
+# Every working point of the walks read at least 4 dB over the corners of
+# the sign-off run and both studies.  A false state outside the rails has
+# read -345 dB while drawing a supply current inside the window above.
+GAIN_MIN_DB = -40.0
+
 
 class SweepError(ValueError):
     """A gain walk that cannot be read or judged."""
@@ -70,6 +75,12 @@ def crossing(level, gain_db, supply_ua, walk, where):
         raise SweepError(f"{where}: the supply current is {supply_ua[index]:.4g} uA at point {index} "
                          f"({walk.what} {level[index]:.4f} V), outside {SUPPLY_MIN_UA:g} to "
                          f"{SUPPLY_MAX_UA:g} uA; the follower is not at a working point there")
+    false = numpy.flatnonzero(gain_db < GAIN_MIN_DB)
+    if false.size:
+        index = int(false[0])
+        raise SweepError(f"{where}: the gain is {gain_db[index]:.4g} dB at point {index} "
+                         f"({walk.what} {level[index]:.4f} V), below {GAIN_MIN_DB:g} dB; the "
+                         "follower is not at a working point there")
     below = numpy.flatnonzero(gain_db < GAIN_FLOOR_DB)
     if not below.size:
         raise SweepError(f"{where}: the gain never falls below {GAIN_FLOOR_DB:g} dB up to "
