@@ -50,7 +50,7 @@ of open items, which CI prints; no release is cut while it holds a row. The spec
 | Configuration | Cells |
 |---|---|
 | `signoff/primitives.toml` | test instances of the MOS finger device (four sizes, each in its guard ring), the common-centroid pair (two sizes), two current mirrors, an interdigitated sink array, two poly-resistor arrays, two MiM capacitor arrays and the router's test cell `routed_bias`, with the finger_shift, ring_open, mcon_right and shield_removed faults |
-| `signoff/opamp.toml` | the two-stage op-amp on its schematic (`apposedpairs/sizing/opamp.spice`), with the dc, ac and psrr testbenches at the 19 locked corners, the 40-sample offset Monte Carlo and five circuit faults; its layout is not built yet, so every row stays open with its figure on the schematic |
+| `signoff/opamp.toml` | the two-stage op-amp on its schematic (`apposedpairs/sizing/opamp.spice`), with eleven testbenches (dc, ac, psrr, cmrr, noise, tran, loadstep, aggressor, swing, icmr and startup) at the 19 locked corners, the 40-sample offset Monte Carlo and five circuit faults; its layout is not built yet, so every binding row stays open with its figure on the schematic, and the stretch rows are printed |
 
 Two studies rerun the op-amp's benches outside CI, each from one make target, and neither is
 part of `make` or CI. `make crossings` runs `signoff run studies/crossings/opamp.toml --only spec`,
@@ -157,7 +157,7 @@ are older, and the project has not been run with them.
 | `apposedpairs/netlist` | Jinja2 templates of the schematic netlists |
 | `apposedpairs/sizing` | gm/ID tables, macro model, resistor R(T), op-amp sizing, its committed size table and schematic, bias corner report |
 | `apposedpairs/studies` | crossing and resistor studies: configurations, the schematic with R(T), the study pages |
-| `apposedpairs/checks` | hand model against ngspice, allowance and probe checks, the op-amp testbenches' post scripts (loop gain, power-up ramps), the datasheet generator, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair, coupling of the routed bias lines |
+| `apposedpairs/checks` | hand model against ngspice, allowance and probe checks, the op-amp testbenches' post scripts (loop gain, power-up ramps and settling, CMRR, noise, step and load step, aggressor, gain walks) and their waveform reader, the datasheet generator, centroid and guard-ring checks on the built GDS, drain capacitance balance of a pair, coupling of the routed bias lines |
 | `apposedpairs/build.py` | draws and netlists a cell table |
 | `cells/primitives.toml` | sizes of the test instances |
 | `cells/*.design.toml` | matched groups and rings that the centroid and guard-ring checks read, one file a cell |
