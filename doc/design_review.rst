@@ -414,7 +414,7 @@ figures of the extracted netlists are given in apposedpairs routing, sections 4 
 
 The testbenches of the op-amp found the two cases below. The run is ``signoff run
 signoff/opamp.toml`` within the timed CI run on the commit "Datasheet test: the make target
-read without the flags of a calling make" (apposedpairs CI time budget, section 3). It meets
+read without the flags of a calling make" (apposedpairs CI time budget, section 4). It meets
 every binding row on the schematic at all 19 corners, with offset_sigma 2.06 mV over 40
 samples, and catches the five faults. The testbenches, the probe check and the faults are
 described in apposedpairs op-amp testbenches.

@@ -19,13 +19,14 @@ Two commands then do all of it, from the repository's root, in this order:
 
 | Command | What it does | Time on 2 cores |
 |---|---|---|
-| `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | 3.5 min on a fresh clone, 2.4 min once the tables exist |
-| `make` | sizes the op-amp, checks the committed views, the bias corner report, the allowance check and the probe check, draws every layout and netlist into `build/`, runs the own layout checks, runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) and checks the op-amp datasheet's first page against that run | 8.6 min |
+| `make test` | installs the Python packages of `requirements.txt`, sweeps the gm/ID tables when they are missing, runs the tests of the project's own code (pytest) and compares the sizing's hand model with ngspice | 3.9 min on a fresh clone, 2.8 min once the tables exist |
+| `make` | sizes the op-amp, checks the committed views, the bias corner report, the allowance check and the probe check, draws every layout and netlist into `build/`, runs the own layout checks, runs `signoff run` on every configuration in `signoff/` (each `signoff/*.toml` that is not a limits file) and checks the op-amp datasheet's first page against that run | 15.3 min |
 
 The times were measured on a fresh clone with an empty HOME under `taskset -c 0,1`, one
-command after the other (212 s, 142 s and 517 s), on the commit "Datasheet test: the make
-target read without the flags of a calling make". The CI time budget in `doc` counts the same
-steps in its own timed run.
+command after the other (235 s, 167 s and 919 s), on the commit "Datasheet page from the
+sign-off run with the gain walks' retries; README: the eleven testbenches", while other runs
+held the remaining cores. The CI time budget in `doc` counts the same steps in its own timed
+run.
 `make` fails when a configuration ends in anything but `SIGNOFF PASS` or `SIGNOFF OPEN`.
 `.ci/run` runs `make test`, the same steps as `make`, and prints the open items.
 
@@ -33,7 +34,7 @@ Each long step prints a line as it goes: the gm/ID sweep, the hand model, the bi
 report and the allowance check one line as each ngspice run finishes, and `signoff run` one
 line as each of its checks (lock, DRC, LVS, extraction, benches, faults) finishes. `signoff`
 prints no line for each corner within its bench check, nor for each fault within its faults
-check. In the timed `make` the bench checks took 276 s and the faults checks 174 s of the 472 s
+check. In the timed `make` the bench checks took 644 s and the faults checks 196 s of the 868 s
 of its checks.
 
 `make clean` removes `build/` whole, including the gm/ID tables, so the next `make test` sweeps
