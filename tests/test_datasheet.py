@@ -649,3 +649,41 @@ def test_page_figure_short_line_fails(tmp_path):
 def test_page_figure_missing_page_fails(tmp_path):
     with pytest.raises(DatasheetError, match="does not exist"):
         datasheet.page_figure(tmp_path / "absent.rst", "ugb", "tt_27_3v3")
+
+
+# ------------------------------------------------------------------
+# Values read on any one netlist, as the studies do
+# ------------------------------------------------------------------
+
+ONE_ROW_VALUES = "row,where,value,unit,netlist\niq,tt_27_3v3,104.066,uA,{first}\niq,ss_m40_3v0,77.0,uA,{second}\n"
+
+
+def iq_rows():
+    return [Row("iq", "Quiescent supply current", "uA", None, 500.0, "dc.iq_ua")]
+
+
+def test_values_on_one_netlist_of_any_name(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(ONE_ROW_VALUES.format(first="extracted", second="extracted"))
+    (figures,) = datasheet.read_values(path, iq_rows(), ["tt_27_3v3", "ss_m40_3v0"], netlist=None)
+    assert figures.netlist == "extracted"
+    assert figures.by_corner["ss_m40_3v0"].value == 77.0
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ("schematic", "extracted", "line 3: iq is on the extracted, the lines before on the schematic"),
+    ("extracted", "schematic", "line 3: iq is on the schematic, the lines before on the extracted"),
+    ("", "schematic", "line 2: iq names no netlist"),
+])
+def test_values_on_two_netlists_or_none_fail(tmp_path, first, second, message):
+    path = tmp_path / "values.csv"
+    path.write_text(ONE_ROW_VALUES.format(first=first, second=second))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path, iq_rows(), ["tt_27_3v3", "ss_m40_3v0"], netlist=None)
+
+
+def test_values_at_a_corner_outside_those_given(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(ONE_ROW_VALUES.format(first="schematic", second="schematic"))
+    with pytest.raises(DatasheetError, match="corner 'ss_m40_3v0' is not in the corners of the run"):
+        datasheet.read_values(path, iq_rows(), ["tt_27_3v3"], corners_from="the corners of the run")

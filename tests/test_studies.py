@@ -213,7 +213,7 @@ FIRST = next(line for line in GOOD.splitlines() if line.startswith("iq,"))
     (edit_line(GOOD, FIRST, FIRST.replace("100.0", "nan")), "not a finite number"),
     (edit_line(GOOD, FIRST, FIRST + ",extra"), "6 fields"),
     (edit_line(GOOD, FIRST, FIRST.replace("iq,", "iq_total,")), "not in the limits file"),
-    (edit_line(GOOD, FIRST, FIRST.replace("tt_27_3v3", "tt_27_3v3_rcmid")), "not a corner"),
+    (edit_line(GOOD, FIRST, FIRST.replace("tt_27_3v3", "tt_27_3v3_rcmid")), "not in the corners of the run"),
     (edit_line(GOOD, FIRST + "\n", ""), "no value of the row iq at tt_27_3v3"),
     (GOOD + FIRST + "\n", "repeated"),
     (edit_line(GOOD, FIRST, FIRST.replace("schematic", "extracted")), "on the extracted"),

@@ -110,6 +110,7 @@ class Figures:
     row: Row
     by_corner: dict = field(default_factory=dict)
     count: int | None = None
+    netlist: str | None = None
 
     @property
     def measured(self):
@@ -134,9 +135,13 @@ def split_line(line, where):
         raise DatasheetError(f"{where}: {error}") from None
 
 
-def read_values(path, rows, corners):
-    """values.csv as Figures by row name, every binding row complete."""
+def read_values(path, rows, corners, netlist=NETLIST, corners_from="the limits file"):
+    """values.csv as Figures by row name, every binding row complete.
+
+    Every line must be on the netlist named, or with None on that of the first line.
+    """
     text = files.read_text(path, "values file", DatasheetError)
+    first = None
     by_name = {row.name: Figures(row) for row in rows}
     seen = set()
     lines = text.splitlines()
@@ -148,16 +153,23 @@ def read_values(path, rows, corners):
         cells = split_line(line, where)
         if len(cells) != len(HEADER):
             raise DatasheetError(f"{where}: {len(cells)} fields, not {len(HEADER)}")
-        name, place, word, unit, netlist = cells
+        name, place, word, unit, line_netlist = cells
         if name not in by_name:
             raise DatasheetError(f"{where}: row {name!r} is not in the limits file")
         figures = by_name[name]
         row = figures.row
         if unit != row.unit:
             raise DatasheetError(f"{where}: {name} is in {unit!r}, the limits file gives {row.unit}")
-        if netlist != NETLIST:
-            raise DatasheetError(f"{where}: netlist {netlist!r}; this page is written from "
-                                 f"{NETLIST} figures only")
+        if netlist is not None and line_netlist != netlist:
+            raise DatasheetError(f"{where}: netlist {line_netlist!r}; this page is written from "
+                                 f"{netlist} figures only")
+        if not line_netlist:
+            raise DatasheetError(f"{where}: {name} names no netlist")
+        if first is not None and line_netlist != first:
+            raise DatasheetError(f"{where}: {name} is on the {line_netlist}, the lines before on "
+                                 f"the {first}")
+        first = line_netlist
+        figures.netlist = line_netlist
 
         corner = place
         if row.statistic:
@@ -173,7 +185,7 @@ def read_values(path, rows, corners):
             if figures.by_corner and corner not in figures.by_corner:
                 raise DatasheetError(f"{where}: {name} is given at a second corner, {corner}")
         if corner not in corners:
-            raise DatasheetError(f"{where}: corner {corner!r} is not in the limits file")
+            raise DatasheetError(f"{where}: corner {corner!r} is not in {corners_from}")
         if (name, corner) in seen:
             raise DatasheetError(f"{where}: {name} at {corner} is repeated")
         seen.add((name, corner))

@@ -16,8 +16,6 @@ SOURCE = Path("signoff/opamp.toml")
 LIMITS = spice.LIMITS
 # the posts and the study's own code, which sign-off does not list as inputs
 CODE = ("apposedpairs/checks", "apposedpairs/studies")
-HEADER = datasheet.HEADER
-SIGMA_WHERE = datasheet.SIGMA_WHERE
 FIGURE = datasheet.FIGURE
 
 
@@ -108,46 +106,18 @@ class Run:
 
 
 def read_values(path, row_list, corner_names, bench_names):
-    """values.csv of a run; every bench row must have a value at every corner."""
-    text = files.read_text(path, "values file", StudyError)
-    lines = text.splitlines()
-    if not lines or _split(lines[0], f"{path}, line 1") != HEADER:
-        raise StudyError(f"{path}, line 1: header is not {','.join(HEADER)}")
+    """values.csv of a run; every row of a bench of the run must have a value at every corner."""
+    try:
+        sheet = datasheet.read_values(path, row_list, corner_names, netlist=None,
+                                      corners_from="the corners of the run")
+    except datasheet.DatasheetError as error:
+        raise StudyError(str(error)) from None
 
-    by_name = {row.name: row for row in row_list}
     run = Run(row_list, list(bench_names), "")
-    run.by_row = {row.name: {} for row in row_list}
-    for number, line in enumerate(lines[1:], 2):
-        where = f"{path}, line {number}"
-        cells = _split(line, where)
-        if len(cells) != len(HEADER):
-            raise StudyError(f"{where}: {len(cells)} fields, not {len(HEADER)}")
-        name, place, word, unit, netlist = cells
-        if name not in by_name:
-            raise StudyError(f"{where}: row {name!r} is not in the limits file")
-        row = by_name[name]
-        if unit != row.unit:
-            raise StudyError(f"{where}: {name} is in {unit!r}, the limits file gives {row.unit}")
-        if not netlist:
-            raise StudyError(f"{where}: {name} names no netlist")
-        if run.netlist and netlist != run.netlist:
-            raise StudyError(f"{where}: {name} is on the {netlist}, the lines before on the {run.netlist}")
-        run.netlist = netlist
-        value = _number(word, f"{where}: {name} at {place}")
-
-        if row.statistic:
-            match = SIGMA_WHERE.match(place)
-            if not match or match[1] not in corner_names:
-                raise StudyError(f"{where}: {name} is given at {place!r}, not 'CORNER, sigma of N samples'")
-            continue
-        if bench_of(row) not in run.benches:
-            continue
-        if place not in corner_names:
-            raise StudyError(f"{where}: corner {place!r} is not a corner of the run")
-        if place in run.by_row[name]:
-            raise StudyError(f"{where}: {name} at {place} is repeated")
-        run.by_row[name][place] = datasheet.Value(value, word, number)
-
+    netlists = {figures.netlist for figures in sheet if figures.netlist}
+    run.netlist = netlists.pop() if netlists else ""
+    run.by_row = {figures.row.name: figures.by_corner if run.measured(figures.row) else {}
+                  for figures in sheet}
     for row in row_list:
         if not run.measured(row):
             continue
@@ -158,20 +128,6 @@ def read_values(path, row_list, corner_names, bench_names):
                              f"({len(corner_names) - len(missing)} of {len(corner_names)} corners); "
                              f"its bench {bench_of(row)} did not give one")
     return run
-
-
-def _split(line, where):
-    try:
-        return datasheet.split_line(line, where)
-    except datasheet.DatasheetError as error:
-        raise StudyError(str(error)) from None
-
-
-def _number(word, where):
-    try:
-        return datasheet.parse_number(word, where)
-    except datasheet.DatasheetError as error:
-        raise StudyError(str(error)) from None
 
 
 # ------------------------------------------------------------------
