@@ -7,6 +7,7 @@ import math
 import shutil
 import statistics
 import subprocess
+from dataclasses import replace
 
 import pytest
 from conftest import CASES, ROOT
@@ -179,6 +180,15 @@ def test_sign_off_section(capsys, run):
     assert table_row(sheet.read_text(), "``benches/dc.sp``")[1] == "012345678901"
 
 
+def test_conditions_of_the_figures(capsys, run):
+    code, out, err, sheet = main(capsys, run)
+    text = " ".join(sheet.read_text().split())
+    assert ("processes from -40 to 125 C and 3 to 3.6 V. ngspice applies no temperature coefficient to "
+            "the res_xhigh_po body, so Rc and Rbias keep their 25 C values in these figures, and the "
+            "op-amp resistor study gives every row with the kit's R(T). Every figure except offset_sigma "
+            "is of the schematic without mismatch.") in text
+
+
 def test_fault_patches_left_out_of_the_inputs(capsys, run):
     table = report_table()
     table["inputs"]["tests/faults/cc_quarter.patch"] = "b" * 64
@@ -231,6 +241,23 @@ def test_worst_in_both_orders(row, first, second, expected):
 
 def test_worst_tie_picks_first():
     assert datasheet.worst(figures_of(MAX_ROW, 150.0, 150.0))[0] == "a"
+
+
+# ------------------------------------------------------------------
+# Mismatch sentence of section 1
+# ------------------------------------------------------------------
+
+SIGMA_ROW = Row("offset_sigma", "", "mV", None, 3.0, "dc.vos_mv", statistic="sigma", samples=3)
+
+
+@pytest.mark.parametrize("rows, sentence", [
+    ((MAX_ROW, MIN_ROW), "Every figure is of the schematic without mismatch."),
+    ((MAX_ROW, SIGMA_ROW), "Every figure except offset_sigma is of the schematic without mismatch."),
+    ((SIGMA_ROW, MAX_ROW, replace(SIGMA_ROW, name="iq_sigma")),
+     "Every figure except offset_sigma and iq_sigma is of the schematic without mismatch."),
+])
+def test_mismatch_sentence_names_each_monte_carlo_row(rows, sentence):
+    assert datasheet.mismatch([Figures(row, {}) for row in rows]) == sentence
 
 
 @pytest.mark.parametrize("high, status", [("500", "met"), ("156.08", "missed")])
